@@ -1,6 +1,8 @@
 # fulcrum-ladder
 
 CONFIG := signoff/fulcrum_ladder.toml
+LADDER := signoff/fl_ladder.toml
+PYTHON_EXE ?= python3
 KIT ?= ihp-sg13g2
 CORNER ?= tt
 VDD ?=
@@ -10,7 +12,7 @@ JOBS ?= $(shell nproc)
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl tb mc test own-tests signoff lock-copy layout drc lvs pex model seq flow datasheet
+.PHONY: all rtl tb mc test own-tests signoff lock-copy layout drc lvs pex model seq flow datasheet crossed layout-png
 
 all: rtl
 
@@ -37,6 +39,25 @@ mc:
 	signoff sim $(CONFIG) mc $$args --samples $(SAMPLES) -j $(JOBS) --out build/mc && \
 	tclsh scripts/mc_table.tcl build/mc/spec/mc $(SAMPLES)
 
+# crossed corners of each block's shortest benches, outside CI
+# The record is written from whatever the run left, so a failed run is recorded too.
+# Rows over mismatch samples are left out with --samples 0.
+CROSSED := benches/crossed.toml
+CROSSED_BENCHES := startup loop openloop ron bw feedthrough ipd func wake
+CROSSED_CORNERS = $(shell awk '/^\[\[corner\]\]/ {entry = 1; next} entry && /^name/ {gsub(/"/, "", $$3); print $$3; entry = 0}' $(CROSSED) | paste -sd, -)
+CROSSED_OUT ?= build/crossed
+
+crossed: rtl
+	@mkdir -p $(CROSSED_OUT)
+	@command='signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out $(CROSSED_OUT)/run'; \
+	echo "$$command"; \
+	{ $$command; echo $$? > $(CROSSED_OUT)/status; } 2>&1 | tee $(CROSSED_OUT)/sim.log; \
+	tclsh scripts/crossed_record.tcl --values $(CROSSED_OUT)/run/spec/values.csv --runs $(CROSSED_OUT)/run/spec \
+		--limits signoff/fulcrum_ladder.limits.toml --limits signoff/fulcrum_ladder.toml \
+		--corners-file $(CROSSED) --corners '$(CROSSED_CORNERS)' --benches '$(CROSSED_BENCHES)' \
+		--command "$$command" --status "$$(cat $(CROSSED_OUT)/status)" --log $(CROSSED_OUT)/sim.log \
+		--out doc/crossed_corners.md
+
 # everything that CI runs
 test: rtl own-tests signoff
 	@echo "== signoff/pending"
@@ -45,10 +66,33 @@ test: rtl own-tests signoff
 own-tests:
 	tclsh tests/run.tcl
 
-signoff: rtl
-	signoff run $(CONFIG)
+# The drawn core is judged first, then the macro that simulates its extraction. Both always run.
+signoff: rtl layout
+	@status=0; \
+	signoff run $(LADDER) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
+
+# drawn ladder core and its checks
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/fl_ladder.py build/gds/fl_ladder.gds
+
+drc: layout
+	signoff run $(LADDER) --only drc
+
+lvs: layout
+	signoff run $(LADDER) --only lvs
+
+pex: layout
+	signoff extract $(LADDER) fl_ladder
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/fl_ladder_png.py build/gds/fl_ladder.gds doc/fl_ladder.png
 
 # parts not built yet: each is a row of signoff/pending
-layout drc lvs pex model seq flow datasheet:
+model seq flow datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1

@@ -3,21 +3,33 @@ fulcrum-ladder mc: DC code sweeps at both input levels
 .include $ROOT/ip/fl_analog.sp
 .include $ROOT/benches/fixture.inc
 
-* input and swept index, the code being its Gray code
-* One bit changes between neighbouring sweep points, which halves the points where the DC
-* solution falls back to gmin stepping.
-Vin vin_src 0 0.55
+* sweep index
+* The kit's PSP transistors have no Newton step limiting. A driver that flips between two DC points
+* while the legs carry current throws the virtual ground far off, and so does a point that leaves a
+* driver input near its threshold: either falls back to gmin stepping. The code therefore changes only
+* with VIN at VCM, where the legs carry no current, and the changing bit's input steps over its
+* threshold at 0.4 and 0.6 of VDD. Each code takes six points: both input levels (the order alternates
+* from code to code), VIN at VCM, the two steps of the next bit, and the next code.
 Vindex index 0 0
+.param points=6
+.func step(x) = floor((x + 0.5)/points)
+.func phase(x) = floor(x + 0.5) - points*step(x)
+.func part(x) = phase(x) < 2.5 ? 0 : (phase(x) < 3.5 ? 0.4 : (phase(x) < 4.5 ? 0.6 : 1))
 .func bit(x, k) = floor((x + 0.5)/pow(2, k)) - 2*floor((x + 0.5)/pow(2, k + 1))
 .func gray(x, k) = bit(x, k) + bit(x, k + 1) - 2*bit(x, k)*bit(x, k + 1)
-Bd0 ds0 0 V={vdd}*gray(v(index), 0)
-Bd1 ds1 0 V={vdd}*gray(v(index), 1)
-Bd2 ds2 0 V={vdd}*gray(v(index), 2)
-Bd3 ds3 0 V={vdd}*gray(v(index), 3)
-Bd4 ds4 0 V={vdd}*gray(v(index), 4)
-Bd5 ds5 0 V={vdd}*gray(v(index), 5)
-Bd6 ds6 0 V={vdd}*gray(v(index), 6)
-Bd7 ds7 0 V={vdd}*gray(v(index), 7)
+.func drive(x, k) = gray(step(x), k) + (gray(step(x) + 1, k) - gray(step(x), k))*part(x)
+.func odd(x) = step(x) - 2*floor(step(x)/2)
+.func high(x) = phase(x) < 0.5 ? 1 - odd(x) : odd(x)
+
+* code pins through 1 kohm, the code being the Gray code of the step
+Bd0 ds0 0 V={vdd}*drive(v(index), 0)
+Bd1 ds1 0 V={vdd}*drive(v(index), 1)
+Bd2 ds2 0 V={vdd}*drive(v(index), 2)
+Bd3 ds3 0 V={vdd}*drive(v(index), 3)
+Bd4 ds4 0 V={vdd}*drive(v(index), 4)
+Bd5 ds5 0 V={vdd}*drive(v(index), 5)
+Bd6 ds6 0 V={vdd}*drive(v(index), 6)
+Bd7 ds7 0 V={vdd}*drive(v(index), 7)
 Rd0 ds0 d0 1k
 Rd1 ds1 d1 1k
 Rd2 ds2 d2 1k
@@ -29,17 +41,38 @@ Rd7 ds7 d7 1k
 Rpd pd 0 1k
 Rclamp clamp 0 1k
 
+* input at VCM + 0.2 V or VCM - 0.2 V, or at VCM while the code changes
+Bvin vin_src 0 V=phase(v(index)) > 1.5 ? 0.35 : (high(v(index)) > 0.5 ? 0.55 : 0.15)
+
 .control
 set num_threads=1
 save v(vout) v(index) i(vdd_bias)
+* up to the second level of the last code, 6 x 255 + 1
+dc vindex 0 1531 1
+let bias_ua = -1e6*mean(i(vdd_bias))
+print bias_ua
 
-* sweep at VCM + 0.2 V, then VCM - 0.2 V
-dc vindex 0 255 1
-alter vin dc=0.15
-dc vindex 0 255 1
+* pick both input levels of every code
+let vout_hi = vector(256)
+let vout_lo = vector(256)
+let code = vector(256)
+let j = 0
+while j lt 256
+  let first = v(vout)[6*j]
+  let second = v(vout)[6*j + 1]
+  let odd = j - 2*floor(j/2)
+  if odd
+    let vout_hi[j] = second
+    let vout_lo[j] = first
+  else
+    let vout_hi[j] = first
+    let vout_lo[j] = second
+  end
+  let j = j + 1
+end
 
-* collect both sweeps in the last plot
-let index = dc1.v(index)
+* code of each step, the Gray code of its index
+let index = vector(256)
 let code = 0*index
 let k = 0
 while k lt 8
@@ -48,10 +81,6 @@ while k lt 8
   let code = code + 2^k*(bit + next - 2*bit*next)
   let k = k + 1
 end
-let vout_hi = dc1.v(vout)
-let vout_lo = dc2.v(vout)
-let bias_ua = -1e6*mean(dc2.i(vdd_bias))
-print bias_ua
 
 * zero the record of a dead bias so that the gain check fails it
 let dead = (bias_ua lt bias_min_ua) | (bias_ua gt bias_max_ua)

@@ -1,82 +1,81 @@
-* fl_bias start-up testbench
+fulcrum-ladder startup: fl_bias from zero current, one instance run three times
 
-* load: the op-amp, whose IB diode takes the bias current, with its inputs at VCM and its output
-* into the macro's load
-.subckt startup_load IB PD VDD
+* run settings, set for run A and changed by alterparam
+.param pd_high=1 ramp=0 kick=0
+
+* bias and its load, the op-amp's IB diode
+Vdd vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+Vpd pd_drive 0 pwl(0 {vdd*pd_high} 1u {vdd*pd_high} 1.0005u 0)
+Rpd pd_drive pd 1k
+Xbias pd ib vdd 0 fl_bias
+Vmeter load ib 0
 Vcm vcm 0 0.35
-Xopamp vcm vcm out IB PD VDD 0 fl_opamp
+Xopamp vcm vcm out load pd vdd 0 fl_opamp
 Rload out vcm 10k
 Cload out vcm 2p
-.ends startup_load
 
-* run A: PD falls at 1 us with the supply present
-Vdda vdda 0 {vdd}
-Vpda pda_drive 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
-Rpda pda_drive pda 1k
-Xa pda iba vdda 0 fl_bias
-Vma loada iba 0
-Xloada loada pda vdda startup_load
-
-* run B: supply ramps from zero in 10 us with PD low
-Vddb vddb 0 pwl(0 0 10u {vdd})
-Vpdb pdb_drive 0 0
-Rpdb pdb_drive pdb 1k
-Xb pdb ibb vddb 0 fl_bias
-Vmb loadb ibb 0
-Xloadb loadb pdb vddb startup_load
-
-* run C: forced start for the settled current
-Vddc vddc 0 {vdd}
-Vpdc pdc_drive 0 0
-Rpdc pdc_drive pdc 1k
-Xc pdc ibc vddc 0 fl_bias
-Vmc loadc ibc 0
-Xloadc loadc pdc vddc startup_load
-.ic v(xc.gn)=0.25 v(xc.gp)={vdd-0.55}
-
-.options method=gear reltol=1e-4
+* The reference is a forced start of this same instance, so it keeps the instance's mismatch and bypasses its start-up path.
+Ikick xbias.gp 0 pwl(0 {kick} 0.5u {kick} 0.6u 0)
 
 .control
 set num_threads=1
-save i(vma) i(vmb) i(vmc)
-tran 5n 12u
 
-* preset every measure so that a failed one stays negative
+* Drop each run's plot once its value is kept, so that a run which fails leaves no old plot to measure.
+
+* run A: PD falls at 1 us with the supply present
+save i(vmeter)
+tran 5n 3u
 let ia = -1
-let ib = -1
-let ic = -1
-meas tran ia find i(vma) at=3u
-meas tran ib find i(vmb) at=12u
-meas tran ic find i(vmc) at=12u
+meas tran ia find i(vmeter) at=3u
+set ia_value = "$&ia"
+destroy all
 
-* check the settled current window
-let ib_settled_ua = 0
-let ib_window_ok = 0
-if ic gt 0
-  let ib_settled_ua = ic * 1e6
-  if ib_settled_ua ge 7
-    if ib_settled_ua le 14
-      let ib_window_ok = 1
-    end
-  end
-end
+* run B: supply ramps from zero in 10 us with PD low
+alterparam pd_high=0
+alterparam ramp=1
+reset
+save i(vmeter)
+tran 5n 12u
+let ib = -1
+meas tran ib find i(vmeter) at=12u
+set ib_value = "$&ib"
+destroy all
+
+* run C: 2 uA kick until 0.5 us, then free
+alterparam ramp=0
+alterparam kick=2u
+reset
+save i(vmeter)
+tran 5n 4u
+let ic = -1
+let ic_early = -1
+meas tran ic find i(vmeter) at=4u
+meas tran ic_early find i(vmeter) at=3u
+set ic_value = "$&ic"
+set ic_early_value = "$&ic_early"
+destroy all
+
+* collect the runs
+let ia = $ia_value
+let ib = $ib_value
+let ic = $ic_value
+let ic_early = $ic_early_value
+print ia ib ic ic_early
+
+* check the reference: in the window and still within 1% over its last microsecond
+let ib_settled_ua = ic * 1e6
+let ib_window_ok = (ib_settled_ua ge 7) & (ib_settled_ua le 14) & (abs(ic - ic_early) le 0.01 * ic)
+print ib_settled_ua ib_window_ok
 
 * take the worse of A and B over C
 let i_ratio = 0
-if ib_window_ok gt 0
-  if ia gt 0
-    if ib gt 0
-      let i_ratio = ia / ic
-      if ib lt ia
-        let i_ratio = ib / ic
-      end
-    end
+if ib_window_ok
+  let i_ratio = ia / ic
+  if ib lt ia
+    let i_ratio = ib / ic
   end
 end
-
-print ib_settled_ua
 print i_ratio
-print ib_window_ok
 .endc
 
 .end

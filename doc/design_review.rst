@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit work by readers who had only the specification and the
 plan. They worked each case by hand or with nodal models. The table keeps every fault they showed,
-with the fix taken and the run that now covers it. A second reading of the plan added W1. Status
-is taken from the sign-off run of the schematic quoted in the README.
+with the fix taken and the run that now covers it. A second reading of the plan added W1. The first
+cut on transistors was then read with its netlists, benches and waveforms (C1 to C6), the plan's
+drawn core and CI time were reviewed again (D1 to D5), and each block's shortest benches were run
+at crossed corners of the specified ranges (X1). Status is taken from the sign-off runs quoted in
+the README unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -20,17 +23,17 @@ is taken from the sign-off run of the schematic quoted in the README.
      - At code 255 with VIN = VCM - 0.2 V the output must source about 33 uA at 0.548 V. A 30 uA
        class-A stage starves, A0 falls by 30 dB and the output clips 35 mV short.
      - serious
-     - The output stage carries 160 uA at tt (112 uA at the lowest bias current). The op-amp's block
-       bench gives A0 of 61.5 to 72 dB at both swing ends with the load current, except 59.1 dB at
-       ff_hot and 0.55 V (schematic, a design run kept outside the project).
+     - The output stage carries 160 uA at tt (112 uA at the lowest bias current). The openloop
+       bench gives A0 of 61.4 to 71.9 dB at both swing ends with the load current at tt, ss_cold
+       and ss_hot, and 59.6 dB (0.15 V) and 60.0 dB (0.55 V) at ff_hot (schematic).
      - mc and func at VIN = VCM - 0.2 V, thd at every corner, iact
      - met
    * - R2
      - The ladder shows 15.2 kohm at full scale, so the feedback factor is 0.43. A 12 MHz UGB gives
        14 dB of loop gain at 1 MHz and THD on the limit.
      - serious
-     - The op-amp's UGB is 40 MHz at ss_hot in its block bench (schematic, a design run kept
-       outside the project). The loop bench prints the loop gain at 1 MHz, 24.5 dB at ss_hot.
+     - The op-amp's UGB is 39.9 MHz at ss_hot in the openloop bench (schematic). The loop bench
+       prints the loop gain at 1 MHz, 24.5 dB at ss_hot.
      - loop (lg_1mhz_db) and thd at every corner
      - met
    * - R3
@@ -67,24 +70,24 @@ is taken from the sign-off run of the schematic quoted in the README.
    * - R7
      - A 50 ohm bound on the leg resistance shift would need an 80 ohm switch.
      - minor
-     - 24u/0.3u switches give 74 ohm at tt and a 54 ohm shift at ss_hot against 100 ohm allowed,
-       in an operating-point run of one switch (schematic, a design run kept outside the project).
-     - mc at ss_cold and ss_hot
-     - met on the schematic (largest DNL in mc 0.28 LSB over 80 samples); the extracted ladder is not built yet
+     - 24u/0.3u switches give 73.9 ohm at tt and a 54.9 ohm leg shift at ss_hot against 100 ohm
+       allowed, in the ron bench (schematic).
+     - mc at ss_cold and ss_hot, ron at every corner
+     - met
    * - R8
      - The unit mismatch and the percentile in the linearity budget were optimistic.
      - minor
      - Each unit resistor is its own instance. The budget is held at the 99th percentile.
-     - mc, 40 samples at each ss corner
-     - met on the schematic (largest DNL in mc 0.28 LSB over 80 samples); the extracted ladder is not built yet
+     - mc, 40 samples at each ss corner, on the extracted ladder
+     - met
    * - R9
      - The VCM pin carries the load return as well as the off-leg current. The feedthrough budget
        left it out.
      - minor
-     - The datasheet requires VCM from 10 ohm or less, the benches use 10 ohm, and the estimated
-       coupling from VIN to IOUT is 1 fF.
-     - feedthrough at every corner
-     - met on the schematic; the extracted ladder is not built yet
+     - The datasheet requires VCM from 10 ohm or less and the benches use 10 ohm. The drawn core
+       has no capacitor from VIN to IOUT in its extraction.
+     - feedthrough at every corner, on the extracted ladder
+     - met
    * - W1
      - PD is asynchronous to the clock. Release comes WAKE + 1 to WAKE + 2 clocks after PD falls.
        A bench that lets PD fall just before an edge sees the shorter delay and can pass a WAKE
@@ -94,3 +97,106 @@ is taken from the sign-off run of the schematic quoted in the README.
        legal WAKE is taken from that run.
      - wake at every corner
      - met
+   * - C1
+     - The mismatch bench's DC code sweep fell back to gmin stepping on 100 to 423 of its 512
+       points a sample, so 80 samples cost about 200 core-minutes against the 40 of the CI time
+       table. The kit's PSP models take unlimited Newton steps, and a driver flipping while the
+       legs carry current, or a point that stops near a driver's threshold, defeats Newton.
+     - serious
+     - The code changes only with VIN at VCM, and the changing bit's input steps over its
+       threshold at 0.4 and 0.6 of VDD. Only the first operating point of a sample falls back
+       (one point in each of two samples at ss_cold and at ss_hot), a sample takes about 8 s,
+       and the INL and DNL of those samples moved by 1.4e-4 LSB at most (``signoff sim`` of mc
+       with 2 samples, before and after, schematic).
+     - mc at ss_cold and ss_hot, and the CI wall time
+     - met
+   * - C2
+     - A major-carry code change throws a glitch of 5.2 nV s (128 to 127) at tt.
+     - minor
+     - None in the circuit. The datasheet will report the glitch impulse at the major carry.
+     - a glitch bench, with the datasheet
+     - not built yet (datasheet in signoff/pending)
+   * - C3
+     - Supply ripple reaches VOUT through the switch gates, -21 dB at 1 MHz at full scale.
+     - minor
+     - None in the circuit. The datasheet will report supply rejection and advise stopping CLK
+       once awake.
+     - a supply-rejection bench, with the datasheet
+     - not built yet (datasheet in signoff/pending)
+   * - C4
+     - The op-amp's offset times a code-dependent noise gain moves the output's mid level by up
+       to 5.3 mV over the mismatch samples at ss.
+     - minor
+     - None in the circuit. mc prints offset_span_mv and inl_se_lsb, and the datasheet will
+       report their spread.
+     - mc, with the datasheet
+     - printed by mc; datasheet not built yet
+   * - C5
+     - The switch's on-resistance and the op-amp's open loop were quoted from design runs that
+       the project does not hold.
+     - minor
+     - The ron and openloop benches run at every corner of the sign-off configuration, with
+       stretch rows that print the plan's budgets. The README and this table quote them.
+     - ron, openloop
+     - met, except A0 at ff_hot (X1)
+   * - C6
+     - The start-up bench divided runs of three separate bias instances, so under mismatch the
+       ratio spread from 0.94 to 1.06 with no start-up fault.
+     - minor
+     - One instance is run three times in one control block, and its reference is a forced start
+       of that same instance. Over the same 20 samples at ff, 1.32 V, -40 C the ratio now lies
+       within 1e-5 of 1 (``signoff sim`` of startup, schematic).
+     - bias_startup_mismatch, 20 samples at ss_cold, and the fault startup_sense_gate against
+       bias_startup
+     - met
+   * - D1
+     - Extraction is capacitance only, so wire resistance in the legs is seen by no run. Legs
+       leaving on the far edge would carry about 35 ohm more in alternate legs.
+     - serious
+     - Every arm returns down a wide strap, so every leg port leaves on the bottom edge. The
+       layout script sizes each leg's top run for equal resistance and prints it: 12.61 to 12.73
+       ohm, and it stops past a 1 ohm spread.
+     - ``make layout``, and the ladder rows of fl_ladder.toml
+     - met
+   * - D2
+     - A ladder row with ideal ends measures a ladder that is unbalanced on purpose and passes a
+       leg shortened by the whole on-resistance.
+     - serious
+     - The ladder bench loads the extracted core with the switch schematic. At tt with mismatch
+       off the largest leg-weight error is 0.006% on the clean core, 0.18% with a leg shortened
+       by the whole on-resistance and 0.09% with one unit at full length, against a 0.05% bar.
+     - ladder_leg_weight, ladder_inl, ladder_dnl, and the fault ladder_unit_length
+     - met
+   * - D3
+     - A fault reruns its row at every corner, so a fault aimed at a long row costs as much as
+       that row.
+     - minor
+     - bias_pd_high aims at bandwidth, startup_sense_gate at bias_startup and ladder_unit_length
+       at ladder_leg_weight (tt only). None aims at mc, tb or a full sweep.
+     - the CI wall time
+     - met
+   * - D4
+     - With Cf at Rfb's VOUT end, the IOUT wire would run beside the arms at about three quarters
+       of VIN and couple 3.5 to 5.8 fF.
+     - minor
+     - Cf sits at Rfb's IOUT end with its top plate on IOUT, the long wire over Rfb is VOUT, and a
+       Metal3 VSS shield lies under the IOUT and VOUT wires. The extraction has no VIN to IOUT
+       capacitor and at most 0.2 fF from IOUT to a ladder node.
+     - feedthrough at every corner, on the extracted ladder
+     - met
+   * - D5
+     - Cf above 0.95 pF leaves too little bandwidth at ss_hot with slow passives.
+     - minor
+     - Cf is 0.5 pF, and the op-amp's own compensation holds the margin at code 0.
+     - bw and loop at every corner
+     - met
+   * - X1
+     - At crossed corners the op-amp's open-loop gain falls under the plan's 60 dB: 58.3 dB at
+       OUT = 0.15 V at sf, 1.08 V, 85 C, 59.1 and 59.7 dB at OUT = 0.55 V at ff and 85 C, as at
+       ff_hot (59.6 dB). The first stage's output window narrows at 85 C. Every row of the
+       specification holds at all 13 crossed corners (``make crossed``).
+     - minor
+     - None yet. The budget is the plan's and the linearity rows keep their margin. A wider
+       stage1 window, for example a class-AB output, is the candidate cure.
+     - ``make crossed`` (doc/crossed_corners.md), opamp_a0_low and opamp_a0_high
+     - open, listed in signoff/pending

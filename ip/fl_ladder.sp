@@ -46,15 +46,4 @@ Xfb IOUT VOUT VSS rppd w=2u l=154.5u
 * plate's substrate capacitance loads the driven VOUT instead.
 Xcf IOUT VOUT cap_cmim w=18.2u l=18.2u
 
-* estimated wire loads, until the core is drawn
-* 10 fF a ladder node and 1 fF from VIN onto IOUT (the plan allows 2 fF).
-Cw6 n6 VSS 10f
-Cw5 n5 VSS 10f
-Cw4 n4 VSS 10f
-Cw3 n3 VSS 10f
-Cw2 n2 VSS 10f
-Cw1 n1 VSS 10f
-Cw0 n0 VSS 10f
-Cwvi VIN IOUT 1f
-
 .ends fl_ladder

@@ -1,8 +1,12 @@
 #!/usr/bin/env tclsh
-# README results table from a sign-off run
+# README results table from the sign-off runs
 
-# usage: results_table.tcl RUN_FOLDER README
-lassign $argv run readme
+# usage: results_table.tcl MACRO_RUN LADDER_RUN README
+if {[llength $argv] != 3} {
+    puts stderr "usage: results_table.tcl MACRO_RUN LADDER_RUN README"
+    exit 2
+}
+lassign $argv run ladder_run readme
 set corners {tt ss_cold ss_hot ff_hot}
 set begin "<!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->"
 set end "<!-- end of results -->"
@@ -36,31 +40,106 @@ proc csv_fields {line} {
     return $fields
 }
 
-# read the limits of each row from the locked file
-set limits [dict create]
-set name ""
-set section ""
-foreach line [split [slurp signoff/fulcrum_ladder.limits.toml] \n] {
-    if {[regexp {^\[\[?(\w+)\]\]?} $line -> section]} {
-        set name ""
-    } elseif {$section eq "spec" && [regexp {^name = "([^"]+)"} $line -> name]} {
-        dict set limits $name [dict create]
-    } elseif {$name ne "" && [regexp {^(min|max|unit|stretch|about) = "?([^"#]+?)"?\s*(#.*)?$} $line -> key value]} {
-        dict set limits $name $key [string trim $value]
+# read the rows of one configuration file, in order
+proc read_rows {path run} {
+    set rows {}
+    set name ""
+    set section ""
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\[\[?(\w+)\]\]?} $line -> section]} {
+            set name ""
+        } elseif {$section eq "spec" && [regexp {^name = "([^"]+)"} $line -> name]} {
+            lappend rows $name [dict create run $run]
+        } elseif {$name ne "" && [regexp {^(min|max|unit|stretch|about|figure) = "?([^"#]+?)"?\s*(#.*)?$} $line -> key value]} {
+            dict set rows $name $key [string trim $value]
+        }
     }
+    return $rows
 }
 
-# read the figures of the run
-set values [dict create]
-set lines [split [string trim [slurp [file join $run spec values.csv]]] \n]
-if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-    fail "unexpected header in values.csv: [lindex $lines 0]"
+# read the figures of one run, and which of its benches simulated the extracted ladder
+proc read_values {run} {
+    set values [dict create]
+    set lines [split [string trim [slurp [file join $run spec values.csv]]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "unexpected header in values.csv of $run: [lindex $lines 0]"
+    }
+    foreach line [lrange $lines 1 end] {
+        lassign [csv_fields $line] row where value unit netlist
+        if {![string is double -strict $value]} {
+            fail "row $row at $where has no number in $run: '$value'"
+        }
+        set corner [lindex [split $where ,] 0]
+        dict set values $row $corner $value
+        dict set values $row netlist $netlist
+    }
+    return $values
 }
-foreach line [lrange $lines 1 end] {
-    lassign [csv_fields $line] row where value unit netlist
-    set corner [lindex [split $where ,] 0]
-    dict set values $row $corner $value
-    dict set values $row netlist $netlist
+
+proc extracted_ladder {run bench} {
+    foreach cells [glob -nocomplain -directory [file join $run spec $bench] */cells.spice] {
+        if {[regexp -line {^\* fl_ladder, extracted} [slurp $cells]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+set specification [read_rows signoff/fulcrum_ladder.limits.toml $run]
+set own [concat [read_rows signoff/fulcrum_ladder.toml $run] [read_rows signoff/fl_ladder.toml $ladder_run]]
+set values [dict create $run [read_values $run] $ladder_run [read_values $ladder_run]]
+
+# one line a row
+proc table_lines {rows} {
+    global corners values
+    set table {}
+    lappend table "| row | limit | unit | [join $corners { | }] | netlist | status |"
+    lappend table "|---|---|---|[string repeat ---| [llength $corners]]---|---|"
+    dict for {row limit} $rows {
+        set bounds {}
+        if {[dict exists $limit min]} {lappend bounds ">= [dict get $limit min]"}
+        if {[dict exists $limit max]} {lappend bounds "<= [dict get $limit max]"}
+        set run [dict get $limit run]
+        set found [dict get $values $run]
+        set cells {}
+        set measured 0
+        set met 1
+        foreach corner $corners {
+            if {[dict exists $found $row $corner]} {
+                set value [dict get $found $row $corner]
+                lappend cells [format %.4g $value]
+                incr measured
+                if {[dict exists $limit min] && $value < [dict get $limit min]} {set met 0}
+                if {[dict exists $limit max] && $value > [dict get $limit max]} {set met 0}
+            } else {
+                lappend cells ""
+            }
+        }
+        set netlist ""
+        if {$measured > 0} {
+            set netlist [dict get $found $row netlist]
+            set bench [lindex [split [dict get $limit figure] .] 0]
+            if {[extracted_ladder $run $bench]} {
+                set netlist "extracted ladder, other blocks schematic"
+            }
+        }
+        if {$measured == 0} {
+            set status "not built, pending"
+        } elseif {$met && $netlist eq "schematic" && [string match *extracted* [dict get $limit about]]} {
+            set status "met on the schematic, extracted ladder pending"
+        } elseif {$met} {
+            set status met
+        } elseif {[dict exists $limit stretch]} {
+            set status missed
+        } else {
+            set status "missed, pending"
+        }
+        if {[dict exists $limit stretch]} {
+            append status " (stretch)"
+        }
+        lappend table "| $row | [join $bounds {, }] | [dict get $limit unit] | [join $cells { | }] | $netlist | $status |"
+    }
+    return $table
 }
 
 # worst INL and DNL over the mismatch samples of each corner
@@ -77,44 +156,15 @@ foreach log [glob -nocomplain -directory [file join $run spec mc] */post.log] {
     }
 }
 
-# one line a row
 set stamp [clock format [file mtime [file join $run spec values.csv]] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-set table [list "Run: `signoff run signoff/fulcrum_ladder.toml`, finished $stamp." ""]
-lappend table "| row | limit | unit | [join $corners { | }] | netlist | status |"
-lappend table "|---|---|---|[string repeat ---| [llength $corners]]---|---|"
-dict for {row limit} $limits {
-    set bound [expr {[dict exists $limit min] ? ">= [dict get $limit min]" : "<= [dict get $limit max]"}]
-    set cells {}
-    set measured 0
-    set met 1
-    foreach corner $corners {
-        if {[dict exists $values $row $corner]} {
-            set value [dict get $values $row $corner]
-            lappend cells [format %.4g $value]
-            incr measured
-            if {[dict exists $limit min] && $value < [dict get $limit min]} {set met 0}
-            if {[dict exists $limit max] && $value > [dict get $limit max]} {set met 0}
-        } else {
-            lappend cells ""
-        }
-    }
-    set netlist [expr {[dict exists $values $row netlist] ? [dict get $values $row netlist] : ""}]
-    if {$measured == 0} {
-        set status "not built, pending"
-    } elseif {$met && $netlist eq "schematic" && [string match *extracted* [dict get $limit about]]} {
-        set status "met on the schematic, extracted ladder pending"
-    } elseif {$met} {
-        set status met
-    } else {
-        set status "missed, pending"
-    }
-    if {[dict exists $limit stretch]} {
-        append status " (stretch)"
-    }
-    lappend table "| $row | $bound | [dict get $limit unit] | [join $cells { | }] | $netlist | $status |"
-}
+set table [list "Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished $stamp." ""]
+lappend table "Rows of the specification:" ""
+set table [concat $table [table_lines $specification]]
+lappend table "" "Rows of the project's own (the drawn core's configuration, the start-up mismatch run and the design plan's budgets):" ""
+set table [concat $table [table_lines $own]]
 lappend table ""
-lappend table "Worst of the 40 mismatch samples at each corner of linearity_yield (schematic):"
+set kind [expr {[extracted_ladder $run mc] ? "extracted ladder, other blocks schematic" : "schematic"}]
+lappend table "Worst of the 40 mismatch samples at each corner of linearity_yield ($kind):"
 lappend table ""
 lappend table "| corner | largest \\|INL\\| (LSB) | largest \\|DNL\\| (LSB) |"
 lappend table "|---|---|---|"

@@ -19,7 +19,7 @@ Its main figure is linearity at low supply: at least 38 of 40 mismatch samples k
 
 ## Results
 
-Figures of the sign-off run quoted below, every row at every corner it names. All are simulated on the schematic netlist: no block is drawn yet, so rows that the specification holds on the extracted ladder are met on the schematic only.
+Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
 
 <!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->
 Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 00:49 UTC.
@@ -57,7 +57,17 @@ Worst of the 40 mismatch samples at each corner of linearity_yield (schematic):
 
 ## Why it holds at 1.08 V
 
-Both ends of every 2R leg sit at 0.35 V: one end on the op-amp's virtual ground, the other on VCM. The switches therefore see a gate-source voltage of VDD - 0.35 V whatever the signal, 0.73 V at 1.08 V, and they stay in strong inversion at ss and -40 C. Their on-resistance does not move with the signal, so the ladder stays linear. Each switch is 24 um / 0.3 um, and L = 0.3 um is used because this kit's threshold falls with length. It measures 74 ohm at tt in an operating-point run of one switch at each corner (schematic, a design run kept outside the project). The two rppd units of every leg are each shortened by half of that typical on-resistance (37 ohm), so a leg with its switch is exactly 2R at tt. In the same run the leg moves by at most 54 ohm more than its resistors (ss_hot), and the terminating leg has an identical dummy switch so that the R-2R ratio holds at every node.
+Both ends of every 2R leg sit at 0.35 V: one end on the op-amp's virtual ground, the other on VCM. The switches therefore see a gate-source voltage of VDD - 0.35 V whatever the signal, 0.73 V at 1.08 V, and they stay in strong inversion at ss and -40 C. Their on-resistance does not move with the signal, so the ladder stays linear. Each switch is 24 um / 0.3 um, and L = 0.3 um is used because this kit's threshold falls with length. The ron bench measures 73.9 ohm at tt (schematic). The two rppd units of every leg are each shortened by half of that typical on-resistance (37 ohm), so a leg with its switch is exactly 2R at tt. In the same bench the leg moves by at most 54.9 ohm from 2R at the four corners (ss_hot), and by 69.8 ohm at the crossed corner of slow transistors and fast passives. The terminating leg has an identical dummy switch so that the R-2R ratio holds at every node.
+
+## Drawn core
+
+![fl_ladder layout](doc/fl_ladder.png)
+
+The ladder core (`layout/fl_ladder.py`) is drawn from the kit's rppd and cap_cmim cells with straight metal between them. Its 26 units and 2 dummies stand unbent in one row. The two units of each leg are mirrored about the centre with the MSB leg innermost, and the series arms lie in the centre beside Rfb. Every ladder node, leg port and VIN leaves on the bottom edge, because each arm returns down a wide Metal2 strap. Cf sits above the array with its top plate on IOUT, and a Metal3 VSS shield lies between the leg wiring and the IOUT and VOUT wires. A ptap ring on VSS surrounds the core.
+
+Extraction is capacitance only, so no simulation sees the resistance of a leg's wiring. The script therefore sizes each leg's top run so that every leg has the same wiring resistance, and prints it. Each leg has 12.61 to 12.73 ohm at the typical sheet resistance, and the script stops if the spread exceeds 1 ohm. The core is 28,562 um2 (fl_ladder.area_um2, about 118 um x 242 um), is DRC clean and matches its schematic in LVS. In the extracted netlist no capacitor joins VIN to IOUT directly, and IOUT couples to the ladder nodes by 0.2 fF at most.
+
+The drawn core has its own configuration, signoff/fl_ladder.toml. Its bench loads the extracted ladder with the switch schematic and holds IOUT and VCM at 0.35 V. The IOUT current over all codes gives INL and DNL over 10 mismatch samples at both ss corners. At tt with mismatch off it gives the largest error of a leg weight against binary, which catches a leg shortened by the whole on-resistance instead of half (0.18%) or one unit drawn at the wrong length (0.09%).
 
 ## Using it
 
@@ -76,10 +86,12 @@ After PD falls, the outputs are released WAKE + 1 to WAKE + 2 clock periods late
 
 ## Commands
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus co-simulation, Icarus Verilog, tclsh 8.6 and `signoff`, the sign-off tool of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus co-simulation, Icarus Verilog, tclsh 8.6, KLayout with its Python module, Magic, Netgen and `signoff`, the sign-off tool of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 - `make tb` runs the whole macro with its sequencer at the typical corner: wake-up, a 1 MHz tone and all 256 codes at both DC inputs.
-- `make test` builds the sequencer, runs the project's own tests, then `signoff run` on signoff/fulcrum_ladder.toml, and prints signoff/pending. CI runs `.ci/run`, which calls it.
+- `make test` builds the sequencer and the layout, runs the project's own tests, then `signoff run` on signoff/fl_ladder.toml and signoff/fulcrum_ladder.toml, and prints signoff/pending. CI runs `.ci/run`, which calls it.
 - `make mc CORNER=ss VDD=1.08 T=85` runs 40 fixed-seed mismatch samples of the code sweep and prints INL, DNL and relative bits for each, and the yield. `CORNER` is tt, ss or ff (or a named corner), and VDD and T must lie in the specified range.
+- `make layout` writes build/gds/fl_ladder.gds and prints the leg wiring. `make drc` and `make lvs` run signoff's checks of it, `make pex` writes its extracted netlist with `signoff extract`, and `make layout-png` redraws doc/fl_ladder.png.
+- `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md.
 
-Benches are plain ngspice decks in benches/, the leaf blocks are in ip/ (fl_analog.sp joins them) and the sequencer is rtl/fl_seq.sv. The design review is in doc/design_review.rst and the failures met during design, with their causes and fixes, are in doc/failures/.
+Benches are plain ngspice decks in benches/, the leaf blocks are in ip/ (fl_analog.sp joins them), the layout script is in layout/ and the sequencer is rtl/fl_seq.sv. The design review is in doc/design_review.rst and the failures met during design, with their causes and fixes, are in doc/failures/.
