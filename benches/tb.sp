@@ -33,6 +33,12 @@ Rc5 cs5 code5 1k
 Rc6 cs6 code6 1k
 Rc7 cs7 code7 1k
 
+* step guide
+* The wake-up and the tone are resampled every 1 ns, so this source puts a corner every 1 ns from
+* 1 us to 10 us and holds the step there. The code sweep after it runs with loose steps.
+Vguide guide 0 pulse(0 1 1u 1n 1n 0 2n 4500)
+Rguide guide 0 1k
+
 * input: DC for the wake-up, a 1 MHz tone from 3 us to 10 us, then the two DC levels
 Bvin vin_src 0 V=time < 3u ? 0.15 : (time < 10u ? 0.35 - 0.2*cos(2*pi*1e6*(time - 3u)) :
 + (time < {tsweep} ? 0.15 : 0.15 + 0.4*min(1, (time - {tsweep})/10n)))
@@ -42,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(clamp) i(vdd_bias)
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 20n
 
 * alive: clamp released and bias in its window
 meas tran clamp_v find v(clamp) at=2.9u
