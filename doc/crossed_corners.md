@@ -6,7 +6,7 @@ These corners cross the specification's supply, temperature and process ranges b
 
 78 of 117 runs simulate fl_ladder (extracted by Magic) from its layout, capacitance only, and every other block from its schematic.
 
-Run: `signoff sim benches/crossed.toml startup loop openloop ron bw feedthrough ipd func wake --corner ss_cold_high,ss_hot_high,ff_hot_low,ff_cold_high,ff_cold_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low --samples 0 -j 3 --out build/blocks_work/crossed/run`, finished 2026-12-20 05:16 UTC at commit 92383e0, with uncommitted changes to benches/mc.sp, benches/startup.sp, ip/fl_ladder.sp, signoff/fulcrum_ladder.toml, benches/crossed.toml, benches/ladder.sp, benches/openloop.sp, benches/ron.sp, signoff/fl_ladder.toml, exit status 0.
+Run: `signoff sim benches/crossed.toml startup loop openloop ron bw feedthrough ipd func wake --corner ss_cold_high,ss_hot_high,ff_hot_low,ff_cold_high,ff_cold_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low --samples 0 -j 8 --out build/crossed/run`, finished 2026-12-20 05:50 UTC at commit 3556b41, exit status 0.
 
 | corner | MOS | VDD (V) | temperature (C) | resistors | capacitors |
 |---|---|---|---|---|---|

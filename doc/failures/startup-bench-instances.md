@@ -7,3 +7,6 @@ The PD release, the supply ramp and the forced start were three separate instanc
 
 ## Fix
 The bench runs one instance three times with alterparam and reset, and a run keeps its mismatch across them. The reference is a forced start of that same instance by a bench-side current kick on its PMOS gate node, on only in that run. In the same run of the new bench the ratio of every sample now lies within 1e-5 of 1, and a run costs about 5 s of CPU instead of 9.5 s.
+
+## Note
+In the CI run of this bench, the first operating point of the supply-ramp run, where VDD is still 0 V, was solved only by ngspice's transient fallback in 2 of the 20 samples at ss_cold (samples 4 and 12). signoff notes it for the startup bench. With the supply at zero, the nodes that only the 0.35 V common level reaches through the op-amp's input pair are barely defined, and any solution of them is a zero-current start, which is the state the run needs. Both samples start and read a ratio within 1e-5 of 1.
