@@ -51,7 +51,8 @@ the README unless a row names another run.
        0.1 dB) and, with the sequencer, that the clamp has fallen, and prints a failing figure
        otherwise. The wake bench compares with a reference macro held awake. The start-up bench
        divides by a separate forced-start run that must lie in its window.
-     - fault bias_pd_high against the bandwidth row
+     - fault bias_pd_high against the bandwidth row, and fault startup_sense_gate against
+       bias_startup
      - met
    * - R5
      - Long switches with fast drivers leak 0.6 to 1.2 uA at ff_hot in power-down.

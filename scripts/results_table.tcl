@@ -69,8 +69,13 @@ proc read_values {run} {
         if {![string is double -strict $value]} {
             fail "row $row at $where has no number in $run: '$value'"
         }
-        set corner [lindex [split $where ,] 0]
-        dict set values $row $corner $value
+        # a row over mismatch samples gives a value for each sample
+        set corner [lindex [split $where ", "] 0]
+        set samples {}
+        if {[dict exists $values $row $corner]} {
+            set samples [dict get $values $row $corner]
+        }
+        dict set values $row $corner [linsert $samples end $value]
         dict set values $row netlist $netlist
     }
     return $values
@@ -89,6 +94,22 @@ set specification [read_rows signoff/fulcrum_ladder.limits.toml $run]
 set own [concat [read_rows signoff/fulcrum_ladder.toml $run] [read_rows signoff/fl_ladder.toml $ladder_run]]
 set values [dict create $run [read_values $run] $ladder_run [read_values $ladder_run]]
 
+# the value of a corner's samples that lies furthest beyond, or nearest to, its limits
+proc worst {limit samples} {
+    set chosen ""
+    set margin ""
+    foreach value $samples {
+        set beyond -1e300
+        if {[dict exists $limit min]} {set beyond [expr {max($beyond, [dict get $limit min] - $value)}]}
+        if {[dict exists $limit max]} {set beyond [expr {max($beyond, $value - [dict get $limit max])}]}
+        if {$margin eq "" || $beyond > $margin} {
+            set chosen $value
+            set margin $beyond
+        }
+    }
+    return $chosen
+}
+
 # one line a row
 proc table_lines {rows} {
     global corners values
@@ -106,7 +127,7 @@ proc table_lines {rows} {
         set met 1
         foreach corner $corners {
             if {[dict exists $found $row $corner]} {
-                set value [dict get $found $row $corner]
+                set value [worst $limit [dict get $found $row $corner]]
                 lappend cells [format %.4g $value]
                 incr measured
                 if {[dict exists $limit min] && $value < [dict get $limit min]} {set met 0}

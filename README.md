@@ -22,23 +22,25 @@ Its main figure is linearity at low supply: at least 38 of 40 mismatch samples k
 Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
 
 <!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 00:49 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 06:02 UTC.
+
+Rows of the specification:
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| linearity_yield | >= 0.95 | share of samples |  | 1 | 1 |  | schematic | met on the schematic, extracted ladder pending |
-| feedthrough_code0 | <= -54 | dBc | -65.89 | -66.58 | -66.74 | -65.14 | schematic | met on the schematic, extracted ladder pending |
-| bandwidth | >= 4 | MHz | 13.08 | 11.37 | 10.42 | 15.49 | schematic | met on the schematic, extracted ladder pending |
-| thd_1mhz | <= -46 | dBc | -66.6 | -68.54 | -63.12 | -66.06 | schematic | met |
-| wake_time | <= 2 | us | 1.797 | 1.802 | 1.815 | 1.818 | schematic | met |
-| pd_current | <= 1 | uA |  |  |  | 0.1207 | schematic | met |
-| active_current | <= 0.4 | mA | 0.2413 |  |  |  | schematic | met |
+| linearity_yield | >= 0.95 | share of samples |  | 1 | 1 |  | extracted ladder, other blocks schematic | met |
+| feedthrough_code0 | <= -54 | dBc | -66.01 | -66.75 | -66.93 | -65.22 | extracted ladder, other blocks schematic | met |
+| bandwidth | >= 4 | MHz | 12.74 | 11.14 | 10.2 | 14.97 | extracted ladder, other blocks schematic | met |
+| thd_1mhz | <= -46 | dBc | -66.52 | -68.44 | -63.02 | -65.98 | extracted ladder, other blocks schematic | met |
+| wake_time | <= 2 | us | 1.801 | 1.806 | 1.82 | 1.825 | extracted ladder, other blocks schematic | met |
+| pd_current | <= 1 | uA |  |  |  | 0.1207 | extracted ladder, other blocks schematic | met |
+| active_current | <= 0.4 | mA | 0.2413 |  |  |  | extracted ladder, other blocks schematic | met |
 | im3_two_tone | <= -60 | dBc |  |  |  |  |  | not built, pending (stretch) |
-| output_noise | <= 100 | uVrms | 58.56 | 52.01 | 67.11 | 63.23 | schematic | met (stretch) |
-| function_tt | <= 0.75 | LSB | 0.09051 |  |  |  | schematic | met |
-| function | <= 0.75 | LSB | 0.0657 | 0.07982 | 0.07478 | 0.031 | schematic | met |
-| stability_pm | >= 45 | degrees | 70.34 | 76.48 | 73.01 | 62.54 | schematic | met |
-| stability_gm | >= 10 | dB | 30.86 | 27.19 | 31.98 | 32.39 | schematic | met |
+| output_noise | <= 100 | uVrms | 58.58 | 52.03 | 67.14 | 63.26 | extracted ladder, other blocks schematic | met (stretch) |
+| function_tt | <= 0.75 | LSB | 0.08999 |  |  |  | extracted ladder, other blocks schematic | met |
+| function | <= 0.75 | LSB | 0.06707 | 0.07841 | 0.0734 | 0.03228 | extracted ladder, other blocks schematic | met |
+| stability_pm | >= 45 | degrees | 69.61 | 75.75 | 72.07 | 62.55 | extracted ladder, other blocks schematic | met |
+| stability_gm | >= 10 | dB | 30.29 | 27.32 | 31.39 | 32.52 | extracted ladder, other blocks schematic | met |
 | bias_startup | >= 0.9 | ratio | 1 | 1 | 1 | 1 | schematic | met |
 | model_agreement | <= 0.5 | LSB |  |  |  |  |  | not built, pending |
 | seq_bench | <= 0 | count |  |  |  |  |  | not built, pending |
@@ -47,12 +49,26 @@ Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 00:49 UTC.
 | seq_hold_slack | >= 0 | ns |  |  |  |  |  | not built, pending |
 | seq_route_violations | <= 0 | count |  |  |  |  |  | not built, pending |
 
-Worst of the 40 mismatch samples at each corner of linearity_yield (schematic):
+Rows of the project's own (the drawn core's configuration, the start-up mismatch run and the design plan's budgets):
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| bias_startup_mismatch | >= 0.9 | ratio |  | 1 |  |  | schematic | met |
+| switch_ron | <= 150 | ohm | 73.93 | 101.1 | 136.8 | 69.55 | schematic | met (stretch) |
+| switch_leg_shift | >= -100, <= 100 | ohm | 0.2693 | 20.9 | 54.88 | 2.517 | schematic | met (stretch) |
+| opamp_a0_low | >= 60 | dB | 65.33 | 68.57 | 61.43 | 59.64 | schematic | missed (stretch) |
+| opamp_a0_high | >= 60 | dB | 68.49 | 71.85 | 65.47 | 60.03 | schematic | met (stretch) |
+| opamp_ugb | >= 24 | MHz |  |  | 39.9 |  | schematic | met (stretch) |
+| ladder_inl | <= 0.75 | LSB |  | 0.07849 | 0.1001 |  | extracted ladder, other blocks schematic | met |
+| ladder_dnl | <= 0.5 | LSB |  | 0.1197 | 0.1805 |  | extracted ladder, other blocks schematic | met |
+| ladder_leg_weight | <= 0.05 | percent | 0.005924 |  |  |  | extracted ladder, other blocks schematic | met |
+
+Worst of the 40 mismatch samples at each corner of linearity_yield (extracted ladder, other blocks schematic):
 
 | corner | largest \|INL\| (LSB) | largest \|DNL\| (LSB) |
 |---|---|---|
-| ss_cold | 0.202 | 0.240 |
-| ss_hot | 0.215 | 0.276 |
+| ss_cold | 0.196 | 0.214 |
+| ss_hot | 0.206 | 0.263 |
 <!-- end of results -->
 
 ## Why it holds at 1.08 V
