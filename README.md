@@ -22,7 +22,7 @@ Its main figure is linearity at low supply: at least 38 of 40 mismatch samples k
 Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
 
 <!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 06:02 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 06:31 UTC.
 
 Rows of the specification:
 
