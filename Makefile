@@ -92,7 +92,42 @@ pex: layout
 layout-png: layout
 	$(PYTHON_EXE) layout/fl_ladder_png.py build/gds/fl_ladder.gds doc/fl_ladder.png
 
-# parts not built yet: each is a row of signoff/pending
-model seq flow datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# model against the transistors, and its two-tone run, at one corner
+model: rtl
+	@args=$$(tclsh scripts/corner.tcl '$(KIT)' '$(CORNER)' '$(VDD)' '$(T)') && \
+	signoff sim $(CONFIG) model im3 $$args --out build/model
+
+seq:
+	tclsh benches/seq/seq_sim.tcl
+
+flow:
+	tclsh flow/run.tcl
+
+# datasheet: its own benches, the mismatch runs at tt and ff_hot, plots and tables
+# It reads the folders of a whole sign-off run (make signoff), and each of its own runs keeps its
+# command in command.txt for the tables and plot titles.
+DATASHEET := build/datasheet
+DATASHEET_JOBS ?= 3
+DATASHEET_RUNS := "psrr psrr --corner tt,ss_cold,ss_hot,ff_hot" "glitch glitch --corner tt,ss_cold" \
+	"twotone twotone --corner tt" \
+	"mc mc --corner tt,ff_hot --samples $(SAMPLES)"
+SIGNOFF_RUN := build/signoff/fulcrum_ladder
+LADDER_RUN := build/signoff/fl_ladder
+
+datasheet:
+	@for run in $(SIGNOFF_RUN) $(LADDER_RUN); do \
+		if [ ! -f $$run/report.json ] || [ ! -f $$run/spec/values.csv ]; then \
+			echo "make datasheet: no sign-off run in $$run, run make signoff first" >&2; exit 1; \
+		fi; \
+	done
+	@mkdir -p $(DATASHEET)
+	@for run in $(DATASHEET_RUNS); do \
+		set -- $$run; out=$(DATASHEET)/$$1; shift; \
+		command="signoff sim $(CONFIG) $$* -j $(DATASHEET_JOBS) --out $$out"; \
+		echo "$$command"; \
+		$$command || exit 1; \
+		echo "$$command" > $$out/command.txt; \
+	done
+	tclsh scripts/plots.tcl --mc $(SIGNOFF_RUN) --thd $(SIGNOFF_RUN) --wake $(SIGNOFF_RUN) --out doc --work $(DATASHEET)/plots
+	tclsh scripts/datasheet.tcl --macro $(SIGNOFF_RUN) --ladder $(LADDER_RUN) --mc $(DATASHEET)/mc \
+		--psrr $(DATASHEET)/psrr --glitch $(DATASHEET)/glitch --twotone $(DATASHEET)/twotone --doc doc/datasheet.md

@@ -6,7 +6,7 @@ plan. They worked each case by hand or with nodal models. The table keeps every 
 with the fix taken and the run that now covers it. A second reading of the plan added W1. The first
 cut on transistors was then read with its netlists, benches and waveforms (C1 to C6), the plan's
 drawn core and CI time were reviewed again (D1 to D5), and each block's shortest benches were run
-at crossed corners of the specified ranges (X1). Status is taken from the sign-off runs quoted in
+at crossed corners of the specified ranges (X1). The model's runs added M1 and M2. Status is taken from the sign-off runs quoted in
 the README unless a row names another run.
 
 .. list-table::
@@ -172,8 +172,9 @@ the README unless a row names another run.
      - A fault reruns its row at every corner, so a fault aimed at a long row costs as much as
        that row.
      - minor
-     - bias_pd_high aims at bandwidth, startup_sense_gate at bias_startup and ladder_unit_length
-       at ladder_leg_weight (tt only). None aims at mc, tb or a full sweep.
+     - bias_pd_high aims at bandwidth, startup_sense_gate at bias_startup, miller_cap_length at
+       stability_pm (one AC run a corner), seq_single_sync at seq_bench (Icarus) and
+       ladder_unit_length at ladder_leg_weight (tt only). None aims at mc, tb or a full sweep.
      - the CI wall time
      - met
    * - D4
@@ -201,3 +202,22 @@ the README unless a row names another run.
        stage1 window, for example a class-AB output, is the candidate cure.
      - ``make crossed`` (doc/crossed_corners.md), opamp_a0_low and opamp_a0_high
      - open, listed in signoff/pending
+   * - M1
+     - The model holds the op-amp's DC curve and one pole. Its two-tone IM3 at tt is -108.3 dBc,
+       while the same stimulus on transistors (twotone bench, extracted ladder) gives -93.7 dBc,
+       and thd gives a second harmonic of -66.6 dBc at 1 MHz that the model lacks.
+     - minor
+     - None. Both figures are far below the stretch limit of -60 dBc. The datasheet quotes the
+       transistor figure beside the model's and says which distortion the model leaves out.
+     - im3 (model) at every corner, twotone at tt (``make datasheet``)
+     - recorded
+   * - M2
+     - The model's agreement row compares the DC output only. The wake-up time constant, the
+       gain-bandwidth and the clamp are extracted or fixed, but no run compares them with the
+       transistors, so a wrong dynamic parameter would pass.
+     - minor
+     - None yet. The datasheet states what is compared. The planted fault miller_cap_length moves
+       f_gbw from about 50 MHz to about 330 MHz at tt and is caught by stability_pm on the
+       transistors, not by the model.
+     - model_agreement at tt, ss_cold and ss_hot
+     - recorded, stated in the datasheet

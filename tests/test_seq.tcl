@@ -1,0 +1,197 @@
+# Tests of the sequencer bench and flow scripts
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases seq]
+set base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set work [file join $base test_seq.[pid]]
+file delete -force $work
+file mkdir $work
+unset -nocomplain env(SIGNOFF_DIR)
+
+set passed 0
+set failed 0
+
+proc report {name problems} {
+    global passed failed
+    if {[llength $problems] == 0} {
+        puts "ok    $name"
+        incr passed
+    } else {
+        puts "FAIL  $name: [join $problems {; }]"
+        incr failed
+    }
+}
+
+# Load each script's procedures in an interpreter of its own
+interp create simulation
+simulation eval [list set argv0 {}]
+simulation eval [list source [file join $root benches seq seq_sim.tcl]]
+interp create flow
+flow eval [list set argv0 {}]
+flow eval [list source [file join $root flow run.tcl]]
+
+proc case_text {name} {
+    global cases
+    set channel [open [file join $cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Expect a procedure to return a value
+proc expect {name interpreter command expected} {
+    set problems {}
+    if {[catch {$interpreter eval $command} result]} {
+        lappend problems "error: $result"
+    } elseif {$result != $expected} {
+        lappend problems "got $result, expected $expected"
+    }
+    report $name $problems
+}
+
+# Expect a procedure to raise an error
+proc refuse {name interpreter command} {
+    set problems {}
+    if {![catch {$interpreter eval $command} result]} {
+        lappend problems "returned $result"
+    }
+    report "$name ($result)" $problems
+}
+
+# Run a script as signoff does, keeping figures and status
+# Variables are put back one by one, because unsetting the whole env array
+# cuts its link to the environment of later child processes.
+proc run_script {directory script {environment {}}} {
+    global env work
+    set saved {}
+    foreach {name value} $environment {
+        if {[info exists env($name)]} {
+            lappend saved $name $env($name)
+        }
+        set env($name) $value
+    }
+    set status [catch {exec tclsh [file join $directory $script] 2> [file join $work stderr.txt]} output]
+    foreach {name value} $environment {
+        unset env($name)
+    }
+    foreach {name value} $saved {
+        set env($name) $value
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [dict create status $status figures $figures]
+}
+
+# Copy the sequencer's sources into a scratch root
+proc scratch {name} {
+    global root work
+    set copy [file join $work $name]
+    file mkdir [file join $copy rtl] [file join $copy benches]
+    file copy [file join $root rtl fl_seq.sv] [file join $copy rtl]
+    file copy [file join $root benches seq] [file join $copy benches]
+    return $copy
+}
+
+# Read the count that closes a bench
+expect "count of a bench with mismatches" simulation [list read_count [case_text bench_three.log] failures] 3
+refuse "count line missing" simulation [list read_count [case_text bench_missing.log] failures]
+refuse "count line not last" simulation [list read_count [case_text bench_not_last.log] failures]
+refuse "count line garbled" simulation [list read_count [case_text bench_garbled.log] failures]
+refuse "count line twice" simulation [list read_count [case_text bench_twice.log] failures]
+refuse "other count asked" simulation [list read_count [case_text bench_three.log] unknown_outputs]
+
+# Read the worst slack of one check
+expect "setup slack" flow [list worst_slack [case_text sta_setup.log] max] 18.3401
+expect "negative hold slack" flow [list worst_slack [case_text sta_hold_negative.log] min] -0.0420
+refuse "hold asked of a setup report" flow [list worst_slack [case_text sta_setup.log] min]
+refuse "setup asked of a hold report" flow [list worst_slack [case_text sta_hold_negative.log] max]
+refuse "infinite slack" flow [list worst_slack [case_text sta_unconstrained.log] max]
+refuse "empty report" flow [list worst_slack "" max]
+
+# Count the router's violations
+expect "three violations" flow [list route_violations [file join $cases drc_three.rpt] [file join $cases route_three.log]] 3
+expect "none left after an iteration" flow [list route_violations [file join $cases drc_empty.rpt] [file join $cases route_clean.log]] 0
+refuse "report and log disagree" flow [list route_violations [file join $cases drc_empty.rpt] [file join $cases route_three.log]]
+refuse "listed against a clean log" flow [list route_violations [file join $cases drc_three.rpt] [file join $cases route_clean.log]]
+refuse "garbled report" flow [list route_violations [file join $cases drc_garbled.rpt] [file join $cases route_three.log]]
+refuse "router log cut short" flow [list route_violations [file join $cases drc_empty.rpt] [file join $cases route_cut.log]]
+refuse "missing report" flow [list route_violations [file join $cases absent.rpt] [file join $cases route_clean.log]]
+
+# Run the bench on the design as it stands
+set result [run_script [file join $root benches seq] seq_sim.tcl [list SIGNOFF_DIR [file join $work clean]]]
+set problems {}
+if {[dict get $result status]} {
+    lappend problems "exit non-zero"
+}
+foreach name {failures unknown_outputs} {
+    if {![dict exists $result figures $name] || [dict get $result figures $name] != 0} {
+        lappend problems "$name [expr {[dict exists $result figures $name] ? [dict get $result figures $name] : {missing}}]"
+    }
+}
+report "clean design gives no failures" $problems
+
+# Run it on the planted fault
+set copy [scratch fault]
+set problems {}
+if {[catch {exec patch -d $copy -p1 -s < [file join $root tests faults seq_single_sync.patch]} message]} {
+    lappend problems "patch: $message"
+} else {
+    set result [run_script [file join $copy benches seq] seq_sim.tcl [list SIGNOFF_DIR [file join $copy out]]]
+    if {[dict get $result status]} {
+        lappend problems "exit non-zero"
+    }
+    if {![dict exists $result figures failures] || [dict get $result figures failures] <= 0} {
+        lappend problems "failures [dict get $result figures]"
+    }
+}
+report "planted fault gives failures" $problems
+
+# Run the reset test on a synchroniser with no reset
+set copy [scratch noreset]
+set problems {}
+if {[catch {exec patch -d $copy -p1 -s < [file join $cases sync_no_reset.patch]} message]} {
+    lappend problems "patch: $message"
+} else {
+    set result [run_script [file join $copy benches seq] seq_sim.tcl [list SIGNOFF_DIR [file join $copy out]]]
+    if {![dict exists $result figures unknown_outputs] || [dict get $result figures unknown_outputs] <= 0} {
+        lappend problems "figures [dict get $result figures]"
+    }
+}
+report "synchroniser with no reset gives unknown outputs" $problems
+
+# Break the design so that it cannot compile
+set copy [scratch broken]
+set channel [open [file join $copy rtl fl_seq.sv] a]
+puts $channel "module broken ("
+close $channel
+set result [run_script [file join $copy benches seq] seq_sim.tcl [list SIGNOFF_DIR [file join $copy out]]]
+set problems {}
+if {![dict get $result status]} {
+    lappend problems "exit status 0"
+}
+if {[dict get $result figures] ne {failures 999 unknown_outputs 999}} {
+    lappend problems "figures [dict get $result figures]"
+}
+report "design that does not compile fails" $problems
+
+# Point the flow at a folder without the flow
+file mkdir [file join $work noflow]
+set result [run_script [file join $root flow] run.tcl \
+    [list FLOW_HOME [file join $work noflow] SIGNOFF_DIR [file join $work flow]]]
+set problems {}
+if {![dict get $result status]} {
+    lappend problems "exit status 0"
+}
+if {[dict get $result figures] ne {setup_slack_ns -999 hold_slack_ns -999 drc_violations 999}} {
+    lappend problems "figures [dict get $result figures]"
+}
+report "flow that cannot run fails" $problems
+
+cd $base
+file delete -force $work
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

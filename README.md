@@ -102,12 +102,15 @@ After PD falls, the outputs are released WAKE + 1 to WAKE + 2 clock periods late
 
 ## Commands
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus co-simulation, Icarus Verilog, tclsh 8.6, KLayout with its Python module, Magic, Netgen and `signoff`, the sign-off tool of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus co-simulation, Icarus Verilog, OpenVAF, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, tclsh 8.6, KLayout with its Python module, Magic, Netgen and `signoff`, the sign-off tool of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 - `make tb` runs the whole macro with its sequencer at the typical corner: wake-up, a 1 MHz tone and all 256 codes at both DC inputs.
 - `make test` builds the sequencer and the layout, runs the project's own tests, then `signoff run` on signoff/fl_ladder.toml and signoff/fulcrum_ladder.toml, and prints signoff/pending. CI runs `.ci/run`, which calls it.
 - `make mc CORNER=ss VDD=1.08 T=85` runs 40 fixed-seed mismatch samples of the code sweep and prints INL, DNL and relative bits for each, and the yield. `CORNER` is tt, ss or ff (or a named corner), and VDD and T must lie in the specified range.
 - `make layout` writes build/gds/fl_ladder.gds and prints the leg wiring. `make drc` and `make lvs` run signoff's checks of it, `make pex` writes its extracted netlist with `signoff extract`, and `make layout-png` redraws doc/fl_ladder.png.
+- `make model CORNER=ss_cold` runs the model's two command benches at one corner. Each simulates the ladder core with its switches, the op-amp's open-loop bench and the whole macro's wake-up, fits the model's parameters, compiles model/fl_model.va with OpenVAF and then runs it. model compares its DC output with the transistors' over all 256 codes, and im3 drives it with two tones. The model and its parameters are described in the datasheet.
+- `make seq` runs the sequencer's self-checking testbench and its reset test in Icarus. `make flow` takes rtl/fl_seq.sv through the stock OpenROAD flow for ihp-sg13g2 into build/flow and times the routed block at the slow and fast Liberty corners with a 5% derate.
+- `make datasheet`, after `make test` or `make signoff`, runs the psrr, glitch and twotone benches and 40 mismatch samples at tt and ff_hot with signoff sim into build/datasheet/, draws doc/*.png with gnuplot (the Debian package gnuplot-nox, which CI does not need) and writes the generated sections of doc/datasheet.md from those runs and the sign-off runs.
 - `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit, which the op-amp's gain budget does at three of those corners.
 
-Benches are plain ngspice decks in benches/, the leaf blocks are in ip/ (fl_analog.sp joins them), the layout script is in layout/ and the sequencer is rtl/fl_seq.sv. The design review is in doc/design_review.rst and the failures met during design, with their causes and fixes, are in doc/failures/.
+Benches are plain ngspice decks in benches/, the leaf blocks are in ip/ (fl_analog.sp joins them), the layout script is in layout/, the sequencer is rtl/fl_seq.sv with its testbenches in benches/seq/ and its flow in flow/, and the model is in model/. The datasheet, doc/datasheet.md, is the user guide of the macro. The design review is in doc/design_review.rst and the failures met during design, with their causes and fixes, are in doc/failures/.

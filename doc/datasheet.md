@@ -1,0 +1,199 @@
+# fulcrum-ladder datasheet
+
+fulcrum-ladder is an 8-bit multiplying DAC that you use as a transmit attenuator, linear in code, in the baseband of a sub-GHz radio ahead of its upconversion mixer. It is a hard macro on IHP SG13G2 and runs from one 1.2 V supply. An R-2R ladder of rppd resistors takes your baseband input, NMOS switches steer each leg into the virtual ground of an op-amp or into the common level, and the op-amp's matched feedback resistor turns the summed current back into a voltage. The output is inverted about VCM:
+
+    VOUT = VCM - (VIN - VCM) x CODE / 256
+
+A small sequencer powers the analog blocks down and wakes them up in a set number of clock periods. Once awake, the macro needs no clock.
+
+## Pins
+
+| pin | direction | range | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | one supply for the analog blocks and the sequencer |
+| VIN | in | 0.35 V +/- 0.2 V | baseband input |
+| VCM | in | 0.35 V | common level of input and output, from a source of 10 ohm or less |
+| VOUT | out | 0.15 to 0.55 V | output, for a load of up to 2 pF parallel to 10 kohm returned to VCM |
+| CODE[7:0] | in | logic | gain setting, CODE / 256 |
+| PD | in | logic, asynchronous | 1 powers the macro down and clamps VOUT to VCM |
+| CLK | in | 10 MHz | counts the wake-up, needed only while waking |
+| WAKE[3:0] | in | 3 to 15 | clock periods from PD falling to release |
+
+## Normal operation
+
+While PD is high, the bias, the op-amp and the switch drivers are off, every leg is steered to VCM and VOUT is clamped to VCM. The macro then draws only leakage.
+
+To wake the macro, set WAKE, run CLK at 10 MHz and take PD low. A two-flop synchroniser passes the fall of PD to a counter that counts WAKE clock periods, and the sequencer then releases the clamp and applies CODE. Release comes WAKE + 1 to WAKE + 2 clock periods after PD falls, depending on the phase of PD against CLK. Hold WAKE steady from PD falling until release. If PD rises during the count, the macro powers down again and the next fall starts a new count.
+
+Once awake, CODE goes to the switch drivers through logic alone, so a change of CODE needs no clock edge. You can stop CLK as soon as the macro is awake, and you should, because clock activity on VDD reaches VOUT (see Supply rejection).
+
+### WAKE range
+
+WAKE must lie from 3 to 15.
+
+- At 3, the bias and the op-amp have settled at release at every corner. The func testbench runs the whole macro at WAKE = 3 and checks the major-carry codes at every corner.
+- At 15, release comes at most 1.7 us after PD falls, which leaves the op-amp time to settle VOUT within 1 LSB of its final value inside the specification's 2 us. The wake testbench runs at WAKE = 15 at every corner (wake_time in the results table).
+
+### Timing of PD and CLK
+
+PD is asynchronous. It may fall at any phase of CLK, and the synchroniser absorbs the uncertainty as the one period of spread in the release time. CLK must run at 10 MHz from PD falling until release. Before PD falls and after release, CLK may stop in either state.
+
+## Input and load conditions
+
+Drive VCM at 0.35 V from 10 ohm or less. VCM carries up to 10 uA of current from the legs that are steered off and up to 20 uA of load current returned from VOUT, and its source impedance appears in series with both.
+
+VIN sees the ladder's input resistance of 20 kohm. The source resistance of VIN therefore scales the gain by 20 kohm / (20 kohm + Rsource). Every figure in this datasheet is taken with a 200 ohm source, which makes the full-scale gain 255/256 x 20/20.2 (-0.12 dB).
+
+Load VOUT with at most 2 pF in parallel with 10 kohm, returned to VCM. VOUT must stay from 0.15 to 0.55 V, which VIN = 0.35 V +/- 0.2 V keeps it within at every code.
+
+In every testbench, CODE, PD and WAKE are driven through 1 kohm with 0.5 ns edges, and VDD is ideal.
+
+## Results
+
+The table gives every row of the specification and of the project's own checks at each corner where it is run. The ladder core is drawn and every testbench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
+
+<!-- datasheet results: written by scripts/datasheet.tcl; do not edit -->
+Not written yet: `make datasheet` writes this table after a sign-off run.
+<!-- end of results -->
+
+## Relative accuracy
+
+The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its largest endpoint INL in LSB over the 256 codes, taken on the swing between VIN = VCM + 0.2 V and VCM - 0.2 V. A sample with 0.25 LSB of INL has 10 relative bits. Each row names the run it comes from. `make datasheet` takes the ss corners from the mismatch samples of the sign-off run and runs 40 samples of its own at tt and ff_hot.
+
+<!-- datasheet bits: written by scripts/datasheet.tcl; do not edit -->
+| corner | worst (bits) | median (bits) | samples | run | netlist |
+|---|---|---|---|---|---|
+| tt | 10.46 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt --samples 40 -j 3 --out build/dswork/mc_tt`, finished 2026-12-20 07:59 UTC | extracted ladder, other blocks schematic |
+| ss_cold | 10.35 | 10.90 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner ss_cold,ss_hot --samples 40 -j 3 --out build/dswork/mc_ss`, finished 2026-12-20 08:10 UTC | extracted ladder, other blocks schematic |
+| ss_hot | 10.28 | 10.85 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner ss_cold,ss_hot --samples 40 -j 3 --out build/dswork/mc_ss`, finished 2026-12-20 08:10 UTC | extracted ladder, other blocks schematic |
+| ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner ff_hot --samples 40 -j 3 --out build/dswork/mc_ff_hot`, finished 2026-12-20 08:03 UTC | extracted ladder, other blocks schematic |
+<!-- end of bits -->
+
+## Supply rejection
+
+The psrr testbench applies a small signal to VDD (to the supplies of all blocks together) with the code static, PD low, the clamp off and VIN at VCM through 200 ohm. The table gives the gain from VDD to VOUT. At full scale the ripple reaches VOUT mainly through the driver supply, because the gate capacitance of every switch that is on couples it into the op-amp's virtual ground, and the feedback resistor turns that current into output. The gain from VDD therefore grows with code and is worst at full scale.
+
+The sequencer's clock activity on VDD takes the same path. Stop CLK once the macro is awake, and keep VDD quiet while you transmit.
+
+<!-- datasheet psrr: written by scripts/datasheet.tcl; do not edit -->
+Run: `signoff sim signoff/fulcrum_ladder.toml psrr --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/dswork/psrr`, finished 2026-12-20 08:03 UTC. Netlist: extracted ladder, other blocks schematic.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| code 0, 100 kHz | dB | -79.2 | -80.3 | -79.9 | -71.7 |
+| code 0, 1 MHz | dB | -63.5 | -61.2 | -60.3 | -61.9 |
+| code 255, 100 kHz | dB | -41.1 | -40.8 | -40.8 | -40.5 |
+| code 255, 1 MHz | dB | -21.1 | -20.8 | -20.8 | -21.4 |
+<!-- end of psrr -->
+
+## Code-change glitch
+
+The glitch testbench holds VIN at VCM - 0.2 V and steps CODE across the major carry, from 128 to 127 and, 1.5 us later, from 127 to 128, with all eight pins through 1 kohm and 0.5 ns edges. The impulse of a step is the integral of |VOUT - Vsettled| over 1 us from the code edge, where Vsettled is the mean of VOUT over the last 100 ns of that window. The peak is the largest |VOUT - Vsettled| in the same window. The settled step is the change of VOUT across the code step, whose ideal value is 0.77 mV.
+
+When the seven lower switches on the IOUT side turn on together, their gate charge goes into the virtual ground and is integrated on the feedback capacitor, so the step from 128 to 127 throws the larger glitch. If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
+
+<!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
+Run: `signoff sim signoff/fulcrum_ladder.toml glitch --corner tt,ss_cold -j 3 --out build/dswork/glitch`, finished 2026-12-20 08:04 UTC. Netlist: extracted ladder, other blocks schematic.
+
+| figure | unit | tt | ss_cold |
+|---|---|---|---|
+| impulse, 128 to 127 | nV s | 6.01 | 4.25 |
+| impulse, 127 to 128 | nV s | 0.84 | 1.07 |
+| peak, 128 to 127 | mV | 205.3 | 138.1 |
+| peak, 127 to 128 | mV | 44.7 | 48.9 |
+| settled step, 128 to 127 | mV | -0.701 | -0.647 |
+| settled step, 127 to 128 | mV | 0.701 | 0.647 |
+<!-- end of glitch -->
+
+## Two-tone intermodulation
+
+The im3 row of the specification drives the model with two tones of 0.2 Vpp each at 0.9 and 1.1 MHz at full-scale code, and takes the larger third-order product (0.7 or 1.3 MHz) against the larger tone over a coherent 10 us record. The twotone testbench runs the same stimulus on transistors at tt. Both are far below the stretch limit of -60 dBc. The model gives the lower figure, because it holds only the op-amp's DC transfer curve and one pole, and so leaves out distortion that rises with frequency. At tt the thd testbench gives a second harmonic of -66.6 dBc at 1 MHz, which the model does not reproduce. Use the transistor figure where the margin matters.
+
+<!-- datasheet im3: written by scripts/datasheet.tcl; do not edit -->
+<!-- end of im3 -->
+
+## Output offset
+
+The op-amp's offset appears at VOUT multiplied by the noise gain of the loop, which moves from about 1 at code 0 to about 2.3 at full scale. Under mismatch the output offset therefore changes with code. The INL of the specification is taken on the swing, where this cancels, but your mixer sees it as a code-dependent carrier leak. The table gives the span of the mid level (VOUT at VCM + 0.2 V and at VCM - 0.2 V, averaged) over the 256 codes for every mismatch sample at both ss corners, and the largest single-ended INL, in LSB of the single-ended step.
+
+<!-- datasheet offset: written by scripts/datasheet.tcl; do not edit -->
+Run: `signoff sim signoff/fulcrum_ladder.toml mc --corner ss_cold,ss_hot --samples 40 -j 3 --out build/dswork/mc_ss`, finished 2026-12-20 08:10 UTC. Netlist: extracted ladder, other blocks schematic.
+
+| corner | samples | smallest (mV) | median (mV) | largest (mV) | largest single-ended INL (LSB) |
+|---|---|---|---|---|---|
+| ss_cold | 40 | 0.02 | 1.69 | 4.46 | 2.56 |
+| ss_hot | 40 | 0.03 | 1.78 | 4.78 | 2.72 |
+<!-- end of offset -->
+
+## Area
+
+The ladder core is drawn, and its area is that of its layout. The other blocks are not drawn yet. For each of them the table gives the sum of its devices' own areas from the schematic (W x L times m for each MOS, where W is the total width of all fingers, and w x l for each rppd resistor and cap_cmim capacitor). That sum leaves out diffusion, spacing, wells and wiring, so it is an estimate from the schematic and not a layout, and the blocks will take more once drawn.
+
+<!-- datasheet area: written by scripts/datasheet.tcl; do not edit -->
+| block | area (um2) | from |
+|---|---|---|
+| fl_ladder | 28562.3 | drawn layout, `signoff run signoff/fl_ladder.toml --only lvs -j 1 --out build/dswork/fl_ladder`, finished 2026-12-20 07:50 UTC |
+| fl_switches | 129.6 | estimate from the schematic (ip/fl_switches.sp), not a layout |
+| fl_drivers | 1.9 | estimate from the schematic (ip/fl_drivers.sp), not a layout |
+| fl_opamp | 1537.1 | estimate from the schematic (ip/fl_opamp.sp), not a layout |
+| fl_bias | 416.0 | estimate from the schematic (ip/fl_bias.sp), not a layout |
+| fl_clamp | 0.5 | estimate from the schematic (ip/fl_clamp.sp), not a layout |
+| all analog blocks | 30647.3 | drawn core plus the estimates, without wiring or the sequencer |
+<!-- end of area -->
+
+## Plots
+
+Each plot names in its title the run that made it and the netlist it ran on (extracted ladder, other blocks schematic).
+
+INL of every mismatch sample against code at ss_cold and ss_hot, from the samples' code sweeps:
+
+![INL at ss_cold](inl_ss_cold.png)
+
+![INL at ss_hot](inl_ss_hot.png)
+
+Spectrum of a full-scale 1 MHz tone at code 255 and tt, from a DFT over the last four periods of the thd testbench's record:
+
+![Spectrum at tt](thd_tt.png)
+
+Wake-up at WAKE = 15 and every corner, with the 2 us limit and the 1 LSB band:
+
+![Wake-up](wake.png)
+
+The drawn ladder core (its layout, build/gds/fl_ladder.gds from `make layout`, drawn by `make layout-png`), 26 rppd units and 2 dummies in one row with the feedback capacitor above:
+
+![Ladder core](fl_ladder.png)
+
+## Model
+
+model/fl_model.va is a Verilog-A model of the analog blocks for system simulation. It has no events, so OpenVAF compiles it and ngspice runs it through OSDI. Its pins are those of the analog core: VIN, VCM, VOUT, D[7:0], CLAMP, PD, VDD and VSS. D[7:0] and CLAMP are the sequencer's outputs, so in your simulation the sequencer (or your own logic) drives them.
+
+The model contains these parts:
+
+- The ladder as a nodal R-2R network. Seven series arms of r_arm join the legs, each leg is a conductance g_leg0 to g_leg7 that includes its switch, and the terminator is g_term. A leg is steered to the virtual ground when its D input is above VDD / 2 and to VCM otherwise, with a smooth step 20 mV wide.
+- The feedback resistor r_fb with c_fb across it, and c_iout on the virtual ground.
+- The op-amp as an integrator with gain-bandwidth f_gbw that settles where its input difference equals a fourth-order polynomial of its output (vid0 to vid4, about v_mid = 0.35 V). This polynomial is the op-amp's DC transfer curve with its load, so it carries the finite gain, the systematic offset and the curvature at the swing ends. The output follows the integrator through g_out.
+- A wake state that rises with the time constant tau_wake after PD falls and scales the op-amp's drive, and the clamp, 1 kohm from VOUT to VCM while CLAMP is high.
+
+| parameter | meaning | taken from |
+|---|---|---|
+| r_arm, g_leg0 to g_leg7, g_term | ladder arms and legs with their switches | the ladder core with its switches, ends held at 0.35 V, fitted to the eight leg currents and the input current |
+| r_fb, c_fb, c_iout | feedback resistor, its capacitor, virtual-ground capacitance | the same run, driving VOUT at DC and at 1 MHz |
+| vid0 to vid4, f_gbw | op-amp DC curve and gain-bandwidth | the openloop testbench, nine output levels from 0.15 to 0.55 V |
+| tau_wake | wake-up time constant | the whole macro from PD falling, 63% of the op-amp's final supply current |
+| r_clamp, v_width, g_out | clamp resistance, logic step width, output conductance | fixed values in the model, not extracted |
+
+`make model CORNER=ss_cold` runs the block simulations at that corner, fits the parameters, compiles the model and compares it with the transistors. The parameters of the corner are then in build/model/spec/model/ss_cold/model/card.inc as a `.model fl_model_corner fl_model` card. Include that card, load the compiled model with `pre_osdi fl_model.osdi` and instantiate it with an N line, as model/sweep.sp does.
+
+The model_agreement row in the results table is the largest difference between the model's output and the transistors' over all 256 codes at both DC input levels, in LSB, at tt, ss_cold and ss_hot. The transistor side is the mismatch testbench's code sweep without mismatch. Only the DC output is compared. The wake-up time constant, the dynamics and the clamp are not compared with the transistors, and the model has no supply current, noise, supply rejection or code-change glitch.
+
+## Sequencer
+
+rtl/fl_seq.sv is the wake sequencer, written in SystemVerilog. PD resets it asynchronously, holds CLAMP high and D at 0. After PD falls a two-flop synchroniser releases a 4-bit counter that is loaded from WAKE and counts down on CLK, and at zero CLAMP falls and D follows CODE through gates alone.
+
+The sequencer is checked in three ways, each a row of the results table:
+
+- seq_bench runs a self-checking testbench in Icarus around a behavioural model of the analog side. It covers release at WAKE + 1 to WAKE + 2 clock periods after PD falls at both phases of PD against CLK, WAKE from 0 to 15, PD raised during the count, CODE held back until release and passed without a clock afterwards, and the clamp throughout power-down.
+- seq_reset starts the sequencer with unknown inputs and counts every output bit that is still unknown once PD is high.
+- seq_setup_slack, seq_hold_slack and seq_route_violations come from the stock OpenROAD flow for ihp-sg13g2 (`make flow`). The routed block is timed at the slow Liberty corner (1.08 V, 125 C) for setup and the fast corner (1.32 V, -40 C) for hold, with a 5% derate on cells and wires and parasitics extracted from the routed layout. The die is 76 um x 76 um.
+
+PD is timed as a bound of 20 ns on its reach in place of recovery and removal checks, because its fall may come at any phase of CLK and the synchroniser absorbs it. Paths from CODE to D and every output are bounded at 20 ns, because no clock samples them and the analog side takes about 100 ns to settle after a code change (see Code-change glitch).
