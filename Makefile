@@ -109,7 +109,7 @@ flow:
 DATASHEET := build/datasheet
 DATASHEET_JOBS ?= 3
 DATASHEET_RUNS := "psrr psrr --corner tt,ss_cold,ss_hot,ff_hot" "glitch glitch --corner tt,ss_cold" \
-	"twotone twotone --corner tt" \
+	"twotone twotone --corner tt,ss_cold,ss_hot,ff_hot" \
 	"mc mc --corner tt,ff_hot --samples $(SAMPLES)"
 SIGNOFF_RUN := build/signoff/fulcrum_ladder
 LADDER_RUN := build/signoff/fl_ladder

@@ -203,13 +203,14 @@ the README unless a row names another run.
      - ``make crossed`` (doc/crossed_corners.md), opamp_a0_low and opamp_a0_high
      - open, listed in signoff/pending
    * - M1
-     - The model holds the op-amp's DC curve and one pole. Its two-tone IM3 at tt is -108.3 dBc,
-       while the same stimulus on transistors (twotone bench, extracted ladder) gives -93.7 dBc,
-       and thd gives a second harmonic of -66.6 dBc at 1 MHz that the model lacks.
+     - The model holds the op-amp's DC curve and one pole. Its two-tone IM3 is 7 to 15 dB below
+       that of the same stimulus on transistors (twotone bench, extracted ladder) at every corner,
+       -108.3 against -93.7 dBc at tt and -94.4 against -87.4 dBc at ff_hot, and thd gives a
+       second harmonic of -66.6 dBc at 1 MHz at tt that the model lacks.
      - minor
      - None. Both figures are far below the stretch limit of -60 dBc. The datasheet quotes the
        transistor figure beside the model's and says which distortion the model leaves out.
-     - im3 (model) at every corner, twotone at tt (``make datasheet``)
+     - im3 (model) and twotone (transistors) at every corner (``make datasheet``)
      - recorded
    * - M2
      - The model's agreement row compares the DC output only. The wake-up time constant, the

@@ -90,6 +90,13 @@ proc extracted_ladder {run bench} {
     return 0
 }
 
+# benches that simulate no transistor netlist of their own, or compare a model with one
+set bench_netlists [dict create \
+    model "model against transistors, extracted ladder, other blocks schematic" \
+    im3 "model, from block runs on the extracted ladder and schematic blocks" \
+    seq_sim "RTL in Icarus" \
+    seq_flow "routed layout of the stock OpenROAD flow"]
+
 set specification [read_rows signoff/fulcrum_ladder.limits.toml $run]
 set own [concat [read_rows signoff/fulcrum_ladder.toml $run] [read_rows signoff/fl_ladder.toml $ladder_run]]
 set values [dict create $run [read_values $run] $ladder_run [read_values $ladder_run]]
@@ -140,7 +147,9 @@ proc table_lines {rows} {
         if {$measured > 0} {
             set netlist [dict get $found $row netlist]
             set bench [lindex [split [dict get $limit figure] .] 0]
-            if {[extracted_ladder $run $bench]} {
+            if {[dict exists $::bench_netlists $bench]} {
+                set netlist [dict get $::bench_netlists $bench]
+            } elseif {[extracted_ladder $run $bench]} {
                 set netlist "extracted ladder, other blocks schematic"
             }
         }

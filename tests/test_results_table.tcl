@@ -59,6 +59,8 @@ bandwidth,ss_hot,3.9,MHz,schematic
 bias_startup_mismatch,ss_cold sample 1,0.99,ratio,schematic
 bias_startup_mismatch,ss_cold sample 2,0.95,ratio,schematic
 bias_startup_mismatch,ss_cold sample 3,0.97,ratio,schematic
+seq_bench,tt,0,count,schematic
+im3_two_tone,tt,-108.3,dBc,schematic
 }
 set ladder {ladder_inl,ss_cold sample 1,0.1,LSB,layout
 ladder_inl,ss_cold sample 2,0.3,LSB,layout
@@ -77,6 +79,10 @@ check "a bandwidth under its limit is a miss" [expr {[lindex $row end] eq "misse
 check "a bench that held the extracted ladder says so" [expr {[lindex $row end-1] eq "extracted ladder, other blocks schematic"}]
 set row [cells $text bias_startup_mismatch]
 check "a bench without the ladder keeps signoff's label" [expr {[lindex $row end-1] eq "schematic"}]
+set row [cells $text seq_bench]
+check "a logic bench is labelled RTL" [expr {[lindex $row end-1] eq "RTL in Icarus" && [lindex $row end] eq "met"}]
+set row [cells $text im3_two_tone]
+check "a model bench is labelled model" [expr {[string match "model, *" [lindex $row end-1]] && [lindex $row end] eq "met (stretch)"}]
 set row [cells $text model_agreement]
 check "a row with no value is pending" [expr {[lindex $row end] eq "not built, pending"}]
 check "worst mismatch INL of the samples" [string match "*| ss_cold | 0.400 | 0.300 |*" $text]

@@ -19,10 +19,10 @@ Its main figure is linearity at low supply: at least 38 of 40 mismatch samples k
 
 ## Results
 
-Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
+Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on. model_agreement compares the Verilog-A model with the transistors, im3_two_tone runs the model alone, and the seq rows come from the sequencer's RTL and its routed layout. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds supply rejection, the code-change glitch, the output offset over mismatch, relative bits and area.
 
 <!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 06:31 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 08:30 UTC.
 
 Rows of the specification:
 
@@ -35,19 +35,19 @@ Rows of the specification:
 | wake_time | <= 2 | us | 1.801 | 1.806 | 1.82 | 1.825 | extracted ladder, other blocks schematic | met |
 | pd_current | <= 1 | uA |  |  |  | 0.1207 | extracted ladder, other blocks schematic | met |
 | active_current | <= 0.4 | mA | 0.2413 |  |  |  | extracted ladder, other blocks schematic | met |
-| im3_two_tone | <= -60 | dBc |  |  |  |  |  | not built, pending (stretch) |
+| im3_two_tone | <= -60 | dBc | -108.3 | -111.6 | -100.9 | -94.41 | model, from block runs on the extracted ladder and schematic blocks | met (stretch) |
 | output_noise | <= 100 | uVrms | 58.58 | 52.03 | 67.14 | 63.26 | extracted ladder, other blocks schematic | met (stretch) |
 | function_tt | <= 0.75 | LSB | 0.08999 |  |  |  | extracted ladder, other blocks schematic | met |
 | function | <= 0.75 | LSB | 0.06707 | 0.07841 | 0.0734 | 0.03228 | extracted ladder, other blocks schematic | met |
 | stability_pm | >= 45 | degrees | 69.61 | 75.75 | 72.07 | 62.55 | extracted ladder, other blocks schematic | met |
 | stability_gm | >= 10 | dB | 30.29 | 27.32 | 31.39 | 32.52 | extracted ladder, other blocks schematic | met |
 | bias_startup | >= 0.9 | ratio | 1 | 1 | 1 | 1 | schematic | met |
-| model_agreement | <= 0.5 | LSB |  |  |  |  |  | not built, pending |
-| seq_bench | <= 0 | count |  |  |  |  |  | not built, pending |
-| seq_reset | <= 0 | count |  |  |  |  |  | not built, pending |
-| seq_setup_slack | >= 0 | ns |  |  |  |  |  | not built, pending |
-| seq_hold_slack | >= 0 | ns |  |  |  |  |  | not built, pending |
-| seq_route_violations | <= 0 | count |  |  |  |  |  | not built, pending |
+| model_agreement | <= 0.5 | LSB | 0.04994 | 0.003981 | 0.008191 |  | model against transistors, extracted ladder, other blocks schematic | met |
+| seq_bench | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
+| seq_reset | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
+| seq_setup_slack | >= 0 | ns | 18.34 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_hold_slack | >= 0 | ns | 0.1662 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_route_violations | <= 0 | count | 0 |  |  |  | routed layout of the stock OpenROAD flow | met |
 
 Rows of the project's own (the drawn core's configuration, the start-up mismatch run and the design plan's budgets):
 

@@ -53,7 +53,53 @@ In every testbench, CODE, PD and WAKE are driven through 1 kohm with 0.5 ns edge
 The table gives every row of the specification and of the project's own checks at each corner where it is run. The ladder core is drawn and every testbench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
 
 <!-- datasheet results: written by scripts/datasheet.tcl; do not edit -->
-Not written yet: `make datasheet` writes this table after a sign-off run.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 08:30 UTC.
+
+Rows of the specification:
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| linearity_yield | >= 0.95 | share of samples |  | 1 | 1 |  | extracted ladder, other blocks schematic | met |
+| feedthrough_code0 | <= -54 | dBc | -66.01 | -66.75 | -66.93 | -65.22 | extracted ladder, other blocks schematic | met |
+| bandwidth | >= 4 | MHz | 12.74 | 11.14 | 10.2 | 14.97 | extracted ladder, other blocks schematic | met |
+| thd_1mhz | <= -46 | dBc | -66.52 | -68.44 | -63.02 | -65.98 | extracted ladder, other blocks schematic | met |
+| wake_time | <= 2 | us | 1.801 | 1.806 | 1.82 | 1.825 | extracted ladder, other blocks schematic | met |
+| pd_current | <= 1 | uA |  |  |  | 0.1207 | extracted ladder, other blocks schematic | met |
+| active_current | <= 0.4 | mA | 0.2413 |  |  |  | extracted ladder, other blocks schematic | met |
+| im3_two_tone | <= -60 | dBc | -108.3 | -111.6 | -100.9 | -94.41 | model, from block runs on the extracted ladder and schematic blocks | met (stretch) |
+| output_noise | <= 100 | uVrms | 58.58 | 52.03 | 67.14 | 63.26 | extracted ladder, other blocks schematic | met (stretch) |
+| function_tt | <= 0.75 | LSB | 0.08999 |  |  |  | extracted ladder, other blocks schematic | met |
+| function | <= 0.75 | LSB | 0.06707 | 0.07841 | 0.0734 | 0.03228 | extracted ladder, other blocks schematic | met |
+| stability_pm | >= 45 | degrees | 69.61 | 75.75 | 72.07 | 62.55 | extracted ladder, other blocks schematic | met |
+| stability_gm | >= 10 | dB | 30.29 | 27.32 | 31.39 | 32.52 | extracted ladder, other blocks schematic | met |
+| bias_startup | >= 0.9 | ratio | 1 | 1 | 1 | 1 | schematic | met |
+| model_agreement | <= 0.5 | LSB | 0.04994 | 0.003981 | 0.008191 |  | model against transistors, extracted ladder, other blocks schematic | met |
+| seq_bench | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
+| seq_reset | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
+| seq_setup_slack | >= 0 | ns | 18.34 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_hold_slack | >= 0 | ns | 0.1662 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_route_violations | <= 0 | count | 0 |  |  |  | routed layout of the stock OpenROAD flow | met |
+
+Rows of the project's own (the drawn core's configuration, the start-up mismatch run and the design plan's budgets):
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| bias_startup_mismatch | >= 0.9 | ratio |  | 1 |  |  | schematic | met |
+| switch_ron | <= 150 | ohm | 73.93 | 101.1 | 136.8 | 69.55 | schematic | met (stretch) |
+| switch_leg_shift | >= -100, <= 100 | ohm | 0.2693 | 20.9 | 54.88 | 2.517 | schematic | met (stretch) |
+| opamp_a0_low | >= 60 | dB | 65.33 | 68.57 | 61.43 | 59.64 | schematic | missed (stretch) |
+| opamp_a0_high | >= 60 | dB | 68.49 | 71.85 | 65.47 | 60.03 | schematic | met (stretch) |
+| opamp_ugb | >= 24 | MHz |  |  | 39.9 |  | schematic | met (stretch) |
+| ladder_inl | <= 0.75 | LSB |  | 0.07849 | 0.1001 |  | extracted ladder, other blocks schematic | met |
+| ladder_dnl | <= 0.5 | LSB |  | 0.1197 | 0.1805 |  | extracted ladder, other blocks schematic | met |
+| ladder_leg_weight | <= 0.05 | percent | 0.005924 |  |  |  | extracted ladder, other blocks schematic | met |
+
+Worst of the 40 mismatch samples at each corner of linearity_yield (extracted ladder, other blocks schematic):
+
+| corner | largest \|INL\| (LSB) | largest \|DNL\| (LSB) |
+|---|---|---|
+| ss_cold | 0.196 | 0.214 |
+| ss_hot | 0.206 | 0.263 |
 <!-- end of results -->
 
 ## Relative accuracy
@@ -63,10 +109,10 @@ The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its la
 <!-- datasheet bits: written by scripts/datasheet.tcl; do not edit -->
 | corner | worst (bits) | median (bits) | samples | run | netlist |
 |---|---|---|---|---|---|
-| tt | 10.46 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt --samples 40 -j 3 --out build/dswork/mc_tt`, finished 2026-12-20 07:59 UTC | extracted ladder, other blocks schematic |
-| ss_cold | 10.35 | 10.90 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner ss_cold,ss_hot --samples 40 -j 3 --out build/dswork/mc_ss`, finished 2026-12-20 08:10 UTC | extracted ladder, other blocks schematic |
-| ss_hot | 10.28 | 10.85 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner ss_cold,ss_hot --samples 40 -j 3 --out build/dswork/mc_ss`, finished 2026-12-20 08:10 UTC | extracted ladder, other blocks schematic |
-| ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner ff_hot --samples 40 -j 3 --out build/dswork/mc_ff_hot`, finished 2026-12-20 08:03 UTC | extracted ladder, other blocks schematic |
+| tt | 10.46 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 08:36 UTC | extracted ladder, other blocks schematic |
+| ss_cold | 10.35 | 10.90 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 08:30 UTC | extracted ladder, other blocks schematic |
+| ss_hot | 10.28 | 10.85 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 08:30 UTC | extracted ladder, other blocks schematic |
+| ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 08:36 UTC | extracted ladder, other blocks schematic |
 <!-- end of bits -->
 
 ## Supply rejection
@@ -76,7 +122,7 @@ The psrr testbench applies a small signal to VDD (to the supplies of all blocks 
 The sequencer's clock activity on VDD takes the same path. Stop CLK once the macro is awake, and keep VDD quiet while you transmit.
 
 <!-- datasheet psrr: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff sim signoff/fulcrum_ladder.toml psrr --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/dswork/psrr`, finished 2026-12-20 08:03 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff sim signoff/fulcrum_ladder.toml psrr --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/psrr`, finished 2026-12-20 08:32 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -93,7 +139,7 @@ The glitch testbench holds VIN at VCM - 0.2 V and steps CODE across the major ca
 When the seven lower switches on the IOUT side turn on together, their gate charge goes into the virtual ground and is integrated on the feedback capacitor, so the step from 128 to 127 throws the larger glitch. If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
 
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff sim signoff/fulcrum_ladder.toml glitch --corner tt,ss_cold -j 3 --out build/dswork/glitch`, finished 2026-12-20 08:04 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff sim signoff/fulcrum_ladder.toml glitch --corner tt,ss_cold -j 8 --out build/datasheet/glitch`, finished 2026-12-20 08:33 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold |
 |---|---|---|---|
@@ -107,9 +153,15 @@ Run: `signoff sim signoff/fulcrum_ladder.toml glitch --corner tt,ss_cold -j 3 --
 
 ## Two-tone intermodulation
 
-The im3 row of the specification drives the model with two tones of 0.2 Vpp each at 0.9 and 1.1 MHz at full-scale code, and takes the larger third-order product (0.7 or 1.3 MHz) against the larger tone over a coherent 10 us record. The twotone testbench runs the same stimulus on transistors at tt. Both are far below the stretch limit of -60 dBc. The model gives the lower figure, because it holds only the op-amp's DC transfer curve and one pole, and so leaves out distortion that rises with frequency. At tt the thd testbench gives a second harmonic of -66.6 dBc at 1 MHz, which the model does not reproduce. Use the transistor figure where the margin matters.
+The im3 row of the specification drives the model with two tones of 0.2 Vpp each at 0.9 and 1.1 MHz at full-scale code, and takes the larger third-order product (0.7 or 1.3 MHz) against the larger tone over a coherent 10 us record. The twotone testbench runs the same stimulus on transistors at every corner. Both are far below the stretch limit of -60 dBc, but the model's figure is the lower one at every corner, because the model holds only the op-amp's DC transfer curve and one pole and so leaves out distortion that rises with frequency. At tt the thd testbench gives a second harmonic of -66.6 dBc at 1 MHz, which the model does not reproduce. Use the transistor figure where the margin matters.
 
 <!-- datasheet im3: written by scripts/datasheet.tcl; do not edit -->
+Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 08:30 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/datasheet/twotone`, finished 2026-12-20 08:37 UTC, extracted ladder, other blocks schematic.
+
+| netlist | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| model | -108.3 dBc | -111.6 dBc | -100.9 dBc | -94.4 dBc |
+| transistors | -93.7 dBc | -99.0 dBc | -87.7 dBc | -87.4 dBc |
 <!-- end of im3 -->
 
 ## Output offset
@@ -117,7 +169,7 @@ The im3 row of the specification drives the model with two tones of 0.2 Vpp each
 The op-amp's offset appears at VOUT multiplied by the noise gain of the loop, which moves from about 1 at code 0 to about 2.3 at full scale. Under mismatch the output offset therefore changes with code. The INL of the specification is taken on the swing, where this cancels, but your mixer sees it as a code-dependent carrier leak. The table gives the span of the mid level (VOUT at VCM + 0.2 V and at VCM - 0.2 V, averaged) over the 256 codes for every mismatch sample at both ss corners, and the largest single-ended INL, in LSB of the single-ended step.
 
 <!-- datasheet offset: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff sim signoff/fulcrum_ladder.toml mc --corner ss_cold,ss_hot --samples 40 -j 3 --out build/dswork/mc_ss`, finished 2026-12-20 08:10 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 08:30 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | corner | samples | smallest (mV) | median (mV) | largest (mV) | largest single-ended INL (LSB) |
 |---|---|---|---|---|---|
@@ -132,7 +184,7 @@ The ladder core is drawn, and its area is that of its layout. The other blocks a
 <!-- datasheet area: written by scripts/datasheet.tcl; do not edit -->
 | block | area (um2) | from |
 |---|---|---|
-| fl_ladder | 28562.3 | drawn layout, `signoff run signoff/fl_ladder.toml --only lvs -j 1 --out build/dswork/fl_ladder`, finished 2026-12-20 07:50 UTC |
+| fl_ladder | 28562.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 08:16 UTC |
 | fl_switches | 129.6 | estimate from the schematic (ip/fl_switches.sp), not a layout |
 | fl_drivers | 1.9 | estimate from the schematic (ip/fl_drivers.sp), not a layout |
 | fl_opamp | 1537.1 | estimate from the schematic (ip/fl_opamp.sp), not a layout |
