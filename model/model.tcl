@@ -358,20 +358,9 @@ proc compile_model {folder} {
     return $target
 }
 
-# Output levels per code from a lin.dat, in code order
+# Output levels of every code from a lin.dat
 proc read_levels {file} {
-    set table [read_columns $file]
-    set codes [column $table code]
-    set high [column $table vout_hi]
-    set low [column $table vout_lo]
-    set levels [dict create]
-    foreach code $codes hi $high lo $low {
-        set code [expr {int(round($code))}]
-        if {$code < 0 || $code > 255 || [dict exists $levels $code]} {
-            fail "$file: code $code is out of range or repeated"
-        }
-        dict set levels $code [list $hi $lo]
-    }
+    set levels [read_sweep $file]
     if {[dict size $levels] != 256} {
         fail "$file holds [dict size $levels] codes, not 256"
     }

@@ -1,10 +1,7 @@
 #!/usr/bin/env tclsh
 # Record of the crossed-corner run
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 2
-}
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 proc usage {} {
     fail "usage: crossed_record.tcl --values CSV --runs DIR --limits TOML... --corners-file TOML\
@@ -40,16 +37,6 @@ if {![string is integer -strict $status]} {
     fail "--status must be an integer, not '$status'"
 }
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Parse the [[TABLE]] entries of a TOML file into a list of dicts
 # Only flat keys with a string, number or boolean value are kept, which is all the
 # spec and corner entries use; any other line inside such an entry is an error.
@@ -58,7 +45,7 @@ proc toml_tables {path table} {
     set inside 0
     set current {}
     set number 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [slurp $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -132,7 +119,7 @@ foreach corner $corners {
 }
 
 # read the values
-set lines [split [string trim [read_file [dict get $options values]]] \n]
+set lines [split [string trim [slurp [dict get $options values]]] \n]
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     fail "[dict get $options values] does not begin with the header of signoff's values"
 }
@@ -217,7 +204,7 @@ puts "$met of $total met, [llength $misses] missed, [llength $absent] without a 
 
 # keep the failure lines of the run's own log
 set log_lines {}
-foreach line [split [read_file [dict get $options log]] \n] {
+foreach line [split [slurp [dict get $options log]] \n] {
     if {[regexp -nocase {error|missed|not measured|no value|timed? ?out} $line]} {
         lappend log_lines [string trim $line]
     }
@@ -234,7 +221,7 @@ set extracted {}
 set extracted_runs 0
 foreach path $cell_files {
     set found 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [slurp $path] \n] {
         if {[regexp {^\* (\S+), extracted by (.+)$} $line -> cell tool]} {
             dict set extracted $cell $tool
             set found 1

@@ -7,26 +7,7 @@ set corners {tt ss_cold ss_hot ff_hot}
 set here [file dirname [file normalize [info script]]]
 set ladder_label "extracted ladder, other blocks schematic"
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 2
-}
-
-proc slurp {path} {
-    if {![file isfile $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $here files.tcl]
 
 # Run folders
 

@@ -6,10 +6,7 @@ lassign $argv folder expected
 set here [file dirname [file normalize [info script]]]
 set linearity [file join $here .. benches measure linearity.tcl]
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 2
-}
+source [file join $here files.tcl]
 
 # find each sample's record, numbered by its folder name
 set records {}

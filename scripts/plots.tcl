@@ -3,29 +3,23 @@
 
 source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches measure columns.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches measure tones.tcl]
 
-# columns.tcl brings its own fail, which exits 1; keep the datasheet's
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 2
-}
+# columns.tcl brings its own fail, which exits 1, so the report scripts' is taken again
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 set lsb 1.5625e-3
 
 # Figures of the curves
 
 # endpoint INL of the swing (vout_hi - vout_lo) at each code, in LSB of its own step
-proc inl_curve {codes high low} {
-    set swing [dict create]
-    foreach code $codes hi $high lo $low {
-        set k [expr {round($code)}]
-        if {abs($code - $k) > 1e-6 || $k < 0 || $k > 255 || [dict exists $swing $k]} {
-            fail "code $code is not a new whole number from 0 to 255"
-        }
-        dict set swing $k [expr {$hi - $lo}]
+proc inl_curve {sweep} {
+    if {[dict size $sweep] != 256} {
+        fail "the sweep holds [dict size $sweep] codes, not 256"
     }
-    if {[dict size $swing] != 256} {
-        fail "the sweep holds [dict size $swing] codes, not 256"
+    set swing [dict create]
+    dict for {k levels} $sweep {
+        dict set swing $k [expr {[lindex $levels 0] - [lindex $levels 1]}]
     }
     set first [dict get $swing 0]
     set step [expr {([dict get $swing 255] - $first) / 255.0}]
@@ -64,21 +58,11 @@ proc spectrum {times values f0 periods fmax} {
         fail "fmax lies above half the sampling rate"
     }
     set tail [lrange $values end-[expr {$samples - 1}] end]
-    set mean [expr {[tcl::mathop::+ 0.0 {*}$tail] / $samples}]
-    set pi [expr {acos(-1)}]
+    set tail_times [lrange $times end-[expr {$samples - 1}] end]
     set bins [expr {int($fmax / $f0 * $periods + 1e-9)}]
     set amplitudes {}
     for {set bin 1} {$bin <= $bins} {incr bin} {
-        set real 0.0
-        set imaginary 0.0
-        set omega [expr {2 * $pi * $bin / $samples}]
-        set n 0
-        foreach value $tail {
-            set real [expr {$real + ($value - $mean) * cos($omega * $n)}]
-            set imaginary [expr {$imaginary - ($value - $mean) * sin($omega * $n)}]
-            incr n
-        }
-        lappend amplitudes [expr {2 * hypot($real, $imaginary) / $samples}]
+        lappend amplitudes [tone_amplitude $tail_times $tail [expr {$bin * $f0 / $periods}]]
     }
     set fundamental [lindex $amplitudes [expr {$periods - 1}]]
     if {$fundamental == 0} {
@@ -141,8 +125,7 @@ proc inl_plot {folder corner out work} {
     set plots {}
     set index 0
     foreach record $records {
-        set table [read_columns $record]
-        set curve [inl_curve [column $table code] [column $table vout_hi] [column $table vout_lo]]
+        set curve [inl_curve [read_sweep $record]]
         set data [file join $work inl_${corner}_[incr index].dat]
         set rows {}
         foreach {code inl} $curve {

@@ -11,20 +11,7 @@ set corners {tt ss_cold ss_hot ff_hot}
 set begin "<!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->"
 set end "<!-- end of results -->"
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 2
-}
-
-proc slurp {path} {
-    if {![file isfile $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # split one CSV line, with quoted fields
 proc csv_fields {line} {

@@ -7,8 +7,7 @@ set work [file join $base test_im3.[pid]]
 file delete -force $work
 file mkdir $work
 unset -nocomplain env(SIGNOFF_DIR)
-set passed 0
-set failed 0
+source [file join $root tests check.tcl]
 
 # Write a record with a settling start and two tones, each product at its own level
 proc record {name low high {start 2e-6}} {
@@ -38,35 +37,31 @@ proc run {arguments} {
     return [list $status $output]
 }
 
-proc check {name arguments expected} {
-    global passed failed
+# Expect an IM3 figure, or a failure whose message holds a phrase
+proc measured {name arguments expected} {
     lassign [run $arguments] status output
-    if {$status == 0 && [regexp -line {^im3_dbc = (\S+)$} $output -> value] && abs($value - $expected) < 0.01} {
-        puts "ok    $name"
-        incr passed
-    } else {
-        puts "FAIL  $name: $output"
-        incr failed
+    set ok [expr {$status == 0 && [regexp -line {^im3_dbc = (\S+)$} $output -> value]
+        && abs($value - $expected) < 0.01}]
+    check $name $ok
+    if {!$ok} {
+        puts "  $output"
     }
 }
 
 proc refuse {name arguments phrase} {
-    global passed failed
     lassign [run $arguments] status output
-    if {$status != 0 && [string match "*$phrase*" $output]} {
-        puts "ok    $name"
-        incr passed
-    } else {
-        puts "FAIL  $name: status $status, $output"
-        incr failed
+    set ok [expr {$status != 0 && [string match "*$phrase*" $output]}]
+    check $name $ok
+    if {!$ok} {
+        puts "  status $status: $output"
     }
 }
 
 puts "== two tones"
 set upper [record upper.dat 0.98e-5 0.98e-4]
-check "upper product at -60 dBc" [list $upper --low 0.9e6 --high 1.1e6 --span 10e-6] -60.0
+measured "upper product at -60 dBc" [list $upper --low 0.9e6 --high 1.1e6 --span 10e-6] -60.0
 set lower [record lower.dat 0.98e-3 0.98e-5]
-check "lower product at -40 dBc" [list $lower --low 0.9e6 --high 1.1e6 --span 10e-6] -40.0
+measured "lower product at -40 dBc" [list $lower --low 0.9e6 --high 1.1e6 --span 10e-6] -40.0
 
 puts "== bad records"
 refuse "the settling start is not coherent" [list $upper --low 0.9e6 --high 1.1e6] "not coherent"
@@ -79,5 +74,4 @@ close $channel
 refuse "a garbled record fails" [list [file join $work garbled.dat] --low 0.9e6 --high 1.1e6] "not a number"
 
 file delete -force $work
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -31,7 +31,9 @@ proc run {name scale7 {vin 0.55}} {
     set channel [open $deck r]
     set text [read $channel]
     close $channel
+    global root
     set text [string map [list {.include $ROOT/ip/fl_switches.sp} [stand_in $scale7 $vin]] $text]
+    set text [string map [list {$ROOT} $root] $text]
     set text [regsub -line {^Vin vin 0 0\.55$} $text "Vin vin 0 $vin"]
     set path [file join $work $name.sp]
     set channel [open $path w]

@@ -2,8 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set library [file join $root model model.tcl]
-set passed 0
-set failed 0
+source [file join $root tests check.tcl]
 
 # Run a script after the model's procedures in a child, keeping its output and exit status
 proc child {script} {
@@ -13,15 +12,9 @@ proc child {script} {
     return [list $status $output]
 }
 
+# Count a case, with its problems in the name when it fails
 proc report {name problems} {
-    global passed failed
-    if {[llength $problems] == 0} {
-        puts "ok    $name"
-        incr passed
-    } else {
-        puts "FAIL  $name: [join $problems {; }]"
-        incr failed
-    }
+    check [join [list $name {*}$problems] {: }] [expr {[llength $problems] == 0}]
 }
 
 # Expect "name = value" lines within a relative tolerance
@@ -160,7 +153,7 @@ expect "a sweep record is read in code order" "
     puts \"low2 = \[lindex \[dict get \$levels 2\] 1\]\"
 " {high3 0.35234375 1e-9 low2 0.3484375 1e-9}
 expect_failure "a record short of a code fails" "read_levels [file join $cases lin_short.dat]" "not 256"
-expect_failure "a repeated code fails" "read_levels [file join $cases lin_repeated.dat]" "repeated"
+expect_failure "a repeated code fails" "read_levels [file join $cases lin_repeated.dat]" "appears twice"
 expect_failure "a missing record fails" "read_levels [file join $cases no_such.dat]" "cannot read"
 
 puts "== two tones"
@@ -206,5 +199,4 @@ expect "figures are taken from simulator lines" {
     puts "x = [dict get $figures x]"
 } {leg -7.8e-8 1e-12 points 512 0 x 3 0}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

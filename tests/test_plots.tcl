@@ -42,19 +42,20 @@ proc sweep {path bow {skip -1}} {
 # INL curves
 puts "INL of known bows"
 sweep $work/bow.dat 1e-8
-lassign [run "set t \[read_columns $work/bow.dat\]; puts \[inl_curve \[column \$t code\] \[column \$t vout_hi\] \[column \$t vout_lo\]\]"] status output
+lassign [run "puts \[inl_curve \[read_sweep $work/bow.dat\]\]"] status output
 set curve [dict create {*}$output]
 check "an upward bow gives positive INL at mid code" [expr {$status == 0 && abs([dict get $curve 127] - 1e-8 * 127 * 128 / 1.5e-3) < 1e-6}]
 check "the endpoints are zero" [expr {abs([dict get $curve 0]) < 1e-9 && abs([dict get $curve 255]) < 1e-9}]
 sweep $work/sag.dat -1e-8
-lassign [run "set t \[read_columns $work/sag.dat\]; puts \[inl_curve \[column \$t code\] \[column \$t vout_hi\] \[column \$t vout_lo\]\]"] status output
+lassign [run "puts \[inl_curve \[read_sweep $work/sag.dat\]\]"] status output
 set curve [dict create {*}$output]
 check "a sag gives negative INL at mid code" [expr {$status == 0 && abs([dict get $curve 128] + 1e-8 * 128 * 127 / 1.5e-3) < 1e-6}]
 sweep $work/gap.dat 0 100
-lassign [run "set t \[read_columns $work/gap.dat\]; inl_curve \[column \$t code\] \[column \$t vout_hi\] \[column \$t vout_lo\]"] status output
+lassign [run "inl_curve \[read_sweep $work/gap.dat\]"] status output
 check "a sweep without code 100 fails" [expr {$status != 0 && [string match "*not 256*" $output]}]
-lassign [run "inl_curve {0 0 1} {1 2 3} {0 0 0}"] status output
-check "a code twice fails" [expr {$status != 0}]
+write $work/twice.dat " code vout_hi vout_lo\n 0 0.35 0.35\n 0 0.36 0.34\n 255 0.55 0.15\n"
+lassign [run "inl_curve \[read_sweep $work/twice.dat\]"] status output
+check "a code twice fails" [expr {$status != 0 && [string match "*appears twice*" $output]}]
 
 # spectra
 puts "spectrum of a known tone"

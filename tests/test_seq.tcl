@@ -8,18 +8,11 @@ file delete -force $work
 file mkdir $work
 unset -nocomplain env(SIGNOFF_DIR)
 
-set passed 0
-set failed 0
+source [file join $root tests check.tcl]
 
+# Count a case, with its problems in the name when it fails
 proc report {name problems} {
-    global passed failed
-    if {[llength $problems] == 0} {
-        puts "ok    $name"
-        incr passed
-    } else {
-        puts "FAIL  $name: [join $problems {; }]"
-        incr failed
-    }
+    check [join [list $name {*}$problems] {: }] [expr {[llength $problems] == 0}]
 }
 
 # Load each script's procedures in an interpreter of its own
@@ -193,5 +186,4 @@ report "flow that cannot run fails" $problems
 
 cd $base
 file delete -force $work
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

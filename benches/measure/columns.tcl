@@ -110,6 +110,27 @@ proc read_columns {file} {
     return $table
 }
 
+# Read a code sweep into a dict of code and its two levels, {vout_hi vout_lo}
+# Codes must be whole numbers from 0 to 255, each given once, with both ends present.
+proc read_sweep {file} {
+    set table [read_columns $file]
+    set sweep [dict create]
+    foreach code [column $table code] hi [column $table vout_hi] lo [column $table vout_lo] {
+        set k [expr {round($code)}]
+        if {abs($code - $k) > 1e-6 || $k < 0 || $k > 255} {
+            fail "code $code is not a whole number from 0 to 255"
+        }
+        if {[dict exists $sweep $k]} {
+            fail "code $k appears twice"
+        }
+        dict set sweep $k [list $hi $lo]
+    }
+    if {![dict exists $sweep 0] || ![dict exists $sweep 255]} {
+        fail "the sweep must hold codes 0 and 255"
+    }
+    return $sweep
+}
+
 proc column {table name} {
     if {$name eq "" || ![dict exists $table $name]} {
         set names [lsearch -all -inline -not -exact [dict keys $table] {}]

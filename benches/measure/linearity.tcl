@@ -7,28 +7,19 @@ set ideal [number "--gain" [dict get $options gain]]
 if {$ideal <= 0} {
     fail "--gain must be positive"
 }
-set table [read_columns [dict get $options file]]
+set sweep [read_sweep [dict get $options file]]
 
-# Check the codes
+# Split the swing, mid level and both levels
 set swing [dict create]
 set middle [dict create]
 set high [dict create]
 set low [dict create]
-foreach code [column $table code] hi [column $table vout_hi] lo [column $table vout_lo] {
-    set k [expr {round($code)}]
-    if {abs($code - $k) > 1e-6 || $k < 0 || $k > 255} {
-        fail "code $code is not a whole number from 0 to 255"
-    }
-    if {[dict exists $swing $k]} {
-        fail "code $k appears twice"
-    }
+dict for {k levels} $sweep {
+    lassign $levels hi lo
     dict set swing $k [expr {$hi - $lo}]
     dict set middle $k [expr {($hi + $lo) / 2}]
     dict set high $k $hi
     dict set low $k $lo
-}
-if {![dict exists $swing 0] || ![dict exists $swing 255]} {
-    fail "the sweep must hold codes 0 and 255"
 }
 set codes [lsort -integer [dict keys $swing]]
 
