@@ -15,6 +15,7 @@ Cload vout vcm 2p
 Rload vout vcm 10k
 
 * the macro's analog core
-Xdut vin vcm vout d0 d1 d2 d3 d4 d5 d6 d7 clamp pd vdd_opamp vdd_bias vdd_drv 0 fl_analog
+Xdut vin vcm vout d0 d1 d2 d3 d4 d5 d6 d7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 clamp pd
++ vdd_opamp vdd_bias vdd_drv 0 fl_analog
 
 .include $ROOT/benches/alive.inc

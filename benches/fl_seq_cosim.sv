@@ -4,7 +4,7 @@
 
 module fl_seq_cosim (
   input  logic [13:0] in,
-  output logic [8:0]  out
+  output logic [16:0] out
 );
 
   fl_seq seq (
@@ -13,7 +13,8 @@ module fl_seq_cosim (
     .code  (in[9:2]),
     .wake  (in[13:10]),
     .d     (out[7:0]),
-    .clamp (out[8])
+    .dn    (out[15:8]),
+    .clamp (out[16])
   );
 
 endmodule

@@ -13,7 +13,7 @@ Rclamp clamp 0 1k
 .func bitv(c, k) = vdd*(floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1)))
 Vin vin_src 0 {vin_dc}
 
-* code pins through 1 kohm, 0.5 ns edges
+* code pins and their complements through 1 kohm, 0.5 ns edges
 Vd0 ds0 0 pwl(0 {bitv(first, 0)} {t_down} {bitv(first, 0)} {t_down + edge} {bitv(second, 0)} {t_up} {bitv(second, 0)} {t_up + edge} {bitv(third, 0)})
 Vd1 ds1 0 pwl(0 {bitv(first, 1)} {t_down} {bitv(first, 1)} {t_down + edge} {bitv(second, 1)} {t_up} {bitv(second, 1)} {t_up + edge} {bitv(third, 1)})
 Vd2 ds2 0 pwl(0 {bitv(first, 2)} {t_down} {bitv(first, 2)} {t_down + edge} {bitv(second, 2)} {t_up} {bitv(second, 2)} {t_up + edge} {bitv(third, 2)})
@@ -30,6 +30,22 @@ Rd4 ds4 d4 1k
 Rd5 ds5 d5 1k
 Rd6 ds6 d6 1k
 Rd7 ds7 d7 1k
+Vdn0 dns0 0 pwl(0 {vdd - bitv(first, 0)} {t_down} {vdd - bitv(first, 0)} {t_down + edge} {vdd - bitv(second, 0)} {t_up} {vdd - bitv(second, 0)} {t_up + edge} {vdd - bitv(third, 0)})
+Vdn1 dns1 0 pwl(0 {vdd - bitv(first, 1)} {t_down} {vdd - bitv(first, 1)} {t_down + edge} {vdd - bitv(second, 1)} {t_up} {vdd - bitv(second, 1)} {t_up + edge} {vdd - bitv(third, 1)})
+Vdn2 dns2 0 pwl(0 {vdd - bitv(first, 2)} {t_down} {vdd - bitv(first, 2)} {t_down + edge} {vdd - bitv(second, 2)} {t_up} {vdd - bitv(second, 2)} {t_up + edge} {vdd - bitv(third, 2)})
+Vdn3 dns3 0 pwl(0 {vdd - bitv(first, 3)} {t_down} {vdd - bitv(first, 3)} {t_down + edge} {vdd - bitv(second, 3)} {t_up} {vdd - bitv(second, 3)} {t_up + edge} {vdd - bitv(third, 3)})
+Vdn4 dns4 0 pwl(0 {vdd - bitv(first, 4)} {t_down} {vdd - bitv(first, 4)} {t_down + edge} {vdd - bitv(second, 4)} {t_up} {vdd - bitv(second, 4)} {t_up + edge} {vdd - bitv(third, 4)})
+Vdn5 dns5 0 pwl(0 {vdd - bitv(first, 5)} {t_down} {vdd - bitv(first, 5)} {t_down + edge} {vdd - bitv(second, 5)} {t_up} {vdd - bitv(second, 5)} {t_up + edge} {vdd - bitv(third, 5)})
+Vdn6 dns6 0 pwl(0 {vdd - bitv(first, 6)} {t_down} {vdd - bitv(first, 6)} {t_down + edge} {vdd - bitv(second, 6)} {t_up} {vdd - bitv(second, 6)} {t_up + edge} {vdd - bitv(third, 6)})
+Vdn7 dns7 0 pwl(0 {vdd - bitv(first, 7)} {t_down} {vdd - bitv(first, 7)} {t_down + edge} {vdd - bitv(second, 7)} {t_up} {vdd - bitv(second, 7)} {t_up + edge} {vdd - bitv(third, 7)})
+Rdn0 dns0 dn0 1k
+Rdn1 dns1 dn1 1k
+Rdn2 dns2 dn2 1k
+Rdn3 dns3 dn3 1k
+Rdn4 dns4 dn4 1k
+Rdn5 dns5 dn5 1k
+Rdn6 dns6 dn6 1k
+Rdn7 dns7 dn7 1k
 
 .control
 set num_threads=1

@@ -6,10 +6,11 @@ fulcrum-ladder loop: op-amp loop gain at code 0 and full-scale code
 * (gain A0 x 10 ohm / 10 kohm), which would hide the main loop's phase at the probe.
 Xladder vin iout vout l0 l1 l2 l3 l4 l5 l6 l7 lt 0 fl_ladder
 Xswitches l0 l1 l2 l3 l4 l5 l6 l7 lt s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
-+ iout vcm vdd_drv 0 fl_switches
-Xdrivers d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
-+ vdd_drv 0 fl_drivers
-Xopamp vcm_src inn vout ib pd vdd_opamp 0 fl_opamp
++ iout vcm vdrv 0 fl_switches
+Xdrivers d0 d1 d2 d3 d4 d5 d6 d7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
++ s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdrv 0 fl_drivers
+Xrail vdd_drv vdrv 0 fl_rail
+Xopamp vcm_src inn vout ib pd clamp vdd_opamp 0 fl_opamp
 Xbias pd ib vdd_bias 0 fl_bias
 Xclamp vout vcm clamp 0 fl_clamp
 Cwiout iout 0 20f

@@ -21,7 +21,7 @@ Vindex index 0 0
 .func odd(x) = step(x) - 2*floor(step(x)/2)
 .func high(x) = phase(x) < 0.5 ? 1 - odd(x) : odd(x)
 
-* code pins through 1 kohm, the code being the Gray code of the step
+* code pins and their complements through 1 kohm, the code being the Gray code of the step
 Bd0 ds0 0 V={vdd}*drive(v(index), 0)
 Bd1 ds1 0 V={vdd}*drive(v(index), 1)
 Bd2 ds2 0 V={vdd}*drive(v(index), 2)
@@ -38,6 +38,22 @@ Rd4 ds4 d4 1k
 Rd5 ds5 d5 1k
 Rd6 ds6 d6 1k
 Rd7 ds7 d7 1k
+Bdn0 dns0 0 V={vdd}*(1 - drive(v(index), 0))
+Bdn1 dns1 0 V={vdd}*(1 - drive(v(index), 1))
+Bdn2 dns2 0 V={vdd}*(1 - drive(v(index), 2))
+Bdn3 dns3 0 V={vdd}*(1 - drive(v(index), 3))
+Bdn4 dns4 0 V={vdd}*(1 - drive(v(index), 4))
+Bdn5 dns5 0 V={vdd}*(1 - drive(v(index), 5))
+Bdn6 dns6 0 V={vdd}*(1 - drive(v(index), 6))
+Bdn7 dns7 0 V={vdd}*(1 - drive(v(index), 7))
+Rdn0 dns0 dn0 1k
+Rdn1 dns1 dn1 1k
+Rdn2 dns2 dn2 1k
+Rdn3 dns3 dn3 1k
+Rdn4 dns4 dn4 1k
+Rdn5 dns5 dn5 1k
+Rdn6 dns6 dn6 1k
+Rdn7 dns7 dn7 1k
 Rpd pd 0 1k
 Rclamp clamp 0 1k
 

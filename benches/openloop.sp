@@ -1,13 +1,14 @@
 fulcrum-ladder openloop: op-amp open-loop gain over the output swing
 
 * Bias the op-amp as in fl_analog
-Xopamp inp inn out ib pd vdd_opamp 0 fl_opamp
+Xopamp inp inn out ib pd clamp vdd_opamp 0 fl_opamp
 Xbias pd ib vdd_bias 0 fl_bias
 Cwib ib 0 10f
 Cwvout out 0 30f
 Vdd_opamp vdd_opamp 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 Rpd pd 0 1k
+Rclamp clamp 0 1k
 .include $ROOT/benches/alive.inc
 
 * Load the output with 2 pF || 10 kohm to VCM and with Rfb to the virtual ground

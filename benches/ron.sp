@@ -1,26 +1,16 @@
 fulcrum-ladder ron: leg switch on-resistance and the leg's shift from 2R
 
 * Steer leg 0 to IOUT and leg 1 to VCM
-* Legs 2 to 7 carry no current, and the terminator's pair is wired as in the macro.
+* Legs 2 to 7 carry no current, and the terminator's pair is wired as in the macro. The gates come
+* from the drivers on fl_rail's output, so that the rail's drop is in the on-resistance.
 Xswitches l0 l1 l2 l3 l4 l5 l6 l7 lt s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
-+ iout vcm vdd 0 fl_switches
++ iout vcm vdrv 0 fl_switches
+Xdrivers d0 d1 d2 d3 d4 d5 d6 d7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
++ s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdrv 0 fl_drivers
+Xrail vdd vdrv 0 fl_rail
 Vdd vdd 0 {vdd}
-Vs0 s0 0 {vdd}
-Vsb0 sb0 0 0
-Vs1 s1 0 0
-Vsb1 sb1 0 {vdd}
-Vs2 s2 0 {vdd}
-Vsb2 sb2 0 0
-Vs3 s3 0 {vdd}
-Vsb3 sb3 0 0
-Vs4 s4 0 0
-Vsb4 sb4 0 {vdd}
-Vs5 s5 0 0
-Vsb5 sb5 0 {vdd}
-Vs6 s6 0 {vdd}
-Vsb6 sb6 0 0
-Vs7 s7 0 0
-Vsb7 sb7 0 {vdd}
+.include $ROOT/benches/code_static.inc
+.param code=77
 
 * Hold IOUT and VCM at 0.35 V
 Viout iout 0 0.35
@@ -43,6 +33,10 @@ Ishort 0 short_top {itest}
 .control
 set num_threads=1
 op
+
+* Take the rail's drop under the drivers' leakage
+let vdrv_drop_mv = 1e3*(v(vdd) - v(vdrv))
+print vdrv_drop_mv
 
 * Take the resistances from the test current
 let ron_iout_ohm = (v(l0) - 0.35)/itest

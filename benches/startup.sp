@@ -10,7 +10,8 @@ Rpd pd_drive pd 1k
 Xbias pd ib vdd 0 fl_bias
 Vmeter load ib 0
 Vcm vcm 0 0.35
-Xopamp vcm vcm out load pd vdd 0 fl_opamp
+Xopamp vcm vcm out load pd clamp vdd 0 fl_opamp
+Rclamp clamp 0 1k
 Rload out vcm 10k
 Cload out vcm 2p
 

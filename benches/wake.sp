@@ -29,9 +29,11 @@ Rref_in vin_src ref_vin 200
 Cref_load ref_vout ref_vcm 2p
 Rref_load ref_vout ref_vcm 10k
 Rref_code codes ref_code 1k
+Rref_code_n ref_code_n 0 1k
 Rref_pd ref_pd 0 1k
 Rref_clamp ref_clamp 0 1k
 Xref ref_vin ref_vcm ref_vout ref_code ref_code ref_code ref_code ref_code ref_code ref_code ref_code
++ ref_code_n ref_code_n ref_code_n ref_code_n ref_code_n ref_code_n ref_code_n ref_code_n
 + ref_clamp ref_pd ref_vdd_opamp ref_vdd_bias ref_vdd_drv 0 fl_analog
 
 .control

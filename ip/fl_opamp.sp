@@ -1,6 +1,6 @@
 * fl_opamp two-stage Miller op-amp
 
-.subckt fl_opamp INP INN OUT IB PD VDD VSS
+.subckt fl_opamp INP INN OUT IB PD CLAMP VDD VSS
 
 * Invert PD
 Xinv_p active PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, leaks about 1 nA in power-down

@@ -1,6 +1,6 @@
 * fl_switches: leg steering pairs
 
-.subckt fl_switches L0 L1 L2 L3 L4 L5 L6 L7 LT S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 IOUT VCM VDD VSS
+.subckt fl_switches L0 L1 L2 L3 L4 L5 L6 L7 LT S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 IOUT VCM VDRV VSS
 
 * bit legs, IOUT side on S and VCM side on SB
 * All 18 devices are equal: 24u/0.3u gives 74 ohm at tt and moves the 40 kohm leg by 54 ohm at ss_hot
@@ -23,10 +23,22 @@ Xc6 L6 SB6 VCM VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=6.12p ad=4.08p ps=14.0u pd=
 Xi7 L7 S7 IOUT VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=6.12p ad=4.08p ps=14.0u pd=13.4u
 Xc7 L7 SB7 VCM VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=6.12p ad=4.08p ps=14.0u pd=13.4u
 
+* charge dummies on IOUT
+* Each is half a switch with drain and source on IOUT and its gate on SB. When S rises SB falls, and
+* the dummy returns to IOUT the channel and overlap charge that the switch draws from it.
+Xd0 IOUT SB0 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
+Xd1 IOUT SB1 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
+Xd2 IOUT SB2 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
+Xd3 IOUT SB3 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
+Xd4 IOUT SB4 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
+Xd5 IOUT SB5 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
+Xd6 IOUT SB6 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
+Xd7 IOUT SB7 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
+
 * terminator pair
 * The terminating leg must see the same on-resistance as a bit leg, so it keeps a full pair with its
 * VCM device always on and its IOUT device always off; the off device also loads IOUT like the others.
 XiT LT VSS IOUT VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=6.12p ad=4.08p ps=14.0u pd=13.4u
-XcT LT VDD VCM VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=6.12p ad=4.08p ps=14.0u pd=13.4u
+XcT LT VDRV VCM VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=6.12p ad=4.08p ps=14.0u pd=13.4u
 
 .ends fl_switches

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module fl_model(VIN, VCM, VOUT, D0, D1, D2, D3, D4, D5, D6, D7, CLAMP, PD, VDD, VSS);
-    inout VIN, VCM, VOUT, D0, D1, D2, D3, D4, D5, D6, D7, CLAMP, PD, VDD, VSS;
-    electrical VIN, VCM, VOUT, D0, D1, D2, D3, D4, D5, D6, D7, CLAMP, PD, VDD, VSS;
+module fl_model(VIN, VCM, VOUT, D0, D1, D2, D3, D4, D5, D6, D7, DN0, DN1, DN2, DN3, DN4, DN5, DN6, DN7, CLAMP, PD, VDD, VSS);
+    inout VIN, VCM, VOUT, D0, D1, D2, D3, D4, D5, D6, D7, DN0, DN1, DN2, DN3, DN4, DN5, DN6, DN7, CLAMP, PD, VDD, VSS;
+    electrical VIN, VCM, VOUT, D0, D1, D2, D3, D4, D5, D6, D7, DN0, DN1, DN2, DN3, DN4, DN5, DN6, DN7, CLAMP, PD, VDD, VSS;
 
     // ladder nodes below VIN, the virtual ground, the op-amp's state and the wake state
     electrical n0, n1, n2, n3, n4, n5, n6, iout, x, ready;
@@ -40,21 +40,30 @@ module fl_model(VIN, VCM, VOUT, D0, D1, D2, D3, D4, D5, D6, D7, CLAMP, PD, VDD, 
     parameter real r_clamp = 1e3 from (0:inf);
     parameter real v_width = 20e-3 from (0:inf);
 
-    real vth, b0, b1, b2, b3, b4, b5, b6, b7, on_clamp, on_pd;
+    real vth, s0, s1, s2, s3, s4, s5, s6, s7, sb0, sb1, sb2, sb3, sb4, sb5, sb6, sb7, on_clamp, on_pd;
     real vid, dout, hold, on;
 
     analog begin
         // Decide the logic inputs at half the supply
-        // A smooth step keeps the model free of events.
+        // A smooth step keeps the model free of events. As in the drivers, a leg's IOUT switch
+        // is on while DN is low and its VCM switch while D is low.
         vth = 0.5*V(VDD, VSS);
-        b0 = 0.5*(1 + tanh((V(D0, VSS) - vth)/v_width));
-        b1 = 0.5*(1 + tanh((V(D1, VSS) - vth)/v_width));
-        b2 = 0.5*(1 + tanh((V(D2, VSS) - vth)/v_width));
-        b3 = 0.5*(1 + tanh((V(D3, VSS) - vth)/v_width));
-        b4 = 0.5*(1 + tanh((V(D4, VSS) - vth)/v_width));
-        b5 = 0.5*(1 + tanh((V(D5, VSS) - vth)/v_width));
-        b6 = 0.5*(1 + tanh((V(D6, VSS) - vth)/v_width));
-        b7 = 0.5*(1 + tanh((V(D7, VSS) - vth)/v_width));
+        s0 = 0.5*(1 - tanh((V(DN0, VSS) - vth)/v_width));
+        sb0 = 0.5*(1 - tanh((V(D0, VSS) - vth)/v_width));
+        s1 = 0.5*(1 - tanh((V(DN1, VSS) - vth)/v_width));
+        sb1 = 0.5*(1 - tanh((V(D1, VSS) - vth)/v_width));
+        s2 = 0.5*(1 - tanh((V(DN2, VSS) - vth)/v_width));
+        sb2 = 0.5*(1 - tanh((V(D2, VSS) - vth)/v_width));
+        s3 = 0.5*(1 - tanh((V(DN3, VSS) - vth)/v_width));
+        sb3 = 0.5*(1 - tanh((V(D3, VSS) - vth)/v_width));
+        s4 = 0.5*(1 - tanh((V(DN4, VSS) - vth)/v_width));
+        sb4 = 0.5*(1 - tanh((V(D4, VSS) - vth)/v_width));
+        s5 = 0.5*(1 - tanh((V(DN5, VSS) - vth)/v_width));
+        sb5 = 0.5*(1 - tanh((V(D5, VSS) - vth)/v_width));
+        s6 = 0.5*(1 - tanh((V(DN6, VSS) - vth)/v_width));
+        sb6 = 0.5*(1 - tanh((V(D6, VSS) - vth)/v_width));
+        s7 = 0.5*(1 - tanh((V(DN7, VSS) - vth)/v_width));
+        sb7 = 0.5*(1 - tanh((V(D7, VSS) - vth)/v_width));
         on_clamp = 0.5*(1 + tanh((V(CLAMP, VSS) - vth)/v_width));
         on_pd = 0.5*(1 + tanh((V(PD, VSS) - vth)/v_width));
 
@@ -68,22 +77,22 @@ module fl_model(VIN, VCM, VOUT, D0, D1, D2, D3, D4, D5, D6, D7, CLAMP, PD, VDD, 
         I(n1, n0) <+ V(n1, n0)/r_arm;
 
         // Steer each leg to the virtual ground or to VCM
-        I(VIN, iout) <+ b7*g_leg7*V(VIN, iout);
-        I(VIN, VCM) <+ (1 - b7)*g_leg7*V(VIN, VCM);
-        I(n6, iout) <+ b6*g_leg6*V(n6, iout);
-        I(n6, VCM) <+ (1 - b6)*g_leg6*V(n6, VCM);
-        I(n5, iout) <+ b5*g_leg5*V(n5, iout);
-        I(n5, VCM) <+ (1 - b5)*g_leg5*V(n5, VCM);
-        I(n4, iout) <+ b4*g_leg4*V(n4, iout);
-        I(n4, VCM) <+ (1 - b4)*g_leg4*V(n4, VCM);
-        I(n3, iout) <+ b3*g_leg3*V(n3, iout);
-        I(n3, VCM) <+ (1 - b3)*g_leg3*V(n3, VCM);
-        I(n2, iout) <+ b2*g_leg2*V(n2, iout);
-        I(n2, VCM) <+ (1 - b2)*g_leg2*V(n2, VCM);
-        I(n1, iout) <+ b1*g_leg1*V(n1, iout);
-        I(n1, VCM) <+ (1 - b1)*g_leg1*V(n1, VCM);
-        I(n0, iout) <+ b0*g_leg0*V(n0, iout);
-        I(n0, VCM) <+ (1 - b0)*g_leg0*V(n0, VCM);
+        I(VIN, iout) <+ s7*g_leg7*V(VIN, iout);
+        I(VIN, VCM) <+ sb7*g_leg7*V(VIN, VCM);
+        I(n6, iout) <+ s6*g_leg6*V(n6, iout);
+        I(n6, VCM) <+ sb6*g_leg6*V(n6, VCM);
+        I(n5, iout) <+ s5*g_leg5*V(n5, iout);
+        I(n5, VCM) <+ sb5*g_leg5*V(n5, VCM);
+        I(n4, iout) <+ s4*g_leg4*V(n4, iout);
+        I(n4, VCM) <+ sb4*g_leg4*V(n4, VCM);
+        I(n3, iout) <+ s3*g_leg3*V(n3, iout);
+        I(n3, VCM) <+ sb3*g_leg3*V(n3, VCM);
+        I(n2, iout) <+ s2*g_leg2*V(n2, iout);
+        I(n2, VCM) <+ sb2*g_leg2*V(n2, VCM);
+        I(n1, iout) <+ s1*g_leg1*V(n1, iout);
+        I(n1, VCM) <+ sb1*g_leg1*V(n1, VCM);
+        I(n0, iout) <+ s0*g_leg0*V(n0, iout);
+        I(n0, VCM) <+ sb0*g_leg0*V(n0, VCM);
         I(n0, VCM) <+ g_term*V(n0, VCM);
 
         // Close the loop through Rfb and Cf

@@ -2,7 +2,8 @@ fulcrum-ladder model: two tones at full-scale code
 
 * model of this corner
 .include $RUN/card.inc
-Nmodel vin vcm vout d0 d1 d2 d3 d4 d5 d6 d7 clamp pd vdd 0 fl_model_corner
+Nmodel vin vcm vout d0 d1 d2 d3 d4 d5 d6 d7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 clamp pd vdd 0
++ fl_model_corner
 
 * supply, common level and load, as in the transistor benches
 Vdd vdd 0 {vdd}
@@ -23,6 +24,14 @@ Rd4 codes d4 1k
 Rd5 codes d5 1k
 Rd6 codes d6 1k
 Rd7 codes d7 1k
+Rdn0 dn0 0 1k
+Rdn1 dn1 0 1k
+Rdn2 dn2 0 1k
+Rdn3 dn3 0 1k
+Rdn4 dn4 0 1k
+Rdn5 dn5 0 1k
+Rdn6 dn6 0 1k
+Rdn7 dn7 0 1k
 
 * 0.9 and 1.1 MHz at 0.2 Vpp each, from 200 ohm
 * Both tones repeat every 10 us, so a 10 us record is coherent.

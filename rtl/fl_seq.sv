@@ -8,6 +8,7 @@ module fl_seq (
   input  logic [7:0] code,
   input  logic [3:0] wake,
   output logic [7:0] d,
+  output logic [7:0] dn,
   output logic       clamp
 );
 
@@ -34,5 +35,8 @@ module fl_seq (
   assign awake = sync[1] & (count == 4'd0);
   assign clamp = ~awake;
   assign d     = awake ? code : 8'd0;
+
+  // Drive the complement of d
+  assign dn    = ~(awake ? code : 8'd0);
 
 endmodule

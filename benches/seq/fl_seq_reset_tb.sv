@@ -13,6 +13,7 @@ module fl_seq_reset_tb;
   logic [7:0]           code [SCENARIOS];
   logic [3:0]           wake [SCENARIOS];
   wire  [7:0]           d    [SCENARIOS];
+  wire  [7:0]           dn   [SCENARIOS];
   wire  [SCENARIOS-1:0] clamp;
 
   for (genvar s = 0; s < SCENARIOS; s++) begin : scenario
@@ -22,6 +23,7 @@ module fl_seq_reset_tb;
       .code  (code[s]),
       .wake  (wake[s]),
       .d     (d[s]),
+      .dn    (dn[s]),
       .clamp (clamp[s])
     );
   end
@@ -102,15 +104,15 @@ module fl_seq_reset_tb;
   // Mark every output bit found unknown after pd rose
   // Each bit is compared with 0 and 1, because $isunknown of a bit selected by
   // variable indices from an array of nets reads 1 in Icarus whatever its value.
-  logic [8:0] unknown [SCENARIOS];
+  logic [16:0] unknown [SCENARIOS];
   initial begin
-    logic [8:0] outputs;
+    logic [16:0] outputs;
     for (int s = 0; s < SCENARIOS; s++) unknown[s] = '0;
     #10.5;
     repeat (4000) begin
       for (int s = 0; s < SCENARIOS; s++) begin
-        outputs = {clamp[s], d[s]};
-        for (int b = 0; b < 9; b++)
+        outputs = {clamp[s], dn[s], d[s]};
+        for (int b = 0; b < 17; b++)
           if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1) unknown[s][b] = 1'b1;
       end
       #1;
@@ -126,7 +128,7 @@ module fl_seq_reset_tb;
       if (unknown[s] == '0)
         $display("scenario %0d: %s: ok", s, describe(s));
       else
-        $display("scenario %0d: %s: unknown outputs %b (clamp, d[7:0])", s, describe(s), unknown[s]);
+        $display("scenario %0d: %s: unknown outputs %b (clamp, dn[7:0], d[7:0])", s, describe(s), unknown[s]);
       total += $countones(unknown[s]);
     end
     $display("unknown_outputs = %0d", total);

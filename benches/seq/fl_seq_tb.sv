@@ -14,6 +14,7 @@ module fl_seq_tb;
   logic [7:0] code     = 8'd0;
   logic [3:0] wake     = 4'd0;
   wire  [7:0] d;
+  wire  [7:0] dn;
   wire        clamp;
 
   fl_seq dut (
@@ -22,6 +23,7 @@ module fl_seq_tb;
     .code  (code),
     .wake  (wake),
     .d     (d),
+    .dn    (dn),
     .clamp (clamp)
   );
 
@@ -73,6 +75,7 @@ module fl_seq_tb;
   initial begin
     #10.5;
     forever begin
+      if (dn !== ~d) mismatch($sformatf("dn %h is not the complement of d %h", dn, d));
       if (ref_awake()) begin
         if (clamp !== 1'b0) mismatch($sformatf("clamp %b while awake", clamp));
         if (d !== code)     mismatch($sformatf("d %h while awake with code %h", d, code));
