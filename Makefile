@@ -29,12 +29,12 @@ build/rtl/fl_seq.vvp: rtl/fl_seq.sv benches/fl_seq_cosim.sv
 	echo '* $@ built from $^' > $@.inc
 
 # whole-macro bench at one corner
-tb: rtl
+tb: rtl layout
 	@args=$$(tclsh scripts/corner.tcl '$(KIT)' '$(CORNER)' '$(VDD)' '$(T)') && \
 	signoff sim $(CONFIG) tb $$args --out build/tb
 
 # fixed-seed mismatch samples of the code sweep
-mc:
+mc: layout
 	@args=$$(tclsh scripts/corner.tcl '$(KIT)' '$(CORNER)' '$(VDD)' '$(T)') && \
 	signoff sim $(CONFIG) mc $$args --samples $(SAMPLES) -j $(JOBS) --out build/mc && \
 	tclsh scripts/mc_table.tcl build/mc/spec/mc $(SAMPLES)
@@ -47,7 +47,7 @@ CROSSED_BENCHES := startup loop openloop ron bw feedthrough ipd func wake
 CROSSED_CORNERS = $(shell awk '/^\[\[corner\]\]/ {entry = 1; next} entry && /^name/ {gsub(/"/, "", $$3); print $$3; entry = 0}' $(CROSSED) | paste -sd, -)
 CROSSED_OUT ?= build/crossed
 
-crossed: rtl
+crossed: rtl layout
 	@mkdir -p $(CROSSED_OUT)
 	@command='signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out $(CROSSED_OUT)/run'; \
 	echo "$$command"; \
@@ -93,7 +93,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/fl_ladder_png.py build/gds/fl_ladder.gds doc/fl_ladder.png
 
 # model against the transistors, and its two-tone run, at one corner
-model: rtl
+model: rtl layout
 	@args=$$(tclsh scripts/corner.tcl '$(KIT)' '$(CORNER)' '$(VDD)' '$(T)') && \
 	signoff sim $(CONFIG) model im3 $$args --out build/model
 
@@ -114,7 +114,7 @@ DATASHEET_RUNS := "psrr psrr --corner tt,ss_cold,ss_hot,ff_hot" "glitch glitch -
 SIGNOFF_RUN := build/signoff/fulcrum_ladder
 LADDER_RUN := build/signoff/fl_ladder
 
-datasheet:
+datasheet: rtl layout
 	@for run in $(SIGNOFF_RUN) $(LADDER_RUN); do \
 		if [ ! -f $$run/report.json ] || [ ! -f $$run/spec/values.csv ]; then \
 			echo "make datasheet: no sign-off run in $$run, run make signoff first" >&2; exit 1; \

@@ -1,9 +1,11 @@
 * fulcrum-ladder bench fixture
 
 * supplies, one source a block
-Vdd_opamp vdd_opamp 0 {vdd}
-Vdd_bias vdd_bias 0 {vdd}
-Vdd_drv vdd_drv 0 {vdd}
+* A deck that sets ramp=1 after this file ramps all three from 0 V over t_ramp.
+.param ramp=0 t_ramp=10u
+Vdd_opamp vdd_opamp 0 pwl(0 {vdd*(1 - ramp)} {t_ramp} {vdd})
+Vdd_bias vdd_bias 0 pwl(0 {vdd*(1 - ramp)} {t_ramp} {vdd})
+Vdd_drv vdd_drv 0 pwl(0 {vdd*(1 - ramp)} {t_ramp} {vdd})
 
 * common level and input source impedance
 Vcm_src vcm_src 0 0.35
