@@ -99,8 +99,9 @@ module fl_model(VIN, VCM, VOUT, D0, D1, D2, D3, D4, D5, D6, D7, DN0, DN1, DN2, D
         I(iout, VOUT) <+ V(iout, VOUT)/r_fb + c_fb*ddt(V(iout, VOUT));
         I(iout, VSS) <+ c_iout*ddt(V(iout, VSS));
 
-        // Bring the bias and op-amp up after PD falls
-        I(ready, VSS) <+ V(ready, VSS) - (1 - on_pd) + tau_wake*ddt(V(ready, VSS));
+        // Bring the op-amp up at release
+        // CLAMP holds the op-amp off through the wake count, so it starts when CLAMP falls.
+        I(ready, VSS) <+ V(ready, VSS) - (1 - on_pd)*(1 - on_clamp) + tau_wake*ddt(V(ready, VSS));
         on = max(V(ready, VSS), 0);
 
         // Integrate the op-amp's error against its DC curve

@@ -1,4 +1,4 @@
-fulcrum-ladder model: wake-up of the whole macro from PD falling
+fulcrum-ladder model: wake-up of the whole macro from its release
 
 .include $ROOT/ip/fl_analog.sp
 .include $ROOT/benches/fixture.inc
@@ -7,6 +7,7 @@ fulcrum-ladder model: wake-up of the whole macro from PD falling
 
 * lowest legal WAKE, full-scale code, DC input
 .param wake=3
+.csparam vdd={vdd}
 Vcode codes 0 {vdd}
 Rc0 codes code0 1k
 Rc1 codes code1 1k
@@ -23,14 +24,16 @@ set num_threads=1
 save i(vdd_opamp) i(vdd_bias) v(clamp) v(vout)
 tran 2n 3.5u 0 10n
 
-* Take the op-amp current's rise after PD falls
+* Take the op-amp current's rise after the release
 meas tran opamp_final avg i(vdd_opamp) from=3.3u to=3.5u
 meas tran bias_final avg i(vdd_bias) from=3.3u to=3.5u
 let target = 0.632*opamp_final
+let vhalf = vdd/2
+meas tran t_release when v(clamp)=$&vhalf fall=1
 meas tran t_rise when i(vdd_opamp)=$&target cross=last
 let opamp_ua = -1e6*opamp_final
 let bias_ua = -1e6*bias_final
-let tau_s = t_rise - tpd
+let tau_s = t_rise - t_release
 echo "opamp_ua = $&opamp_ua"
 echo "bias_ua = $&bias_ua"
 echo "tau_wake_s = $&tau_s"

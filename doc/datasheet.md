@@ -21,9 +21,9 @@ A small sequencer powers the analog blocks down and wakes them up in a set numbe
 
 ## Normal operation
 
-While PD is high, the bias, the op-amp and the switch drivers are off, every leg is steered to VCM and VOUT is clamped to VCM. The macro then draws only leakage.
+While PD is high, the bias and the op-amp are off and VOUT is clamped to VCM. The sequencer holds every D low and every DN high, so the drivers stay powered from the filtered driver supply and keep SB high: every leg is steered to VCM, and VIN still sees the ladder's 20 kohm to VCM. The macro then draws the leakage of its devices and the gate current of the switches that are on and of the driver supply's capacitor (ipd in the results table).
 
-To wake the macro, set WAKE, run CLK at 10 MHz and take PD low. A two-flop synchroniser passes the fall of PD to a counter that counts WAKE clock periods, and the sequencer then releases the clamp and applies CODE. Release comes WAKE + 1 to WAKE + 2 clock periods after PD falls, depending on the phase of PD against CLK. Hold WAKE steady from PD falling until release. If PD rises during the count, the macro powers down again and the next fall starts a new count.
+To wake the macro, set WAKE, run CLK at 10 MHz and take PD low. A two-flop synchroniser passes the fall of PD to a counter that counts WAKE clock periods, and the sequencer then releases the clamp and applies CODE. During the count the bias starts, while the clamp input of the op-amp holds its first stage and both output devices off, so VOUT stays at VCM. The op-amp starts at release. Release comes WAKE + 1 to WAKE + 2 clock periods after PD falls, depending on the phase of PD against CLK. Hold WAKE steady from PD falling until release. If PD rises during the count, the macro powers down again and the next fall starts a new count.
 
 Once awake, CODE goes to the switch drivers through logic alone, so a change of CODE needs no clock edge. You can stop CLK as soon as the macro is awake, and you should, because clock activity on VDD reaches VOUT (see Supply rejection).
 
@@ -37,6 +37,10 @@ WAKE must lie from 3 to 15.
 ### Timing of PD and CLK
 
 PD is asynchronous. It may fall at any phase of CLK, and the synchroniser absorbs the uncertainty as the one period of spread in the release time. CLK must run at 10 MHz from PD falling until release. Before PD falls and after release, CLK may stop in either state.
+
+### Power-up
+
+Keep PD high for at least 40 us after VDD has settled. The switch drivers run from VDRV, a copy of VDD filtered by an RC low-pass inside the macro, and VDRV needs that time to come within a few millivolts of its final level. The ramp testbench ramps VDD from 0 V over 10 us, takes PD low 40 us after the ramp and checks the wake-up time against the same 2 us at every corner (ramp_wake_time in the results table).
 
 ## Input and load conditions
 
