@@ -154,9 +154,9 @@ the README unless a row names another run.
      - Extraction is capacitance only, so wire resistance in the legs is seen by no run. Legs
        leaving on the far edge would carry about 35 ohm more in alternate legs.
      - serious
-     - Every arm returns down a wide strap, so every leg port leaves on the bottom edge. The
-       layout script sizes each leg's top run for equal resistance and prints it: 12.61 to 12.73
-       ohm, and it stops past a 1 ohm spread.
+     - Every arm returns down a side wire in the gap beside it, so every leg port leaves on the
+       bottom edge. The layout script sizes each leg's top run for equal resistance and prints
+       it: 12.78 to 12.91 ohm, and it stops past a 1 ohm spread.
      - ``make layout``, and the ladder rows of fl_ladder.toml
      - met
    * - D2
@@ -181,9 +181,10 @@ the README unless a row names another run.
      - With Cf at Rfb's VOUT end, the IOUT wire would run beside the arms at about three quarters
        of VIN and couple 3.5 to 5.8 fF.
      - minor
-     - Cf sits at Rfb's IOUT end with its top plate on IOUT, the long wire over Rfb is VOUT, and a
-       Metal3 VSS shield lies under the IOUT and VOUT wires. The extraction has no VIN to IOUT
-       capacitor and at most 0.2 fF from IOUT to a ladder node.
+     - Cf sits at Rfb's IOUT end on the bottom edge beside the leg ports, with its top plate on
+       IOUT, so the long wire beside Rfb is VOUT. A Metal4 VSS sheet covers the bottom band and a
+       VSS side wire lies between the IOUT and VIN drops. The extraction (``make pex``) gives
+       0.06 fF from VIN to IOUT and at most 0.002 fF from IOUT to a ladder node.
      - feedthrough at every corner, on the extracted ladder
      - met
    * - D5

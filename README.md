@@ -79,11 +79,37 @@ Both ends of every 2R leg sit at 0.35 V: one end on the op-amp's virtual ground,
 
 ![fl_ladder layout](doc/fl_ladder.png)
 
-The ladder core (`layout/fl_ladder.py`) is drawn from the kit's rppd and cap_cmim cells with straight metal between them. Its 26 units and 2 dummies stand unbent in one row. The two units of each leg are mirrored about the centre with the MSB leg innermost, and the series arms lie in the centre beside Rfb. Every ladder node, leg port and VIN leaves on the bottom edge, because each arm returns down a wide Metal2 strap. Cf sits above the array with its top plate on IOUT, and a Metal3 VSS shield lies between the leg wiring and the IOUT and VOUT wires. A ptap ring on VSS surrounds the core.
+The ladder core (`layout/fl_ladder.py`) is drawn from the kit's rppd and cap_cmim cells with straight metal between them. Its 26 units, Rfb and 2 dummies stand unbent in one row at a 4 um pitch. The two units of each leg are mirrored about the centre with the MSB leg innermost, and the series arms lie in the centre beside Rfb. One dummy at each end is tied to VSS, and a ptap ring on VSS surrounds the core.
 
-Extraction is capacitance only, so no simulation sees the resistance of a leg's wiring. The script therefore sizes each leg's top run so that every leg has the same wiring resistance, and prints it. Each leg has 12.61 to 12.73 ohm at the typical sheet resistance, and the script stops if the spread exceeds 1 ohm. The core is 28,562 um2 (fl_ladder.area_um2, about 118 um x 242 um), is DRC clean and matches its schematic in LVS. In the extracted netlist no capacitor joins VIN to IOUT directly, and IOUT couples to the ladder nodes by 0.2 fF at most.
+No wire crosses a resistor body. Every gap between units, and the space outside each dummy, holds a side wire of Metal2 and Metal3, 1.4 um wide and 0.3 um from the bodies on either side. Each arm returns down the side wire on its right to the next ladder node at the bottom, Rfb returns VOUT down the one on its left, and every other side wire is a dummy on VSS. Every unit therefore has the same metal beside it and none over it. The script measures, for each unit, the share of its body (its PolyRes area) under each layer from Metal1 to TopMetal2 and the share of a 1 um strip along each side, prints both, and stops if any layer differs between two units by more than 0.1 percentage points. Every unit reads 0.00% over its body on every layer, and 70.00% of Metal2 and 70.00% of Metal3 beside it.
 
-The drawn core has its own configuration, signoff/fl_ladder.toml. Its bench loads the extracted ladder with the switch schematic and holds IOUT and VCM at 0.35 V. The IOUT current over all codes gives INL and DNL over 10 mismatch samples at both ss corners. At tt with mismatch off it gives the largest error of a leg weight against binary, which catches a leg shortened by the whole on-resistance instead of half (0.18%) or one unit drawn at the wrong length (0.09%).
+Every port leaves on the bottom edge, on Metal2, and VSS is labelled on the Metal1 ring. Rfb's IOUT head is at the bottom, so the long wire along Rfb is VOUT. Cf lies in the band below the array, left of Rfb and above the L drops, and its top plate reaches the IOUT drop on TopMetal1. A Metal4 sheet on VSS covers that whole band, under Cf and over the node runs and port drops, and a Metal3 sheet on VSS covers the leg runs above the array. The side wire between Rfb and arm 7 continues on VSS to the edge between the IOUT and VIN drops. The ports are placed as follows, with x measured from the left edge of the left dummy's body (the cell's origin); each port stub ends at y = -32.33 um.
+
+| port | x (um) | port | x (um) |
+|---|---|---|---|
+| LT | 5 | L7 | 37 |
+| L0 to L6 | 9 to 33, every 4 um | VOUT | 39 |
+| IOUT | 41 | VIN | 45 |
+
+Extraction is capacitance only, so no simulation sees the resistance of a leg's wiring. The script therefore sizes each leg's top run so that every leg has the same wiring resistance, and prints it. Each leg has 12.78 to 12.91 ohm at the typical sheet resistance, and the script stops if the spread exceeds 1 ohm. An arm's wiring, side wire included, is 6.43 ohm, half of a leg's, so the wiring keeps the 1:2 ratio of arm to leg.
+
+The core is 25,660 um2 (fl_ladder.area_um2, 118 um x 217 um), is DRC clean and matches its schematic in LVS. Its extracted netlist (`make pex`, capacitance only) gives:
+
+| coupling | extracted |
+|---|---|
+| VIN to IOUT | 0.06 fF |
+| IOUT to any ladder node, largest | 0.002 fF (n6) |
+| IOUT in all, Cf aside | 20.2 fF (13.4 fF to VSS, 6.4 fF to VOUT) |
+| VOUT in all, Cf aside | 71.5 fF |
+
+Because 16 fF from VIN to IOUT alone would give -54 dBc, the core's own coupling lies far below the feedthrough that the macro shows. The feedthrough and bw benches of signoff/fulcrum_ladder.toml, run on the extracted core and the schematics of the other blocks with `signoff sim signoff/fulcrum_ladder.toml feedthrough bw --corner tt,ss_cold,ss_hot,ff_hot`, give:
+
+| bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| feedthrough at code 0 (dBc) | -66.00 | -66.73 | -66.91 | -65.21 |
+| bandwidth (MHz) | 12.62 | 11.05 | 10.13 | 14.80 |
+
+The drawn core has its own configuration, signoff/fl_ladder.toml. Its bench loads the extracted ladder with the switch schematic and holds IOUT and VCM at 0.35 V. The IOUT current over all codes gives INL and DNL over 10 mismatch samples at both ss corners. At tt with mismatch off it gives the largest error of a leg weight against binary, which catches a leg shortened by the whole on-resistance instead of half (0.18%) or one unit drawn at the wrong length. In `signoff run signoff/fl_ladder.toml` the clean core reads 0.0059%, the planted unit-length fault 0.092%, and the worst sample 0.176 LSB of INL and 0.352 LSB of DNL (ss_cold, sample 3). Note that a sample's mismatch follows the order in which the extraction lists the devices, so a redrawn core can move the worst sample even with the same seeds.
 
 ## Using it
 
@@ -107,7 +133,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus 
 - `make tb` runs the whole macro with its sequencer at the typical corner: wake-up, a 1 MHz tone and all 256 codes at both DC inputs.
 - `make test` builds the sequencer and the layout, runs the project's own tests, then `signoff run` on signoff/fl_ladder.toml and signoff/fulcrum_ladder.toml, and prints signoff/pending. CI runs `.ci/run`, which calls it.
 - `make mc CORNER=ss VDD=1.08 T=85` runs 40 fixed-seed mismatch samples of the code sweep and prints INL, DNL and relative bits for each, and the yield. `CORNER` is tt, ss or ff (or a named corner), and VDD and T must lie in the specified range.
-- `make layout` writes build/gds/fl_ladder.gds and prints the leg wiring. `make drc` and `make lvs` run signoff's checks of it, `make pex` writes its extracted netlist with `signoff extract`, and `make layout-png` redraws doc/fl_ladder.png.
+- `make layout` writes build/gds/fl_ladder.gds and prints the leg wiring and the metal cover of every unit. `make drc` and `make lvs` run signoff's checks of it, `make pex` writes its extracted netlist with `signoff extract`, and `make layout-png` redraws doc/fl_ladder.png.
 - `make model CORNER=ss_cold` runs the model's two command benches at one corner. Each simulates the ladder core with its switches, the op-amp's open-loop bench and the whole macro's wake-up, fits the model's parameters, compiles model/fl_model.va with OpenVAF and then runs it. model compares its DC output with the transistors' over all 256 codes, and im3 drives it with two tones. The model and its parameters are described in the datasheet.
 - `make seq` runs the sequencer's self-checking testbench and its reset test in Icarus. `make flow` takes rtl/fl_seq.sv through the stock OpenROAD flow for ihp-sg13g2 into build/flow and times the routed block at the slow and fast Liberty corners with a 5% derate.
 - `make datasheet`, after `make test` or `make signoff`, runs the psrr, glitch and twotone benches and 40 mismatch samples at tt and ff_hot with signoff sim into build/datasheet/, draws doc/*.png with gnuplot (the Debian package gnuplot-nox, which CI does not need) and writes the generated sections of doc/datasheet.md from those runs and the sign-off runs.
