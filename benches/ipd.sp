@@ -14,6 +14,14 @@ Rclamp pd_step clamp 1k
 .control
 set num_threads=1
 save v(pd_step) i(vdd_opamp) i(vdd_bias) i(vdd_drv)
+
+* gate current of fl_rail's capacitor devices, read from each device
+* The capacitor is the PMOS gates Xc1 to Xc4, whose gate current leaves through source, drain and
+* well. The names follow the schematic, so this needs the schematic of fl_rail, not an extraction.
+save @n.xdut.xrail.xc1.nsg13_lv_pmos[igs] @n.xdut.xrail.xc1.nsg13_lv_pmos[igd] @n.xdut.xrail.xc1.nsg13_lv_pmos[igb]
+save @n.xdut.xrail.xc2.nsg13_lv_pmos[igs] @n.xdut.xrail.xc2.nsg13_lv_pmos[igd] @n.xdut.xrail.xc2.nsg13_lv_pmos[igb]
+save @n.xdut.xrail.xc3.nsg13_lv_pmos[igs] @n.xdut.xrail.xc3.nsg13_lv_pmos[igd] @n.xdut.xrail.xc3.nsg13_lv_pmos[igb]
+save @n.xdut.xrail.xc4.nsg13_lv_pmos[igs] @n.xdut.xrail.xc4.nsg13_lv_pmos[igd] @n.xdut.xrail.xc4.nsg13_lv_pmos[igb]
 tran 10n 30u 0 20n
 
 * alive: bias window while active
@@ -29,6 +37,15 @@ let ipd_opamp_ua = -1e6*opamp_avg
 let ipd_bias_ua = -1e6*bias_pd_avg
 let ipd_drv_ua = -1e6*drv_avg
 print ipd_opamp_ua ipd_bias_ua ipd_drv_ua
+
+* rail capacitor's share of the drivers' supply
+let rail_gate = @n.xdut.xrail.xc1.nsg13_lv_pmos[igs] + @n.xdut.xrail.xc1.nsg13_lv_pmos[igd] + @n.xdut.xrail.xc1.nsg13_lv_pmos[igb]
+let rail_gate = rail_gate + @n.xdut.xrail.xc2.nsg13_lv_pmos[igs] + @n.xdut.xrail.xc2.nsg13_lv_pmos[igd] + @n.xdut.xrail.xc2.nsg13_lv_pmos[igb]
+let rail_gate = rail_gate + @n.xdut.xrail.xc3.nsg13_lv_pmos[igs] + @n.xdut.xrail.xc3.nsg13_lv_pmos[igd] + @n.xdut.xrail.xc3.nsg13_lv_pmos[igb]
+let rail_gate = rail_gate + @n.xdut.xrail.xc4.nsg13_lv_pmos[igs] + @n.xdut.xrail.xc4.nsg13_lv_pmos[igd] + @n.xdut.xrail.xc4.nsg13_lv_pmos[igb]
+meas tran rail_avg avg rail_gate from=25u to=30u
+let ipd_rail_ua = -1e6*rail_avg
+print ipd_rail_ua
 
 let alive = (bias_ua ge bias_min_ua) & (bias_ua le bias_max_ua)
 if alive

@@ -471,12 +471,20 @@ proc main {argv} {
     } $::corners]]
     puts "glitch from $glitch"
     set text [replace_section $text glitch [corner_section $glitch glitch {
-        glitch_down_nvs "impulse, 128 to 127" "nV s" %.2f
-        glitch_up_nvs "impulse, 127 to 128" "nV s" %.2f
-        peak_down_mv "peak, 128 to 127" mV %.1f
-        peak_up_mv "peak, 127 to 128" mV %.1f
-        step_down_mv "settled step, 128 to 127" mV %.3f
-        step_up_mv "settled step, 127 to 128" mV %.3f
+        glitch_carry_low_fall_nvs "impulse, 128 to 127, VIN at VCM - 0.2 V" "nV s" %.2f
+        glitch_carry_low_rise_nvs "impulse, 127 to 128, VIN at VCM - 0.2 V" "nV s" %.2f
+        glitch_carry_fall_nvs "impulse, 128 to 127, VIN at VCM" "nV s" %.2f
+        glitch_carry_rise_nvs "impulse, 127 to 128, VIN at VCM" "nV s" %.2f
+        glitch_full_fall_nvs "impulse, 255 to 0, VIN at VCM" "nV s" %.2f
+        glitch_full_rise_nvs "impulse, 0 to 255, VIN at VCM" "nV s" %.2f
+        peak_carry_low_fall_mv "peak, 128 to 127, VIN at VCM - 0.2 V" mV %.1f
+        peak_carry_low_rise_mv "peak, 127 to 128, VIN at VCM - 0.2 V" mV %.1f
+        peak_carry_fall_mv "peak, 128 to 127, VIN at VCM" mV %.1f
+        peak_carry_rise_mv "peak, 127 to 128, VIN at VCM" mV %.1f
+        peak_full_fall_mv "peak, 255 to 0, VIN at VCM" mV %.1f
+        peak_full_rise_mv "peak, 0 to 255, VIN at VCM" mV %.1f
+        step_carry_low_fall_mv "settled step, 128 to 127, VIN at VCM - 0.2 V" mV %.3f
+        step_carry_low_rise_mv "settled step, 127 to 128, VIN at VCM - 0.2 V" mV %.3f
     } {tt ss_cold}]]
     puts "intermodulation from $macro and $twotone"
     set text [replace_section $text im3 [im3_section $macro $twotone]]

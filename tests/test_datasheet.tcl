@@ -57,9 +57,9 @@ check "a number with a unit after its scale fails" [expr {$status != 0}]
 lassign [run "puts \[cell_area \[read_subckts $cases/top.sp\] top\]"] status output
 check "known area 38.117 um2 (fingers do not multiply, m does, a child three times)" [expr {$status == 0 && [near $output 38.117 1e-9]}]
 lassign [run {puts [cell_area [read_subckts ip/fl_switches.sp] fl_switches]}] status output
-check "the switches are 18 x 24 um x 0.3 um" [expr {$status == 0 && [near $output 129.6 1e-9]}]
+check "the switches are 18 x 24 um x 0.3 um and 8 dummies of 12 um x 0.3 um" [expr {$status == 0 && [near $output 158.4 1e-9]}]
 lassign [run {puts [cell_area [read_subckts ip/fl_drivers.sp] fl_drivers]}] status output
-check "the drivers are 8 bits of 1.8 um x 0.13 um" [expr {$status == 0 && [near $output 1.872 1e-9]}]
+check "the drivers are 8 bits of 5.15 um x 0.13 um" [expr {$status == 0 && [near $output 5.356 1e-9]}]
 foreach {name expected} {area_no_length "without l" area_expression "not a plain SPICE number" area_unknown "neither a kit device"} {
     lassign [run "cell_area \[read_subckts $cases/$name.sp\] top"] status output
     check "$name fails" [expr {$status != 0 && [string match "*$expected*" $output]}]
@@ -110,8 +110,15 @@ proc runs {base} {
     }
     write $base/glitch/command.txt "signoff sim signoff/fulcrum_ladder.toml glitch\n"
     foreach {corner down up} {tt 6.0 0.84 ss_cold 7.5 1.1} {
-        run_folder $base/glitch/spec/glitch/$corner "bias_ua = 10\n" \
-            "glitch_down_nvs = $down\nglitch_up_nvs = $up\npeak_down_mv = 205\npeak_up_mv = 45\nstep_down_mv = -0.7\nstep_up_mv = 0.7\n"
+        set post ""
+        foreach {name value} [list glitch_carry_low_fall_nvs $down glitch_carry_low_rise_nvs $up \
+                glitch_carry_fall_nvs 0.5 glitch_carry_rise_nvs 0.4 glitch_full_fall_nvs 0.3 \
+                glitch_full_rise_nvs 0.2 peak_carry_low_fall_mv 205 peak_carry_low_rise_mv 45 \
+                peak_carry_fall_mv 30 peak_carry_rise_mv 20 peak_full_fall_mv 25 peak_full_rise_mv 15 \
+                step_carry_low_fall_mv -0.7 step_carry_low_rise_mv 0.7] {
+            append post "$name = $value\n"
+        }
+        run_folder $base/glitch/spec/glitch/$corner "bias_ua = 10\n" $post
     }
     foreach {corner value} {tt -108.3 ss_cold -111.6 ss_hot -104.0 ff_hot -109.9} {
         write $base/macro/spec/im3/$corner/command.log "running legs\n  r_arm      20000\ntone_v = 0.098\nim3_dbc = $value\n"
@@ -171,9 +178,9 @@ check "worst relative bits when it comes first" [expr {[lindex $row 1] eq "9.00"
 check "an own run is named from command.txt" [string match "`signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 2`, finished *" [lindex $row 4]]
 set row [cells $text "code 255, 1 MHz"]
 check "supply rejection at every corner in order" [expr {[lrange $row 2 end] eq {-21.0 -20.0 -19.0 -18.0}}]
-set row [cells $text "impulse, 128 to 127"]
+set row [cells $text "impulse, 128 to 127, VIN at VCM - 0.2 V"]
 check "glitch impulse down at tt and ss_cold" [expr {[lrange $row 2 end] eq {6.00 7.50}}]
-set row [cells $text "impulse, 127 to 128"]
+set row [cells $text "impulse, 127 to 128, VIN at VCM - 0.2 V"]
 check "glitch impulse up kept apart from down" [expr {[lrange $row 2 end] eq {0.84 1.10}}]
 set offset [section $text offset]
 set row [cells $offset ss_cold]
@@ -204,7 +211,7 @@ file delete -force $base/macro/spec/im3/ss_hot
 lassign [generate $base] status output text
 check "a model corner missing from intermodulation fails" [expr {$status != 0 && [string match "*no run of im3 at ss_hot*" $output]}]
 set base [runs $work/deadglitch]
-write $base/glitch/spec/glitch/ss_cold/post.log "glitch_down_nvs = 999\nglitch_up_nvs = 999\npeak_down_mv = 999\npeak_up_mv = 999\n"
+write $base/glitch/spec/glitch/ss_cold/post.log "glitch_carry_low_fall_nvs = 999\nglitch_nvs = 999\nglitch_peak_mv = 999\n"
 lassign [generate $base] status output text
 check "a failing glitch figure fails" [expr {$status != 0 && [string match "*failing figure*" $output]}]
 set base [runs $work/nolabel]

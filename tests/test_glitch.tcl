@@ -9,28 +9,60 @@ file delete -force $work
 file mkdir $work
 unset -nocomplain env(SIGNOFF_DIR)
 
-# Write a record of two decaying glitches after the code edges
-# Each glitch is a * exp(-(t - edge)/tau) on top of the new level, so its impulse is a * tau.
+# the bench's schedule: time, codes, then the glitch's amplitude (V) and time constant (s)
+set schedule {
+    {0.5e-6 127 128 0.04 25e-9}
+    {1.5e-6 128 127 -0.2 25e-9}
+    {3e-6 127 128 0.03 20e-9}
+    {4e-6 128 127 -0.05 20e-9}
+    {5.05e-6 127 0 0.1 20e-9}
+    {5.5e-6 0 255 0.06 30e-9}
+    {6.5e-6 255 0 -0.08 30e-9}
+}
+set bench_steps carry_low_rise:0.5e-6:127:128,carry_low_fall:1.5e-6:128:127,carry_rise:3e-6:127:128
+append bench_steps ,carry_fall:4e-6:128:127,full_rise:5.5e-6:0:255,full_fall:6.5e-6:255:0
+
+# Write a record of decaying glitches after the code edges
+# VOUT settles at 0.35 V + 0.1 mV per code, and each glitch is a * exp(-(t - edge)/tau) on top of the
+# new level, so its impulse is |a| * tau and its peak |a|. VOUT, D7 and D0 follow the codes 0.2 ns
+# after each edge, and D7 later still by msb_delay.
 proc record {name args} {
     global work
-    set options [dict merge {down 0.5e-6 up 2e-6 a_down 0.2 tau_down 25e-9 a_up -0.045 tau_up 18e-9
-        msb_down 0.5e-6 msb_up 2e-6 dt 1e-10 stop 3.5e-6 level 0.449 lsb 7.8e-4} $args]
+    set options [dict merge [list steps $::schedule start 0.4e-6 stop 7.6e-6 dt 1e-10 first 127 \
+        msb_delay 0.0] $args]
     dict with options {}
     set path [file join $work $name]
     set channel [open $path w]
-    puts $channel " time vout d7"
-    set count [expr {round(($stop - 0.4e-6) / $dt)}]
+    puts $channel " time vout d7 d0"
+    set count [expr {round(($stop - $start) / $dt)}]
+    set code $first
+    set msb_code $first
+    set lsb_code $first
+    set glitch 0.0
+    set edge 0
+    set tau 1.0
+    set pending $steps
+    set msb_pending $steps
+    set lsb_pending $steps
     for {set i 0} {$i <= $count} {incr i} {
-        set t [expr {0.4e-6 + $i * $dt}]
-        set v $level
-        if {$t >= $down} {
-            set v [expr {$level - $lsb + $a_down * exp(-($t - $down) / $tau_down)}]
+        set t [expr {$start + $i * $dt}]
+        while {[llength $pending] > 0 && $i >= round(([lindex $pending 0 0] + 2e-10 - $start) / $dt)} {
+            lassign [lindex $pending 0] edge_time from code glitch tau
+            set edge $i
+            set pending [lrange $pending 1 end]
         }
-        if {$t >= $up} {
-            set v [expr {$level + $a_up * exp(-($t - $up) / $tau_up)}]
+        while {[llength $msb_pending] > 0 && $t >= [lindex $msb_pending 0 0] + 2e-10 + $msb_delay} {
+            set msb_code [lindex $msb_pending 0 2]
+            set msb_pending [lrange $msb_pending 1 end]
         }
-        set msb [expr {($t >= $msb_down + 2e-10 && $t < $msb_up + 2e-10) ? 0.0 : 1.2}]
-        puts $channel [format " %.10e %.10e %.10e" $t $v $msb]
+        while {[llength $lsb_pending] > 0 && $t >= [lindex $lsb_pending 0 0] + 2e-10} {
+            set lsb_code [lindex $lsb_pending 0 2]
+            set lsb_pending [lrange $lsb_pending 1 end]
+        }
+        set v [expr {0.35 + 1e-4 * $code + $glitch * exp(-($i - $edge) * $dt / $tau)}]
+        set d7 [expr {1.2 * (($msb_code >> 7) & 1)}]
+        set d0 [expr {1.2 * ($lsb_code & 1)}]
+        puts $channel [format " %.10e %.10e %.3f %.3f" $t $v $d7 $d0]
     }
     close $channel
     return $path
@@ -53,45 +85,88 @@ proc near {figures name expected tolerance} {
     return [expr {[dict exists $figures $name] && abs([dict get $figures $name] - $expected) <= $tolerance}]
 }
 
-set edges {--down 0.5e-6 --up 2e-6}
+proc failed {status figures name} {
+    return [expr {$status != 0 && [near $figures $name 999 0]}]
+}
 
-# known glitches, the larger one on the way down
-puts "measuring two known glitches"
-lassign [measure [record known.dat] {*}$edges] status figures output
+# known glitches on the bench's schedule
+puts "measuring six known glitches"
+set known [record known.dat]
+lassign [measure $known --steps $bench_steps] status figures output
 check "a clean record exits zero" [expr {$status == 0}]
-check "down impulse is a * tau, 5 nV s" [near $figures glitch_down_nvs 5.0 0.05]
-check "up impulse is |a| * tau, 0.81 nV s" [near $figures glitch_up_nvs 0.81 0.01]
-check "down peak 200 mV" [near $figures peak_down_mv 200 1]
-check "up peak 45 mV" [near $figures peak_up_mv 45 0.5]
-check "down step is one LSB down" [near $figures step_down_mv -0.78 0.01]
-check "up step is one LSB up" [near $figures step_up_mv 0.78 0.01]
+check "impulse 127 to 128 at VCM - 0.2 V is a * tau, 1 nV s" [near $figures glitch_carry_low_rise_nvs 1.0 0.01]
+check "impulse 128 to 127 at VCM - 0.2 V is |a| * tau, 5 nV s" [near $figures glitch_carry_low_fall_nvs 5.0 0.05]
+check "impulse 0 to 255 is 1.8 nV s" [near $figures glitch_full_rise_nvs 1.8 0.018]
+check "impulse 255 to 0 is 2.4 nV s" [near $figures glitch_full_fall_nvs 2.4 0.024]
+check "peak 128 to 127 is 200 mV" [near $figures peak_carry_low_fall_mv 200 1]
+check "peak 128 to 127 at VCM is 50 mV" [near $figures peak_carry_fall_mv 50 0.5]
+check "peak 0 to 255 is 60 mV" [near $figures peak_full_rise_mv 60 0.5]
+check "settled step 127 to 128 is +0.1 mV" [near $figures step_carry_rise_mv 0.1 0.005]
+check "settled step 0 to 255 is +25.5 mV" [near $figures step_full_rise_mv 25.5 0.05]
+check "settled step 255 to 0 is -25.5 mV" [near $figures step_full_fall_mv -25.5 0.05]
+check "worst impulse is the 5 nV s step" [near $figures glitch_nvs 5.0 0.05]
+check "worst peak is the 200 mV step" [near $figures glitch_peak_mv 200 1]
 
-# the larger glitch on the way up, so a swapped pair shows
-lassign [measure [record reversed.dat a_down 0.045 tau_down 18e-9 a_up -0.2 tau_up 25e-9] {*}$edges] status figures output
-check "larger glitch on the way up is read as up" [expr {[near $figures glitch_up_nvs 5.0 0.05] && [near $figures glitch_down_nvs 0.81 0.01]}]
+# the worst impulse and the worst peak on different steps, in both orders
+puts "picking the worst of unequal steps"
+set tall {0.3 2e-9}
+set slow {0.05 80e-9}
+set calm {0.01 10e-9}
+set order [list [list 0.5e-6 127 128 {*}$tall] [list 1.5e-6 128 127 {*}$calm] [list 3e-6 127 128 {*}$slow]]
+set reversed [list [list 0.5e-6 127 128 {*}$slow] [list 1.5e-6 128 127 {*}$calm] [list 3e-6 127 128 {*}$tall]]
+set three first:0.5e-6:127:128,second:1.5e-6:128:127,third:3e-6:127:128
+foreach {label steps} [list "tall first" $order "tall last" $reversed] {
+    lassign [measure [record worst.dat steps $steps stop 4.2e-6] --steps $three] status figures output
+    check "$label: worst impulse is the slow glitch, 4 nV s" [near $figures glitch_nvs 4.0 0.04]
+    check "$label: worst peak is the tall glitch, 300 mV" [near $figures glitch_peak_mv 300 1.5]
+}
 
 # a shorter window still holds a fast glitch
-lassign [measure [record known.dat] {*}$edges --window 0.5e-6] status figures output
-check "a 0.5 us window gives the same impulse" [near $figures glitch_down_nvs 5.0 0.05]
+lassign [measure $known --steps $bench_steps --window 0.5e-6] status figures output
+check "a 0.5 us window gives the same impulse" [near $figures glitch_carry_low_fall_nvs 5.0 0.05]
 
-# faults
-puts "feeding faulty records"
-lassign [measure [record known.dat] --down 2e-6 --up 0.5e-6] status figures output
-check "swapped edge times fail" [expr {$status != 0 && [near $figures glitch_down_nvs 999 0]}]
-lassign [measure [record late.dat msb_down 0.6e-6] {*}$edges] status figures output
-check "an MSB edge 100 ns late fails" [expr {$status != 0 && [string match "*does not fall*" $output]}]
-lassign [measure [record short.dat stop 2.5e-6] {*}$edges] status figures output
-check "a window past the record's end fails" [expr {$status != 0 && [near $figures peak_up_mv 999 0]}]
-lassign [measure [file join $work missing.dat] {*}$edges] status figures output
-check "a missing record fails with failing figures" [expr {$status != 0 && [near $figures glitch_up_nvs 999 0]}]
-set path [record garbled.dat]
-set channel [open $path a]
-puts $channel " 3.6e-6 nan 0.0"
+# faulty steps and records
+puts "feeding faulty records and steps"
+set short_steps [list [list 0.5e-6 127 128 {*}$calm] [list 1.5e-6 128 127 {*}$calm] [list 3e-6 127 128 {*}$calm]]
+set short [record short.dat steps $short_steps stop 4.2e-6]
+set swapped carry_low_rise:1.5e-6:127:128,carry_low_fall:0.5e-6:128:127
+lassign [measure $short --steps $swapped] status figures output
+check "swapped edge times fail" [failed $status $figures glitch_carry_low_fall_nvs]
+lassign [measure $short --steps full_rise:3e-6:0:255] status figures output
+check "a carry step read as 0 to 255 fails on D0" [expr {[failed $status $figures glitch_nvs]
+    && [string match "*D0*" $output]}]
+lassign [measure [record late.dat steps $short_steps stop 4.2e-6 msb_delay 1e-7] --steps $three] status figures output
+check "an MSB edge 100 ns late fails" [expr {$status != 0 && [string match "*D7*" $output]}]
+lassign [measure [record cut.dat steps $short_steps stop 3.8e-6] --steps $three] status figures output
+check "a window past the record's end fails" [failed $status $figures peak_third_mv]
+lassign [measure [file join $work missing.dat] --steps $three] status figures output
+check "a missing record fails with failing figures" [expr {[failed $status $figures glitch_peak_mv]
+    && [near $figures glitch_second_nvs 999 0]}]
+set path [file join $work empty.dat]
+set channel [open $path w]
+puts $channel " time vout d7 d0"
 close $channel
-lassign [measure $path {*}$edges] status figures output
-check "a garbled row fails" [expr {$status != 0 && [near $figures glitch_down_nvs 999 0]}]
-lassign [measure [record known.dat]] status figures output
-check "missing edge times fail" [expr {$status != 0}]
+lassign [measure $path --steps $three] status figures output
+check "a record without rows fails" [failed $status $figures glitch_nvs]
+set path [file join $work garbled.dat]
+file copy -force $short $path
+set channel [open $path a]
+puts $channel " 4.3e-6 nan 0.0 0.0"
+close $channel
+lassign [measure $path --steps $three] status figures output
+check "a garbled row fails" [failed $status $figures glitch_nvs]
+lassign [measure $short] status figures output
+check "missing steps fail" [expr {$status != 0}]
+foreach {label steps} {
+    "a step without its codes" carry_rise:3e-6:127
+    "a code above 255" carry_rise:3e-6:127:300
+    "a time that is no number" carry_rise:soon:127:128
+    "a step given twice" carry_rise:3e-6:127:128,carry_rise:4e-6:128:127
+    "a step that moves neither D7 nor D0" small:3e-6:2:4
+} {
+    lassign [measure $short --steps $steps] status figures output
+    check "$label fails" [failed $status $figures glitch_nvs]
+}
 
 file delete -force $work
 finish

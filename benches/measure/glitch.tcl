@@ -1,13 +1,13 @@
-# Glitch impulse of the two code steps
+# Glitch impulse of code steps
 
 # The impulse of a step is the integral of |VOUT - Vsettled| from the code edge over a fixed window
 # (1 us by default), where Vsettled is the mean of VOUT over the last 100 ns of that window. The peak
-# is the largest |VOUT - Vsettled| in the same window. Edge times come from the command line, and the
-# code's MSB column must fall at --down and rise at --up.
+# is the largest |VOUT - Vsettled| in the same window. Each step is given as NAME:TIME:FROM:TO, and the
+# recorded D7 and D0 must show the change from code FROM to code TO at that time.
 
 source [file join [file dirname [info script]] columns.tcl]
 
-set failing {glitch_down_nvs 999 glitch_up_nvs 999 peak_down_mv 999 peak_up_mv 999}
+set failing {glitch_nvs 999 glitch_peak_mv 999}
 
 # Print failing figures before stopping, so that a dead or missing record never reads as a glitch-free one
 rename fail stop
@@ -16,18 +16,49 @@ proc fail {message} {
     stop $message
 }
 
-set options [parse_args $argv [dict create window 1e-6 tail 1e-7 column vout code d7] {down up}]
-set down [number "--down" [dict get $options down]]
-set up [number "--up" [dict get $options up]]
+set options [parse_args $argv [dict create window 1e-6 tail 1e-7 column vout msb d7 lsb d0] {steps}]
 set window [number "--window" [dict get $options window]]
 set tail [number "--tail" [dict get $options tail]]
 if {$window <= 0 || $tail <= 0 || $tail >= $window} {
     fail "--window and --tail must be positive, with --tail shorter"
 }
+
+# Read the steps
+set steps {}
+foreach item [split [dict get $options steps] ,] {
+    set fields [split $item :]
+    if {[llength $fields] != 4} {
+        fail "step '$item' is not NAME:TIME:FROM:TO"
+    }
+    lassign $fields name time from to
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail "step name '$name' is not a lower-case word"
+    }
+    if {[dict exists $steps $name]} {
+        fail "step $name is given twice"
+    }
+    foreach code [list $from $to] {
+        if {![regexp {^[0-9]+$} $code] || $code > 255} {
+            fail "step $name: code '$code' is not a whole number from 0 to 255"
+        }
+    }
+    set from [scan $from %d]
+    set to [scan $to %d]
+    if {($from >> 7) == ($to >> 7) && ($from & 1) == ($to & 1)} {
+        fail "step $name: D7 or D0 must change, so that its edge can be checked"
+    }
+    dict set steps $name [list [number "step $name: time" $time] $from $to]
+    lappend ::failing glitch_${name}_nvs 999 peak_${name}_mv 999
+}
+if {[dict size $steps] == 0} {
+    fail "--steps names no step"
+}
+
 set table [read_columns [dict get $options file]]
 set times [column $table time]
 set signal [column $table [dict get $options column]]
-set code [column $table [dict get $options code]]
+set msb [column $table [dict get $options msb]]
+set lsb [column $table [dict get $options lsb]]
 
 # Check the sampling
 set count [llength $times]
@@ -57,21 +88,28 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}]
 }
 
-# Measure one step
-proc step {name edge rising} {
-    global signal code window tail start end dt
-    if {$edge - $tail < $start || $edge + $window > $end} {
-        fail [format "the %s step at %.6g s and its window lie outside the record (%.6g to %.6g s)" $name $edge $start $end]
+# Check one code bit before and after an edge
+proc check_bit {name label values edge from to bit} {
+    set middle [expr {([tcl::mathfunc::max {*}$values] + [tcl::mathfunc::min {*}$values]) / 2}]
+    set before [expr {[lindex $values [index [expr {$edge - 1e-8}]]] > $middle}]
+    set after [expr {[lindex $values [index [expr {$edge + 2e-8}]]] > $middle}]
+    set want_before [expr {($from >> $bit) & 1}]
+    set want_after [expr {($to >> $bit) & 1}]
+    if {$before != $want_before || $after != $want_after} {
+        fail [format "step %s: %s is not %d before and %d within 20 ns after %.6g s" \
+            $name $label $want_before $want_after $edge]
     }
+}
 
-    # check the MSB edge within 20 ns
-    set middle [expr {([tcl::mathfunc::max {*}$code] + [tcl::mathfunc::min {*}$code]) / 2}]
-    set before [lindex $code [index [expr {$edge - 1e-8}]]]
-    set after [lindex $code [index [expr {$edge + 2e-8}]]]
-    if {$rising && !($before < $middle && $after > $middle)
-            || !$rising && !($before > $middle && $after < $middle)} {
-        fail [format "the code's MSB does not %s within 20 ns of %.6g s" [expr {$rising ? "rise" : "fall"}] $edge]
+# Measure one step
+proc step {name edge from to} {
+    global signal msb lsb window tail start end dt
+    if {$edge - $tail < $start || $edge + $window > $end} {
+        fail [format "step %s at %.6g s and its window lie outside the record (%.6g to %.6g s)" \
+            $name $edge $start $end]
     }
+    check_bit $name D7 $msb $edge $from $to 7
+    check_bit $name D0 $lsb $edge $from $to 0
 
     # take the settled levels before and after
     set first [index $edge]
@@ -91,10 +129,15 @@ proc step {name edge rising} {
     return [list [expr {$sum * $dt * 1e9}] [expr {$peak * 1e3}] [expr {($settled - $previous) * 1e3}]]
 }
 
-lassign [step down $down 0] down_nvs down_peak down_step
-lassign [step up $up 1] up_nvs up_peak up_step
-
-print_figures "" [list \
-    glitch_down_nvs $down_nvs glitch_up_nvs $up_nvs \
-    peak_down_mv $down_peak peak_up_mv $up_peak \
-    step_down_mv $down_step step_up_mv $up_step]
+# Measure every step and keep the worst
+set figures {}
+set worst_nvs 0.0
+set worst_peak 0.0
+dict for {name values} $steps {
+    lassign [step $name {*}$values] impulse peak settled_step
+    lappend figures glitch_${name}_nvs $impulse peak_${name}_mv $peak step_${name}_mv $settled_step
+    set worst_nvs [expr {max($worst_nvs, $impulse)}]
+    set worst_peak [expr {max($worst_peak, $peak)}]
+}
+lappend figures glitch_nvs $worst_nvs glitch_peak_mv $worst_peak
+print_figures "" $figures

@@ -117,7 +117,9 @@ The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its la
 
 ## Supply rejection
 
-The psrr testbench applies a small signal to VDD (to the supplies of all blocks together) with the code static, PD low, the clamp off and VIN at VCM through 200 ohm. The table gives the gain from VDD to VOUT. At full scale the ripple reaches VOUT mainly through the driver supply, because the gate capacitance of every switch that is on couples it into the op-amp's virtual ground, and the feedback resistor turns that current into output. The gain from VDD therefore grows with code and is worst at full scale.
+The psrr testbench applies a small signal to VDD (to the supplies of all blocks together) with the code static, PD low, the clamp off and VIN at VCM through 200 ohm. The table gives the gain from VDD to VOUT. Ripple on the switch gates reaches VOUT through the gate capacitance of every switch that is on, which couples it into the op-amp's virtual ground, where the feedback resistor turns that current into output. The switch drivers therefore run from VDRV, a copy of VDD filtered by an RC low-pass with its corner at 17 to 20 kHz, so the gates see VDD ripple at 1 MHz about 35 dB down.
+
+After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. At 40 us after the ramp it still lies about 1.5% below VDD.
 
 The sequencer's clock activity on VDD takes the same path. Stop CLK once the macro is awake, and keep VDD quiet while you transmit.
 
@@ -134,9 +136,9 @@ Run: `signoff sim signoff/fulcrum_ladder.toml psrr --corner tt,ss_cold,ss_hot,ff
 
 ## Code-change glitch
 
-The glitch testbench holds VIN at VCM - 0.2 V and steps CODE across the major carry, from 128 to 127 and, 1.5 us later, from 127 to 128, with all eight pins through 1 kohm and 0.5 ns edges. The impulse of a step is the integral of |VOUT - Vsettled| over 1 us from the code edge, where Vsettled is the mean of VOUT over the last 100 ns of that window. The peak is the largest |VOUT - Vsettled| in the same window. The settled step is the change of VOUT across the code step, whose ideal value is 0.77 mV.
+The glitch testbench steps the code pins of the analog core, each through 1 kohm with the sequencer's 0.2 ns edges, in three pairs: from 127 to 128 and back with VIN at VCM - 0.2 V, the same with VIN at VCM, and from 0 to 255 and back with VIN at VCM. At VIN = VCM the intended step is zero, and at VCM - 0.2 V it is 0.77 mV. The impulse of a step is the integral of |VOUT - Vsettled| over 1 us from the code edge, where Vsettled is the mean of VOUT over the last 100 ns of that window. The peak is the largest |VOUT - Vsettled| in the same window, and the settled step is the change of VOUT across the code step.
 
-When the seven lower switches on the IOUT side turn on together, their gate charge goes into the virtual ground and is integrated on the feedback capacitor, so the step from 128 to 127 throws the larger glitch. If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
+A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, so the glitch left is set by how the switches hand each leg over. If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
 
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
 Run: `signoff sim signoff/fulcrum_ladder.toml glitch --corner tt,ss_cold -j 8 --out build/datasheet/glitch`, finished 2026-12-20 08:33 UTC. Netlist: extracted ladder, other blocks schematic.
