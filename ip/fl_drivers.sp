@@ -15,16 +15,16 @@ X7 D7 DN7 S7 SB7 VDRV VSS fl_driver_bit
 * one bit, one inverter from each phase
 * S comes from DN and SB from D, one stage each. Each edge races an NMOS against a PMOS: a rising bit
 * pits Xps (S up) against Xnsb (SB down), a falling bit Xns (S down) against Xpsb (SB up). SB carries
-* the VCM-side switch and the charge dummy, about 1.5 times the gate of S.
-* The widths centre the skew between the corners: the NMOS side is relatively faster at ss_cold and
-* slower at ff_hot, so S and SB cross 14 ps apart at ss_cold and 18 ps apart at ff_hot (skew bench,
-* schematic). Narrower devices widen that spread in proportion to their delay; at two thirds of these
-* widths the worst corner reached 50 ps. Edges are 0.37 to 0.54 ns from 10% to 90%.
+* the VCM-side switch and the charge dummy, about 1.5 times the gate of S, and its inverter is 1.5
+* times wider. The PMOS are twice the NMOS, so the gate that turns on leads the one that turns off by
+* 210 to 270 ps at VDRV/2 (skew bench, schematic). The switches and the dummy turn near VCM + VTH,
+* well above VDRV/2, so the IOUT device takes the leg before the VCM device lets go. Inverters sized
+* to cross at VDRV/2 let the leg float and threw a larger glitch.
 * Minimum L everywhere. In power-down (D low) Xps and Xnsb are off, and their leakage is the drivers'
-* share of the power-down current, 45 nA for all eight bits at ff_hot.
+* share of the power-down current.
 .subckt fl_driver_bit D DN S SB VDRV VSS
-Xns S DN VSS VSS sg13_lv_nmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u
-Xps S DN VDRV VDRV sg13_lv_pmos w=0.95u l=0.13u ng=1 as=0.323p ad=0.323p ps=2.58u pd=2.58u
-Xnsb SB D VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xpsb SB D VDRV VDRV sg13_lv_pmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
+Xns S DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xps S DN VDRV VDRV sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xnsb SB D VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+Xpsb SB D VDRV VDRV sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 .ends fl_driver_bit

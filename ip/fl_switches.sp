@@ -26,12 +26,8 @@ Xc7 L7 SB7 VCM VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=6.12p ad=4.08p ps=14.0u pd=
 * charge dummies on IOUT
 * Each is half a switch with drain and source on IOUT and its gate on SB. When S rises SB falls, and
 * the dummy returns to IOUT the channel and overlap charge that the switch draws from it.
-* The dummy cancels the IOUT side only. The leg side cancels when the VCM device lets go of its
-* leg while the IOUT device already holds it; both turn at VCM + VTH (0.7 to 0.8 V), above VDRV/2,
-* so gates that cross at VDRV/2 leave the leg floating for about 100 ps. The charge that escapes to
-* VCM meanwhile sets the remaining glitch: 36.6 mV at tt and 63.9 mV at ff_hot (glitch bench,
-* schematic switches and drivers). Dummies of 14u and 16u cancel the settled charge but not that
-* spike (see the failure note on the glitch and the gate crossing).
+* Half width balances the switch's IOUT share of the charge: 10u, 11u and 13u left larger glitches
+* (glitch bench at tt and ff_hot, schematic switches and drivers).
 Xd0 IOUT SB0 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
 Xd1 IOUT SB1 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
 Xd2 IOUT SB2 IOUT VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=9.33u pd=6.7u
