@@ -43,7 +43,7 @@ mc: layout
 # The record is written from whatever the run left, so a failed run is recorded too.
 # Rows over mismatch samples are left out with --samples 0.
 CROSSED := benches/crossed.toml
-CROSSED_BENCHES := startup loop openloop ron bw feedthrough ipd func wake
+CROSSED_BENCHES := startup loop openloop ron skew bw feedthrough ipd func wake glitch psrr
 CROSSED_CORNERS = $(shell awk '/^\[\[corner\]\]/ {entry = 1; next} entry && /^name/ {gsub(/"/, "", $$3); print $$3; entry = 0}' $(CROSSED) | paste -sd, -)
 CROSSED_OUT ?= build/crossed
 

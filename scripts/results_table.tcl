@@ -177,7 +177,7 @@ set stamp [clock format [file mtime [file join $run spec values.csv]] -format "%
 set table [list "Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished $stamp." ""]
 lappend table "Rows of the specification:" ""
 set table [concat $table [table_lines $specification]]
-lappend table "" "Rows of the project's own (the drawn core's configuration, the start-up mismatch run and the design plan's budgets):" ""
+lappend table "" "Rows of the project's own (the drawn core's configuration, the start-up mismatch run, the design plan's budgets and the rows of the design review):" ""
 set table [concat $table [table_lines $own]]
 lappend table ""
 set kind [expr {[extracted_ladder $run mc] ? "extracted ladder, other blocks schematic" : "schematic"}]
