@@ -108,8 +108,7 @@ flow:
 # command in command.txt for the tables and plot titles.
 DATASHEET := build/datasheet
 DATASHEET_JOBS ?= 3
-DATASHEET_RUNS := "psrr psrr --corner tt,ss_cold,ss_hot,ff_hot" "glitch glitch --corner tt,ss_cold" \
-	"twotone twotone --corner tt,ss_cold,ss_hot,ff_hot" \
+DATASHEET_RUNS := "twotone twotone --corner tt,ss_cold,ss_hot,ff_hot" \
 	"mc mc --corner tt,ff_hot --samples $(SAMPLES)"
 SIGNOFF_RUN := build/signoff/fulcrum_ladder
 LADDER_RUN := build/signoff/fl_ladder
@@ -130,4 +129,4 @@ datasheet: rtl layout
 	done
 	tclsh scripts/plots.tcl --mc $(SIGNOFF_RUN) --thd $(SIGNOFF_RUN) --wake $(SIGNOFF_RUN) --out doc --work $(DATASHEET)/plots
 	tclsh scripts/datasheet.tcl --macro $(SIGNOFF_RUN) --ladder $(LADDER_RUN) --mc $(DATASHEET)/mc \
-		--psrr $(DATASHEET)/psrr --glitch $(DATASHEET)/glitch --twotone $(DATASHEET)/twotone --doc doc/datasheet.md
+		--psrr $(SIGNOFF_RUN) --glitch $(SIGNOFF_RUN) --twotone $(DATASHEET)/twotone --doc doc/datasheet.md

@@ -435,7 +435,7 @@ proc area_section {ladder config} {
 
 proc main {argv} {
     set options [dict create macro build/signoff/fulcrum_ladder ladder build/signoff/fl_ladder mc {} \
-        psrr build/datasheet/psrr glitch build/datasheet/glitch twotone build/datasheet/twotone config signoff/fulcrum_ladder.toml doc doc/datasheet.md]
+        psrr build/signoff/fulcrum_ladder glitch build/signoff/fulcrum_ladder twotone build/datasheet/twotone config signoff/fulcrum_ladder.toml doc doc/datasheet.md]
     while {[llength $argv] > 0} {
         set argv [lassign $argv word value]
         set name [string range $word 2 end]
@@ -485,7 +485,7 @@ proc main {argv} {
         peak_full_rise_mv "peak, 0 to 255, VIN at VCM" mV %.1f
         step_carry_low_fall_mv "settled step, 128 to 127, VIN at VCM - 0.2 V" mV %.3f
         step_carry_low_rise_mv "settled step, 127 to 128, VIN at VCM - 0.2 V" mV %.3f
-    } {tt ss_cold}]]
+    } $::corners]]
     puts "intermodulation from $macro and $twotone"
     set text [replace_section $text im3 [im3_section $macro $twotone]]
     puts "offset spread from $macro"

@@ -59,7 +59,7 @@ check "known area 38.117 um2 (fingers do not multiply, m does, a child three tim
 lassign [run {puts [cell_area [read_subckts ip/fl_switches.sp] fl_switches]}] status output
 check "the switches are 18 x 24 um x 0.3 um and 8 dummies of 12 um x 0.3 um" [expr {$status == 0 && [near $output 158.4 1e-9]}]
 lassign [run {puts [cell_area [read_subckts ip/fl_drivers.sp] fl_drivers]}] status output
-check "the drivers are 8 bits of 5.15 um x 0.13 um" [expr {$status == 0 && [near $output 5.356 1e-9]}]
+check "the drivers are 8 bits of 2.25 um x 0.13 um" [expr {$status == 0 && [near $output 2.34 1e-9]}]
 foreach {name expected} {area_no_length "without l" area_expression "not a plain SPICE number" area_unknown "neither a kit device"} {
     lassign [run "cell_area \[read_subckts $cases/$name.sp\] top"] status output
     check "$name fails" [expr {$status != 0 && [string match "*$expected*" $output]}]
@@ -109,7 +109,7 @@ proc runs {base} {
             [expr {-79 + $shift}] [expr {-63 + $shift}] [expr {-41 + $shift}] [expr {-21 + $shift}]]
     }
     write $base/glitch/command.txt "signoff sim signoff/fulcrum_ladder.toml glitch\n"
-    foreach {corner down up} {tt 6.0 0.84 ss_cold 7.5 1.1} {
+    foreach {corner down up} {tt 6.0 0.84 ss_cold 7.5 1.1 ss_hot 5.0 0.9 ff_hot 8.0 1.2} {
         set post ""
         foreach {name value} [list glitch_carry_low_fall_nvs $down glitch_carry_low_rise_nvs $up \
                 glitch_carry_fall_nvs 0.5 glitch_carry_rise_nvs 0.4 glitch_full_fall_nvs 0.3 \
@@ -179,9 +179,9 @@ check "an own run is named from command.txt" [string match "`signoff sim signoff
 set row [cells $text "code 255, 1 MHz"]
 check "supply rejection at every corner in order" [expr {[lrange $row 2 end] eq {-21.0 -20.0 -19.0 -18.0}}]
 set row [cells $text "impulse, 128 to 127, VIN at VCM - 0.2 V"]
-check "glitch impulse down at tt and ss_cold" [expr {[lrange $row 2 end] eq {6.00 7.50}}]
+check "glitch impulse down at every corner in order" [expr {[lrange $row 2 end] eq {6.00 7.50 5.00 8.00}}]
 set row [cells $text "impulse, 127 to 128, VIN at VCM - 0.2 V"]
-check "glitch impulse up kept apart from down" [expr {[lrange $row 2 end] eq {0.84 1.10}}]
+check "glitch impulse up kept apart from down" [expr {[lrange $row 2 end] eq {0.84 1.10 0.90 1.20}}]
 set offset [section $text offset]
 set row [cells $offset ss_cold]
 check "offset spread: smallest, median, largest" [expr {[lrange $row 1 4] eq {3 1.50 2.50 4.00}}]
