@@ -7,14 +7,14 @@ fulcrum-ladder is an 8-bit transmit attenuator, linear in code, for the baseband
 Its main figure is linearity at low supply: at least 38 of 40 mismatch samples keep |INL| within 0.75 LSB at ss, 1.08 V. The macro powers down to leakage and wakes in a defined time under a small SystemVerilog sequencer.
 
 ```
-                +------------------------------ fulcrum_ladder --------------------------------+
- PD, CLK,       |  fl_seq (SV) --D[7:0]--> fl_drivers --S/SB[7:0]--> fl_switches (9 NMOS pairs)  |
- WAKE[3:0], --->|     | CLAMP                                          |  legs L[7:0], LT       |
- CODE[7:0]      |     v                                                v                         |
- VIN ---------->|  fl_clamp        VIN --> fl_ladder (R-2R, Rfb, Cf) --IOUT--> fl_opamp (-)       |--> VOUT
- VCM ---------->|  (VOUT-VCM)      VCM --> off legs, dummy leg, op-amp (+), clamp                |
- VDD, VSS       |  PD -----------> fl_bias (beta multiplier, start-up, PD) --IB--> fl_opamp      |
-                +-------------------------------------------------------------------------------+
+                +------------------------------- fulcrum_ladder ---------------------------------+
+ PD, CLK,       |  fl_seq (SV) --D, DN[7:0]--> fl_drivers --S/SB[7:0]--> fl_switches (9 NMOS     |
+ WAKE[3:0], --->|     | CLAMP                       ^ VDRV             pairs, 8 charge dummies) |
+ CODE[7:0]      |     v                             |                    |  legs L[7:0], LT      |
+ VIN ---------->|  fl_clamp   VDD --> fl_rail (RC)   VIN --> fl_ladder (R-2R, Rfb, Cf) --IOUT-->  |--> VOUT
+ VCM ---------->|  (VOUT-VCM)                        VCM --> off legs, dummy leg, fl_opamp (+)    |
+ VDD, VSS       |  PD ---------> fl_bias (beta multiplier, start-up, PD) --IB--> fl_opamp (CLAMP) |
+                +--------------------------------------------------------------------------------+
 ```
 
 ## Results
