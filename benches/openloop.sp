@@ -20,12 +20,13 @@ Rload out vcm 10k
 Xfb ground out 0 rppd w=2u l=154.5u
 
 * Set OUT to vtarget with a DC servo on INN
-* The error gain of 1000 is bounded to 0.1 V, because an unbounded one let the operating
-* point latch with INN hundreds of volts high. The servo's loop gain is 1000 x A0 x 1.6e-10 Hz / f,
+* The error gain of 100 is bounded to 0.1 V, because an unbounded one let the operating
+* point latch with INN hundreds of volts high, and a gain of 1000 left the Newton solve without
+* an operating point at ss_cold once A0 passed 75 dB. The servo's loop gain is 100 x A0 x 1.6e-10 Hz / f,
 * under 1e-3 from 1 Hz up, and the gain is taken from the measured input difference.
 .param vtarget=0.35
 Vtarget target 0 {vtarget}
-Berror error 0 v = 0.1*tanh(1e4*(v(out) - v(target)))
+Berror error 0 v = 0.1*tanh(1e3*(v(out) - v(target)))
 Rservo error servo 1meg
 Cservo servo 0 1k
 Eservo inn_dc vcm servo 0 1
@@ -50,6 +51,16 @@ let a0_mid_db = 0
 let fp_hz = 0
 let ugb_mhz = 0
 let pm_deg = 0
+let sat_margin_mv = -1e3
+let margin_lo_mv = -1e3
+let margin_hi_mv = -1e3
+let level_margin_mv = -1e3
+let margin = -1e3
+let vos_uv = 1e6
+
+* First-stage devices whose saturation margin is checked
+set pmos_devices = ( tail input_n input_p cascode_pn cascode_pp source_n source_p )
+set nmos_devices = ( cascode_nn cascode_np mirror_n mirror_p )
 
 * Step OUT over the swing, levels in mV
 foreach level 150 200 250 300 350 400 450 500 550
@@ -64,6 +75,20 @@ foreach level 150 200 250 300 350 400 450 500 550
   let bias_ua = -1e6*i(vdd_bias)
   let alive = alive & (abs(out_dc - {$level}e-3) le 1e-3)
   let alive = alive & (bias_ua ge bias_min_ua) & (bias_ua le bias_max_ua)
+
+  * Take VDS - VDSsat of every first-stage device from the kit's PSP instance
+  * Both are positive in saturation for either type, and the instance sits inside the kit's subcircuit.
+  let level_margin_mv = 1e3
+  foreach device $pmos_devices
+    let margin = 1e3*(@n.xopamp.x{$device}.nsg13_lv_pmos[vds] - @n.xopamp.x{$device}.nsg13_lv_pmos[vdss])
+    echo "sat_mv_{$device}_at_{$level}mv = $&margin"
+    let level_margin_mv = (margin lt level_margin_mv)*margin + (margin ge level_margin_mv)*level_margin_mv
+  end
+  foreach device $nmos_devices
+    let margin = 1e3*(@n.xopamp.x{$device}.nsg13_lv_nmos[vds] - @n.xopamp.x{$device}.nsg13_lv_nmos[vdss])
+    echo "sat_mv_{$device}_at_{$level}mv = $&margin"
+    let level_margin_mv = (margin lt level_margin_mv)*margin + (margin ge level_margin_mv)*level_margin_mv
+  end
 
   * Take the gain from the input difference
   ac dec 40 1 1g
@@ -80,14 +105,17 @@ foreach level 150 200 250 300 350 400 450 500 550
   * Keep the swing ends
   if $level eq 150
     let a0_lo_db = a0
+    let margin_lo_mv = level_margin_mv
   end
   if $level eq 550
     let a0_hi_db = a0
+    let margin_hi_mv = level_margin_mv
   end
 
   * Find the dominant pole, unity gain and phase margin at the mid point
   if $level eq 350
     let a0_mid_db = a0
+    let vos_uv = vid_uv
     let fp = 0
     let fu = 0
     let phase_u = -180
@@ -102,6 +130,9 @@ foreach level 150 200 250 300 350 400 450 500 550
   end
 end
 
+* Keep the smaller margin of the two swing ends
+let sat_margin_mv = (margin_lo_mv lt margin_hi_mv)*margin_lo_mv + (margin_lo_mv ge margin_hi_mv)*margin_hi_mv
+
 * Print failing figures for a dead op-amp
 if alive
   echo "note: op-amp alive at every level"
@@ -113,7 +144,10 @@ else
   let fp_hz = 0
   let ugb_mhz = 0
   let pm_deg = 0
+  let sat_margin_mv = -1e3
+  let vos_uv = 1e6
 end
+print sat_margin_mv vos_uv
 print a0_lo_db a0_hi_db a0_mid_db fp_hz ugb_mhz pm_deg
 .endc
 .end

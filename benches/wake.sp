@@ -7,6 +7,7 @@ fulcrum-ladder wake: PD to VOUT within 1 LSB at the highest legal WAKE
 
 * highest legal WAKE
 .param wake=15
+.csparam vdd_half={vdd/2}
 
 * full-scale code, DC input at VCM - 0.2 V
 Vcode codes 0 {vdd}
@@ -38,7 +39,7 @@ Xref ref_vin ref_vcm ref_vout ref_code ref_code ref_code ref_code ref_code ref_c
 
 .control
 set num_threads=1
-save v(vout) v(clamp) v(ref_vout) i(vdd_bias)
+save v(vout) v(vcm) v(clamp) v(ref_vout) i(vdd_bias)
 tran 1n 5u 0 2n
 
 * alive: clamp released and bias in its window
@@ -48,6 +49,25 @@ meas tran final find v(ref_vout) at=5u
 let bias_ua = -1e6*bias_avg
 let alive = (clamp_v lt 0.1) & (bias_ua ge bias_min_ua) & (bias_ua le bias_max_ua)
 print clamp_v bias_ua final
+
+* Find how far VOUT leaves VCM while the clamp holds it
+* Both measures are preset, because a failed measure keeps its old value.
+let t_release = -1
+let hold = -1
+meas tran t_release when v(clamp)=$&vdd_half fall=1 from=$&tpd
+let hold_ok = t_release gt tpd
+if hold_ok
+  let vout_offset = abs(v(vout) - v(vcm))
+  meas tran hold max vout_offset from=$&tpd to=$&t_release
+  let hold_ok = hold ge 0
+end
+if hold_ok
+  let hold_mv = 1e3*hold
+else
+  echo "note: no release or no hold measure"
+  let hold_mv = 1e3
+end
+print t_release hold_mv
 if alive eq 0
   echo "note: macro not alive (clamp or bias window)"
   let t_wake_us = 1e3

@@ -1,9 +1,12 @@
 # Op-amp gain at the crossed corners
 
-The open-loop gain of the op-amp falls under the plan's 60 dB budget at three crossed corners and at one swing end of ff_hot (openloop bench, schematic, real fl_bias): 58.3 dB at OUT = 0.15 V at sf, 1.08 V, 85 C, 59.1 dB at OUT = 0.55 V at ff, 1.32 V, 85 C with slow passives, 59.7 dB at OUT = 0.55 V at ff, 1.08 V, 85 C, and 59.6 dB at OUT = 0.15 V at ff_hot. No row of the specification is missed at these corners, and the function row stays at 0.11 LSB or less.
+The open-loop gain of the telescopic op-amp fell under the plan's 60 dB budget at three crossed corners and at one swing end of ff_hot (openloop bench, schematic, real fl_bias): 58.3 dB at OUT = 0.15 V at sf, 1.08 V, 85 C, 59.1 dB at OUT = 0.55 V at ff, 1.32 V, 85 C with slow passives, 59.7 dB at OUT = 0.55 V at ff, 1.08 V, 85 C, and 59.6 dB at OUT = 0.15 V at ff_hot. No row of the specification was missed at these corners, and the function row stayed at 0.11 LSB or less.
 
 ## Cause
-The second stage gives 15 to 19.5 dB at every corner, because it drives 10 kohm in parallel with Rfb. The loss is in the first stage, whose output (stage1, the gate of the output NMOS) must stay between the NMOS cascodes below and the PMOS cascodes above. At 85 C that window narrows, and stage1 moves with the output NMOS's VGS. At the low swing end with slow NMOS and fast PMOS, stage1 sits 0.15 V under the PMOS cascodes' sources. At the high end of the fast corners it sits only 0.11 V above the NMOS cascodes' sources (0.24 V against 0.13 V). The first stage then gives 40.6 to 42.8 dB instead of 48 to 49 dB at tt.
+The second stage gives 15 to 19.5 dB at every corner, because it drives 10 kohm in parallel with Rfb. The loss was in the first stage, whose output (stage1, the gate of the output NMOS) had to stay between the NMOS cascodes below and the PMOS cascodes above. At 85 C that window narrows, and stage1 moves with the output NMOS's VGS. At the low swing end with slow NMOS and fast PMOS, stage1 sat 0.15 V under the PMOS cascodes' sources. At the high end of the fast corners it sat only 0.11 V above the NMOS cascodes' sources (0.24 V against 0.13 V). The first stage then gave 40.6 to 42.8 dB instead of 48 to 49 dB at tt.
+
+## Attempts
+Three changes were tried on copies of fl_opamp in the openloop bench, and none helped both ends. Narrower PMOS cascodes (12 um) squeezed the input pair and lost 1 to 3 dB everywhere. An output NMOS at L = 0.15 um raised the high end at the fast corners to 62.5 dB but dropped the low end at sf, 1.08 V, 85 C to 53.7 dB. A wider cascode-bias diode (3 um) cost up to 2 dB at the fast corners, and at ss_cold one operating point of the bench settled with stage1 at 0 V, which its alive check failed.
 
 ## Fix
-None yet. Three changes were tried on copies of fl_opamp in the openloop bench, and none helps both ends. Narrower PMOS cascodes (12 um) squeeze the input pair and lose 1 to 3 dB everywhere. An output NMOS at L = 0.15 um raises the high end at the fast corners to 62.5 dB but drops the low end at sf, 1.08 V, 85 C to 53.7 dB. A wider cascode-bias diode (3 um) costs up to 2 dB at the fast corners, and at ss_cold one operating point of the bench settled with stage1 at 0 V, which its alive check failed. The budget is the plan's, not the specification's, and every linearity row holds with margin, so the op-amp is left as it is. A wider stage1 window (for example a class-AB output, so that stage1 moves less with load) is the candidate cure.
+The first stage is now folded (see opamp-stage1-window.md), which widens the stage1 window: the PMOS side sits between VDD and stage1 instead of between the input drains and stage1, and every first-stage device keeps 50 mV of saturation margin at ss_cold and ff_hot. In the openloop bench (schematic) A0 is 59.7 and 65.6 dB at OUT = 0.15 and 0.55 V at ff_hot, and 61.3 dB or more at both ends at the other three corners. The low end at ff_hot therefore still misses the budget by 0.3 dB, because the folded branches need 5 uA for slew (opamp-folded-slew.md). The crossed corners have not been run on the folded op-amp. The low end at sf, 1.08 V, 85 C is the corner to check first, because slow NMOS there raise stage1 toward the PMOS side.
