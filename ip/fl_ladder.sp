@@ -41,9 +41,10 @@ XlTb mT LT VSS rppd w=2u l=154.215u
 * feedback
 * Rfb is a full unit: no switch sits in its path.
 Xfb IOUT VOUT VSS rppd w=2u l=154.5u
-* Cf = 0.5 pF (18.2u square) closes the loop at code 0, where the feedback factor is 1 and the
-* switch drains on IOUT put a second pole inside the loop. Its top plate is on IOUT, so the bottom
-* plate's substrate capacitance loads the driven VOUT instead.
-Xcf IOUT VOUT cap_cmim w=18.2u l=18.2u
+* Cf = 0.65 pF (20.75u square) closes the loop at code 0, where the feedback factor is 1 and the
+* switch drains on IOUT put a second pole inside the loop. It also takes the switches' residual
+* charge on a code change: 0.5 pF left a 33 mV glitch peak at ff_hot. Its top plate is on IOUT, so
+* the bottom plate's substrate capacitance loads the driven VOUT instead.
+Xcf IOUT VOUT cap_cmim w=20.75u l=20.75u
 
 .ends fl_ladder

@@ -13,6 +13,7 @@ VIA = {"V1": 9.0, "V2": 9.0, "V3": 9.0}
 
 ARM_L = 154.5
 LEG_L = 154.215
+CF_SIDE = 20.75     # Cf of cap_cmim, 0.65 pF
 WIDTH = 2.0          # body of every unit
 PITCH = 4.0
 HEAD = 0.43          # head of the PCell beyond the body
@@ -239,14 +240,14 @@ for name in LEGS:
 # between them. VOUT reaches the bottom plate from its side wire, and IOUT
 # reaches the top plate on TopMetal1 from its own drop.
 band_top = -3.0
-cf_x = vout_x1 - 0.3 - 18.8
-cf_y = (band_top + n_bottom) / 2 - 9.1
-device("cmim", {"w": "18.2u", "l": "18.2u"}, cf_x, cf_y)
+cf_x = vout_x1 - 0.3 - (CF_SIDE + 0.6)
+cf_y = (band_top + n_bottom) / 2 - CF_SIDE / 2
+device("cmim", {"w": f"{CF_SIDE}u", "l": f"{CF_SIDE}u"}, cf_x, cf_y)
 
-vout_stack = (vout_x1, cf_y + 15.2, vout_x2, cf_y + 18.2)
+vout_stack = (vout_x1, cf_y + CF_SIDE - 3.0, vout_x2, cf_y + CF_SIDE)
 box("M3", *vout_stack)
 box("M4", *vout_stack)
-box("M5", cf_x + 17.8, vout_stack[1], vout_stack[2], vout_stack[3])
+box("M5", cf_x + CF_SIDE - 0.4, vout_stack[1], vout_stack[2], vout_stack[3])
 for via in ("V2", "V3", "V4"):
     vias(via, *vout_stack)
 
@@ -256,7 +257,7 @@ for metal in ("M3", "M4", "M5"):
 for via in ("V2", "V3", "V4"):
     vias(via, *iout_stack)
 vias("TV1", *iout_stack, size=0.42, space=0.42, enclosure=0.42)
-box("TM1", cf_x + 16.92, iout_stack[1], iout_stack[2], iout_stack[3])
+box("TM1", cf_x + CF_SIDE - 1.28, iout_stack[1], iout_stack[2], iout_stack[3])
 
 # Ring the core with ptap on VSS under Metal1
 left = slot_x(-1)
