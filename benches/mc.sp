@@ -8,13 +8,15 @@ fulcrum-ladder mc: DC code sweeps at both input levels
 * while the legs carry current throws the virtual ground far off, and so does a point that leaves a
 * driver input near its threshold: either falls back to gmin stepping. The code therefore changes only
 * with VIN at VCM, where the legs carry no current, and the changing bit's input steps over its
-* threshold at 0.4 and 0.6 of VDD. Each code takes six points: both input levels (the order alternates
-* from code to code), VIN at VCM, the two steps of the next bit, and the next code.
+* threshold at 0.4 and 0.6 of VDD. VIN also returns to VCM between its two levels, because a 0.4 V
+* step in one solve throws the folded first stage of the op-amp out of its operating region. Each code
+* takes seven points: one input level, VCM, the other level (the order alternates from code to code),
+* VCM, the two steps of the next bit, and the next code.
 Vindex index 0 0
-.param points=6
+.param points=7
 .func step(x) = floor((x + 0.5)/points)
 .func phase(x) = floor(x + 0.5) - points*step(x)
-.func part(x) = phase(x) < 2.5 ? 0 : (phase(x) < 3.5 ? 0.4 : (phase(x) < 4.5 ? 0.6 : 1))
+.func part(x) = phase(x) < 3.5 ? 0 : (phase(x) < 4.5 ? 0.4 : (phase(x) < 5.5 ? 0.6 : 1))
 .func bit(x, k) = floor((x + 0.5)/pow(2, k)) - 2*floor((x + 0.5)/pow(2, k + 1))
 .func gray(x, k) = bit(x, k) + bit(x, k + 1) - 2*bit(x, k)*bit(x, k + 1)
 .func drive(x, k) = gray(step(x), k) + (gray(step(x) + 1, k) - gray(step(x), k))*part(x)
@@ -58,13 +60,14 @@ Rpd pd 0 1k
 Rclamp clamp 0 1k
 
 * input at VCM + 0.2 V or VCM - 0.2 V, or at VCM while the code changes
-Bvin vin_src 0 V=phase(v(index)) > 1.5 ? 0.35 : (high(v(index)) > 0.5 ? 0.55 : 0.15)
+.func level(x) = high(x) > 0.5 ? 0.55 : 0.15
+Bvin vin_src 0 V=phase(v(index)) < 0.5 ? level(v(index)) : (phase(v(index)) < 1.5 ? 0.35 : (phase(v(index)) < 2.5 ? level(v(index)) : 0.35))
 
 .control
 set num_threads=1
 save v(vout) v(index) i(vdd_bias)
-* up to the second level of the last code, 6 x 255 + 1
-dc vindex 0 1531 1
+* up to the second level of the last code, 7 x 255 + 2
+dc vindex 0 1787 1
 let bias_ua = -1e6*mean(i(vdd_bias))
 print bias_ua
 
@@ -74,8 +77,8 @@ let vout_lo = vector(256)
 let code = vector(256)
 let j = 0
 while j lt 256
-  let first = v(vout)[6*j]
-  let second = v(vout)[6*j + 1]
+  let first = v(vout)[7*j]
+  let second = v(vout)[7*j + 2]
   let odd = j - 2*floor(j/2)
   if odd
     let vout_hi[j] = second
