@@ -59,7 +59,7 @@ let margin = -1e3
 let vos_uv = 1e6
 
 * First-stage devices whose saturation margin is checked
-set pmos_devices = ( tail input_n input_p cascode_pn cascode_pp source_n source_p )
+set pmos_devices = ( tail input_n input_p cascode_pn cascode_pp )
 set nmos_devices = ( cascode_nn cascode_np mirror_n mirror_p )
 
 * Step OUT over the swing, levels in mV

@@ -12,7 +12,7 @@ The attempts were sized in design runs of the openloop bench (schematic).
 2. The output NMOS at L = 0.13 um, whose VTH is 0.36 V at ff_hot, lifts stage1 to 0.41 V, but its output resistance at OUT = 0.15 V is only 2 kohm. Swept from 20 to 60 um at L = 0.13 and 0.15 um, A0 at ff_hot and OUT = 0.15 V never passed 59.6 dB, because the first stage gave only 45 to 47.5 dB.
 3. A resistor level shift from stage1 down to the output gate, with a current sink at the gate, let the output NMOS stay at L = 0.2 um, but the sink's output resistance shunted stage1 through the resistor and the first stage fell to 29 to 34 dB.
 
-## Fix
-The first stage is folded: the input pair's drains feed the sources of two 20 um / 2 um NMOS cascodes, and the mirror (3 um / 0.13 um) is the pair of current sinks under them, with its gate on the left branch's drain. The output NMOS is 16 um / 0.13 um, and the mirror has its length and nearly its current density, so the mirror gate tracks stage1 over the corners. The first stage's gain comes from 2 um cascodes and an 80 um input pair. In the openloop bench (schematic) the smallest margin of any first-stage device at both swing ends is 54.9 mV (ff_hot), and the offset at OUT = 0.35 V is -42 to -109 uV over the four corners. A0 is 59.7 dB at ff_hot and OUT = 0.15 V and 61.3 dB or more everywhere else, because the folded branches carry 5 uA for slew (see opamp-folded-slew.md).
+4. A folded first stage: the input pair's drains feed the sources of two 20 um / 2 um NMOS cascodes over a 3.6 um / 0.13 um mirror, with an output NMOS of 16 um / 0.13 um whose density the mirror shares, so the mirror gate tracks stage1. In the openloop bench (schematic) every first-stage device kept 54.9 mV of margin or more at both swing ends at every corner, and the offset at OUT = 0.35 V was -42 to -109 uV. But the small mirror cost more than it gave. Over 40 mismatch samples at ss_cold the span of the output's mid level over the codes reached 24.1 mV (mc bench, extracted ladder, other blocks schematic), five times the 4.5 mV of the telescopic stage, so the carrier leak that the systematic row was meant to cut grew instead. The output noise rose from 52 to 67 uVrms to 84 to 126 uVrms (opamp-folded-noise.md), A0 at ff_hot and OUT = 0.15 V stayed at 59.7 dB, and the mismatch sweep needed a finer input step to converge (mc-folded-opamp.md). Larger mirrors cut the noise but took the cascodes out of saturation again.
 
-The mirror at L = 0.13 um is small (0.47 um2 a device), so its random offset is larger than that of the long mirror it replaced. No row depends on it, because the linearity rows take the difference of two outputs.
+## Fix
+None that keeps the random offset. The telescopic stage is kept, with the quiet hold on CLAMP added to it (opamp-wake-hold.md). The saturation row (openloop.sat_margin_mv, -96.9 mV at ff_hot and 1.6 mV at ss_cold) and the systematic offset row (func.offset_span_mv) stay missed and stand in signoff/pending with these four attempts. A first stage whose mirror can be large, for example one with a lower output-stage gate level set by a class-AB output, is the candidate cure.

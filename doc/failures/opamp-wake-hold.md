@@ -8,4 +8,4 @@ While CLAMP holds VOUT at VCM through fl_clamp's 1 kohm, the op-amp must not mov
 3. A 20 uA feed into the mirror gate with a diode of the mirror's density: no better (4.1 mV at ss_cold), because the feed ran through Xcascode_nn into the left folding node before the mirror conducted. The NMOS tie of stage1 also stopped conducting at ss_cold, where stage1 sits at 0.6 V.
 
 ## Fix
-While CLAMP is high, the folding nodes are held at VSS and the NMOS cascodes' gates are held off, so the tail settles at its normal level and the input pair draws its current straight to VSS. The mirror gate is held at its own level by the 20 uA feed and its diode, stage1 is tied to it through a transmission gate, both output devices are off with their switches on the drain side, and Cc's output plate is parked on INP. In the wake bench (extracted ladder, other blocks schematic) hold_mv is 0.67 to 1.60 mV and wake_time is 1.80 to 1.82 us at the four corners. The start after release fits the 0.3 us left at WAKE = 15 with about 0.18 us to spare.
+While CLAMP is high, a NOR of PD and CLAMP opens both output devices, whose switches sit on their drain side, stage1 is tied to the mirror's diode node through a transmission gate, and Cc's output plate is parked on INP. The folded stage above also needed its folding nodes held at VSS and a 20 uA feed into its mirror gate, with which hold_mv was 0.67 to 1.60 mV. The telescopic stage that was kept (opamp-stage1-window.md) needs neither, because its mirror diode node is driven by the input pair while the tail runs: in the wake bench (extracted ladder, other blocks schematic) hold_mv is 0.52 to 1.36 mV and wake_time 1.77 to 1.80 us at the four corners, so the top legal WAKE stays 15.
