@@ -7,3 +7,5 @@ The sweep stepped VIN straight from VCM + 0.2 V to VCM - 0.2 V between the two i
 
 ## Fix
 VIN returns to VCM between its two levels, so that every input step is 0.2 V. A code takes seven points instead of six. Four samples at ss_cold, sample 3 among them, then fell back once each (the first operating point) and took about 13 s each. The INL and DNL of samples 1, 2 and 4 agree with the six-point sweep within 2e-6 LSB (`signoff sim ... mc --corner ss_cold --samples 4`, extracted ladder, other blocks schematic).
+
+The folded stage was not kept (opamp-stage1-window.md). The seven-point sweep stays, because it holds every input step to 0.2 V whatever the op-amp.
