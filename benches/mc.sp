@@ -8,8 +8,8 @@ fulcrum-ladder mc: DC code sweeps at both input levels
 * while the legs carry current throws the virtual ground far off, and so does a point that leaves a
 * driver input near its threshold: either falls back to gmin stepping. The code therefore changes only
 * with VIN at VCM, where the legs carry no current, and the changing bit's input steps over its
-* threshold at 0.4 and 0.6 of VDD. VIN also returns to VCM between its two levels, because a 0.4 V
-* step in one solve throws the folded first stage of the op-amp out of its operating region. Each code
+* threshold at 0.4 and 0.6 of VDD. VIN also returns to VCM between its two levels, so that no input
+* step in one solve is larger than 0.2 V. Each code
 * takes seven points: one input level, VCM, the other level (the order alternates from code to code),
 * VCM, the two steps of the next bit, and the next code.
 Vindex index 0 0
