@@ -6,8 +6,11 @@ plan. They worked each case by hand or with nodal models. The table keeps every 
 with the fix taken and the run that now covers it. A second reading of the plan added W1. The first
 cut on transistors was then read with its netlists, benches and waveforms (C1 to C6), the plan's
 drawn core and CI time were reviewed again (D1 to D5), and each block's shortest benches were run
-at crossed corners of the specified ranges (X1). The model's runs added M1 and M2. Status is taken from the sign-off runs quoted in
-the README unless a row names another run.
+at crossed corners of the specified ranges (X1). The model's runs added M1 and M2. The built macro
+was then read again as a user and a radio designer would (L1 to L9), the plan for code changes,
+supply and the drawn core was reviewed (P1 to P9, of which P2 and P6 belong to the dB-linear mode),
+and the work on them added G1 and O1. Status is taken from the sign-off runs quoted in the README
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -24,16 +27,16 @@ the README unless a row names another run.
        class-A stage starves, A0 falls by 30 dB and the output clips 35 mV short.
      - serious
      - The output stage carries 160 uA at tt (112 uA at the lowest bias current). The openloop
-       bench gives A0 of 61.4 to 71.9 dB at both swing ends with the load current at tt, ss_cold
-       and ss_hot, and 59.6 dB (0.15 V) and 60.0 dB (0.55 V) at ff_hot (schematic).
+       bench gives A0 of 61.7 to 77.3 dB at both swing ends with the load current at tt, ss_cold
+       and ss_hot, and 59.9 dB (0.15 V) and 61.3 dB (0.55 V) at ff_hot (schematic).
      - mc and func at VIN = VCM - 0.2 V, thd at every corner, iact
      - met
    * - R2
      - The ladder shows 15.2 kohm at full scale, so the feedback factor is 0.43. A 12 MHz UGB gives
        14 dB of loop gain at 1 MHz and THD on the limit.
      - serious
-     - The op-amp's UGB is 39.9 MHz at ss_hot in the openloop bench (schematic). The loop bench
-       prints the loop gain at 1 MHz, 24.5 dB at ss_hot.
+     - The op-amp's UGB is 54.7 MHz at ss_hot in the openloop bench (schematic). The loop bench
+       prints the loop gain at 1 MHz, 24.6 dB at ss_hot.
      - loop (lg_1mhz_db) and thd at every corner
      - met
    * - R3
@@ -65,14 +68,15 @@ the README unless a row names another run.
      - WAKE at the top of its range can break 2 us, and a low WAKE can release before the bias is
        ready.
      - minor
-     - The legal WAKE range is 3 to 15. The wake bench runs WAKE = 15 and func runs WAKE = 3.
-     - wake, func at every corner
+     - The legal WAKE range is 3 to 15. The wake bench runs WAKE = 15, and wake_low and func run
+       WAKE = 3.
+     - wake, wake_low, func at every corner
      - met
    * - R7
      - A 50 ohm bound on the leg resistance shift would need an 80 ohm switch.
      - minor
-     - 24u/0.3u switches give 73.9 ohm at tt and a 54.9 ohm leg shift at ss_hot against 100 ohm
-       allowed, in the ron bench (schematic).
+     - 24u/0.3u switches give 74.1 ohm at tt and a 55.0 ohm leg shift at ss_hot against 100 ohm
+       allowed, in the ron bench with the gates on the filtered driver supply (schematic).
      - mc at ss_cold and ss_hot, ron at every corner
      - met
    * - R8
@@ -112,26 +116,26 @@ the README unless a row names another run.
      - mc at ss_cold and ss_hot, and the CI wall time
      - met
    * - C2
-     - A major-carry code change throws a glitch of 5.2 nV s (128 to 127) at tt.
+     - A major-carry code change throws a glitch of 6.0 nV s and 205 mV (128 to 127) at tt.
      - minor
-     - None in the circuit. The datasheet will report the glitch impulse at the major carry.
-     - a glitch bench, with the datasheet
-     - not built yet (datasheet in signoff/pending)
+     - Charge dummies and drivers on both phases (L1). The glitch rows hold it at every corner.
+     - glitch_impulse and glitch_peak
+     - met
    * - C3
      - Supply ripple reaches VOUT through the switch gates, -21 dB at 1 MHz at full scale.
      - minor
-     - None in the circuit. The datasheet will report supply rejection and advise stopping CLK
+     - The drivers run from fl_rail's filtered VDRV (L2). The datasheet still advises stopping CLK
        once awake.
-     - a supply-rejection bench, with the datasheet
-     - not built yet (datasheet in signoff/pending)
+     - supply_rejection at every corner
+     - met
    * - C4
      - The op-amp's offset times a code-dependent noise gain moves the output's mid level by up
        to 5.3 mV over the mismatch samples at ss.
      - minor
-     - None in the circuit. mc prints offset_span_mv and inl_se_lsb, and the datasheet will
-       report their spread.
+     - None in the circuit. mc prints offset_span_mv and inl_se_lsb, and the datasheet reports
+       their spread over the samples at both ss corners. Its systematic part is L6.
      - mc, with the datasheet
-     - printed by mc; datasheet not built yet
+     - reported
    * - C5
      - The switch's on-resistance and the op-amp's open loop were quoted from design runs that
        the project does not hold.
@@ -174,7 +178,8 @@ the README unless a row names another run.
      - minor
      - bias_pd_high aims at bandwidth, startup_sense_gate at bias_startup, miller_cap_length at
        stability_pm (one AC run a corner), seq_single_sync at seq_bench (Icarus) and
-       ladder_unit_length at ladder_leg_weight (tt only). None aims at mc, tb or a full sweep.
+       ladder_unit_length at ladder_leg_weight (tt only), dummy_gate_phase at glitch_impulse (one
+       transient a corner). None aims at mc, tb or a full sweep.
      - the CI wall time
      - met
    * - D4
@@ -190,18 +195,20 @@ the README unless a row names another run.
    * - D5
      - Cf above 0.95 pF leaves too little bandwidth at ss_hot with slow passives.
      - minor
-     - Cf is 0.5 pF, and the op-amp's own compensation holds the margin at code 0.
+     - Cf is 0.65 pF, raised from 0.5 pF to hold the code-change glitch (L1). Bandwidth is 8.2 MHz
+       at ss_hot, and the op-amp's own compensation holds the margin at code 0.
      - bw and loop at every corner
      - met
    * - X1
-     - At crossed corners the op-amp's open-loop gain falls under the plan's 60 dB: 58.3 dB at
-       OUT = 0.15 V at sf, 1.08 V, 85 C, 59.1 and 59.7 dB at OUT = 0.55 V at ff and 85 C, as at
-       ff_hot (59.6 dB). The first stage's output window narrows at 85 C. Every row of the
-       specification holds at all 13 crossed corners (``make crossed``).
+     - At crossed corners the op-amp's open-loop gain falls under the plan's 60 dB: 58.5 dB at
+       OUT = 0.15 V at sf, 1.08 V, 85 C, as at ff_hot (59.9 dB). The first stage's output window
+       narrows at 85 C (L5). The glitch peak reaches 33.4 mV at ff, 1.32 V, -40 C. Every row of
+       the specification holds at all 13 crossed corners (``make crossed``,
+       doc/crossed_corners.md).
      - minor
-     - None yet. The budget is the plan's and the linearity rows keep their margin. A wider
-       stage1 window, for example a class-AB output, is the candidate cure.
-     - ``make crossed`` (doc/crossed_corners.md), opamp_a0_low and opamp_a0_high
+     - None yet for the gain (L5). The glitch peak at the crossed fast cold corner is recorded, not
+       cured; it meets 30 mV at the four sign-off corners.
+     - ``make crossed``, opamp_a0_low, opamp_a0_high, glitch_peak
      - open, listed in signoff/pending
    * - M1
      - The model holds the op-amp's DC curve and one pole. Its two-tone IM3 is 7 to 15 dB below
@@ -223,3 +230,148 @@ the README unless a row names another run.
        transistors, not by the model.
      - model_agreement at tt, ss_cold and ss_hot
      - recorded, stated in the datasheet
+   * - L1
+     - Any code change throws up to a quarter of full scale at VOUT, 205 mV at tt from 128 to 127
+       and 251 mV from 0 to 255 with VIN at VCM, because the IOUT-side switches' charge is
+       integrated on Cf.
+     - serious
+     - A charge dummy of half a switch on IOUT, gate on SB, beside every bit's switch. The
+       sequencer gives D and DN, and each driver bit is one inverter from each, sized so that the
+       gate that turns on leads (G1). Cf is 0.65 pF. The worst of the six steps is 0.81 nV s and
+       27.1 mV (ff_hot). The loop bench gives 67.9 degrees of phase margin at code 0 with the
+       dummies on IOUT, 71.2 at full scale (ff_hot).
+     - glitch_impulse and glitch_peak at every corner, the fault dummy_gate_phase, stability_pm
+     - met
+   * - L2
+     - Supply ripple reaches VOUT at -21 dB at 1 MHz at code 255, all through the drivers' supply.
+     - serious
+     - fl_rail: 230 kohm of rppd and 35 to 45 pF of PMOS gate in accumulation, a corner of 16.7 to
+       19.1 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 to -59.1 dB.
+     - supply_rejection at every corner, the skew bench's rail figures
+     - met
+   * - L3
+     - IOUT leaves the ladder core on the edge opposite the switches, so a 216 um virtual-ground
+       wire would run past the array, unseen by any extraction.
+     - serious
+     - IOUT, Cf and Rfb's IOUT head sit on the bottom edge beside the leg ports, and the long wire
+       beside Rfb is VOUT (D4).
+     - feedthrough on the extracted core, ``make pex``
+     - met
+   * - L4
+     - Only the arms lie under metal, 97.7% under their return straps, so arms and legs shift by an
+       amount that no model sees.
+     - serious
+     - No metal crosses any resistor body. Every gap between units holds an identical stacked
+       Metal2 and Metal3 wire, used or tied to VSS, and the layout script prints every unit's
+       cover and stops if two units differ by more than 0.1 percentage points.
+     - ``make layout``
+     - met
+   * - L5
+     - The op-amp's first stage leaves saturation at ff_hot, Xcascode_nn by 97 mV and the mirror by
+       25 mV, and the netlist's comments said otherwise.
+     - serious
+     - Four attempts, the last a folded stage that met the margin but multiplied the random offset
+       five times (O1). The telescopic stage is kept and its comments corrected. The smallest
+       margin is -97 mV at ff_hot and 1.6 mV at ss_cold.
+     - opamp_saturation (openloop), opamp_a0_low and opamp_a0_high
+     - open, listed in signoff/pending
+   * - L6
+     - The output's mid level moves with code, up to 4.8 mV over the mismatch samples at ss_hot,
+       and a systematic part comes from the first stage's offset.
+     - minor
+     - The systematic part is held by the offset_span row on the func bench, mismatch off. It
+       spans 0.61 mV at tt and 2.67 mV at ff_hot against 0.5 mV, set by the saturation loss of L5.
+     - offset_span at every corner, mc's offset_span_mv
+     - open, listed in signoff/pending
+   * - L7
+     - VOUT rises up to 156 mV above VCM during the wake count at ss_cold, while the op-amp starts
+       against the clamp, and the datasheet said that VOUT was held.
+     - serious
+     - CLAMP enters fl_opamp. While it is high, both output devices are off behind drain-side
+       switches, stage1 is tied to the mirror's diode node and Cc's output plate is parked on INP.
+       VOUT stays within 1.36 mV of VCM at every corner and WAKE = 3 or 15, and within 1.18 mV
+       after a supply ramp. wake_time stays 1.78 to 1.80 us at WAKE = 15, so the top legal WAKE
+       stays 15. The datasheet's power-down text is corrected (SB stays high, VIN sees 20 kohm).
+     - wake_hold, wake_hold_low and ramp_wake_hold at every corner, wake_time
+     - met
+   * - L8
+     - The review table was stale, and func was credited with showing that WAKE = 3 has settled.
+     - minor
+     - C2 to C4 are updated. The wake_low bench wakes the whole macro at WAKE = 3 at every corner:
+       0.57 to 0.60 us to 1 LSB.
+     - wake_time_low at every corner
+     - met
+   * - L9
+     - ``make tb``, ``make mc`` and ``make model`` stop on a fresh clone with no layout, and the
+       README gives no run times.
+     - serious
+     - Every simulating target depends on the layout and the sequencer it simulates. Run times
+       and the model's port order are still to be added to the README and the datasheet.
+     - .ci/run from a clean clone
+     - fresh clone fixed; run times open
+   * - P1
+     - A full-scale step with signal can never meet a peak limit taken against the settled value.
+     - serious
+     - The full-scale steps run with VIN at VCM, and the major carry at VCM and VCM - 0.2 V.
+     - glitch bench
+     - met
+   * - P3
+     - Holding the output stage alone lets stage1 slew open loop and Cc carry it into VOUT.
+     - serious
+     - CLAMP holds stage1 and both output devices and parks Cc (L7).
+     - wake_hold
+     - met
+   * - P4
+     - fl_rail's capacitor was sized from the wrong side: 255 to 0 draws about 1.6 pC.
+     - serious
+     - 35 to 45 pF. A PMOS gate in inversion tunnelled 0.33 uA at ff_hot and dropped VDRV by
+       157 mV, so the gate sits in accumulation: 6.8 nA at ff_hot. The droop on a change from 255
+       to 0 is 15.7 to 20.5 mV (skew bench, schematic).
+     - rail_tunnelling at ff_hot, pd_current
+     - met
+   * - P5
+     - Two inverters in a chain put S about 1 ns after SB.
+     - serious
+     - The sequencer gives D and DN, and each driver bit is one inverter from each.
+     - seq_bench (DN is the complement of D), glitch rows
+     - met
+   * - P7
+     - The terminator's VCM device had no supply port.
+     - minor
+     - fl_switches takes VDRV.
+     - ron, ladder
+     - met
+   * - P8
+     - After a supply ramp VDRV lags by several RC.
+     - minor
+     - The datasheet requires VDD settled for 40 us before PD falls. The ramp bench ramps VDD over
+       10 us and takes PD low 40 us later: VDRV lies 2.5 to 23 mV under VDD then, and the wake-up
+       takes 1.77 to 1.80 us.
+     - ramp_wake_time and ramp_wake_hold at every corner
+     - met
+   * - P9
+     - The ron row drove the gates from an ideal VDD.
+     - minor
+     - ron drives the gates from the drivers on fl_rail. The rail drops 0.1 to 18 mV under the
+       drivers' and switches' leakage, Ron is 74.1 ohm at tt and the leg shift 55.0 ohm at ss_hot.
+     - switch_ron, switch_leg_shift
+     - met
+   * - G1
+     - Drivers whose S and SB cross VDRV/2 within 50 ps leave each leg floating for about 100 ps,
+       because the switches turn near VCM + VTH, well above VDRV/2. The glitch peak was 36.6 mV at
+       tt and 63.9 mV at ff_hot.
+     - serious
+     - The gate that turns on leads by 234 to 324 ps at VDRV/2, so the IOUT device takes the leg
+       before the VCM device lets go. Nine driver and dummy sizes were run
+       (doc/failures/glitch-gate-crossing.md). The plan's 50 ps budget is missed on purpose.
+     - glitch rows, driver_skew (stretch)
+     - budget open, listed in signoff/pending
+   * - O1
+     - A folded first stage with a 3.6 um / 0.13 um mirror met the saturation margin and cut the
+       systematic offset to 0.1 mV, but the span of the output's mid level over 40 mismatch
+       samples at ss_cold reached 24.1 mV, and the output noise rose to 126 uVrms.
+     - serious
+     - The folded stage is not kept (L5). The mismatch sweep keeps VIN's return to VCM between
+       its two levels, which the folded stage needed to converge.
+     - mc's offset_span_mv, output_noise
+     - recorded

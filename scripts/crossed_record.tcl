@@ -82,8 +82,11 @@ proc toml_tables {path table} {
 set benches [dict get $options benches]
 set rows {}
 set sampled {}
+# The first limits file holds the specification's rows, any later one the project's own.
+set own 0
 foreach path [dict get $options limits] {
     foreach entry [toml_tables $path spec] {
+        dict set entry own $own
         if {![dict exists $entry name] || ![dict exists $entry figure]} {
             fail "$path: a spec entry without name or figure"
         }
@@ -99,6 +102,7 @@ foreach path [dict get $options limits] {
         }
         lappend rows $entry
     }
+    set own 1
 }
 if {[llength $rows] == 0} {
     fail "no spec row names any of the benches: $benches"
@@ -173,6 +177,7 @@ set table {}
 foreach entry $rows {
     set name [dict get $entry name]
     set stretch [expr {[dict exists $entry stretch] && [dict get $entry stretch] eq "true"}]
+    set kind [expr {$stretch ? "plan budget" : ([dict get $entry own] ? "project row" : "specification")}]
     set cells {}
     foreach corner $corners {
         if {![dict exists $values $name $corner]} {
@@ -189,13 +194,13 @@ foreach entry $rows {
             incr met
             lappend cells $shown
         } else {
-            lappend misses [list $name $corner $shown [limit_text $entry] $stretch]
+            lappend misses [list $name $corner $shown [limit_text $entry] $kind]
             lappend cells "**$shown** missed"
         }
     }
     set label $name
-    if {$stretch} {
-        append label " (plan budget)"
+    if {$kind ne "specification"} {
+        append label " ($kind)"
     }
     lappend table [list $label [limit_text $entry] [dict get $entry unit] $cells]
 }
@@ -309,8 +314,7 @@ if {[llength $misses] == 0 && [llength $absent] == 0} {
         lappend out "| row | corner | value | limit | kind |"
         lappend out "|---|---|---|---|---|"
         foreach miss $misses {
-            lassign $miss name corner shown limit stretch
-            set kind [expr {$stretch ? "plan budget" : "specification"}]
+            lassign $miss name corner shown limit kind
             lappend out "| $name | $corner | $shown | $limit | $kind |"
         }
         lappend out ""

@@ -58,6 +58,12 @@ lassign [record values_below.csv] status output text
 check "a shift under its min is missed" [string match "*| shift | hot | -100.5 | >= -100, <= 100 | plan budget |*" $text]
 check "nothing else is missed" [string match "*3 of 4 values met their limits, 1 missed and 0*" $text]
 
+# a row of a later limits file is the project's own
+lassign [record values_own.csv --limits [file join $cases own.toml]] status output text
+check "a missed row of a later limits file is a project row" [string match "*| hold | hot | 2.5 | <= 2 | project row |*" $text]
+check "a project row is labelled in the table" [string match "*| hold (project row) | <= 2 | mV |*" $text]
+check "the first file's rows stay the specification's" [string match "*| gain | >= 60 | dB |*" $text]
+
 lassign [record values_nan.csv] status output text
 check "a nan is recorded as missed" [expr {$status == 1 && [string match "*| gain | cold | nan | >= 60 | specification |*" $text]}]
 

@@ -22,43 +22,55 @@ Its main figure is linearity at low supply: at least 38 of 40 mismatch samples k
 Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on. model_agreement compares the Verilog-A model with the transistors, im3_two_tone runs the model alone, and the seq rows come from the sequencer's RTL and its routed layout. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds supply rejection, the code-change glitch, the output offset over mismatch, relative bits and area.
 
 <!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 09:13 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:33 UTC.
 
 Rows of the specification:
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | linearity_yield | >= 0.95 | share of samples |  | 1 | 1 |  | extracted ladder, other blocks schematic | met |
-| feedthrough_code0 | <= -54 | dBc | -66.01 | -66.75 | -66.93 | -65.22 | extracted ladder, other blocks schematic | met |
-| bandwidth | >= 4 | MHz | 12.74 | 11.14 | 10.2 | 14.97 | extracted ladder, other blocks schematic | met |
-| thd_1mhz | <= -46 | dBc | -66.52 | -68.44 | -63.02 | -65.98 | extracted ladder, other blocks schematic | met |
-| wake_time | <= 2 | us | 1.801 | 1.806 | 1.82 | 1.825 | extracted ladder, other blocks schematic | met |
-| pd_current | <= 1 | uA |  |  |  | 0.1207 | extracted ladder, other blocks schematic | met |
-| active_current | <= 0.4 | mA | 0.2413 |  |  |  | extracted ladder, other blocks schematic | met |
-| im3_two_tone | <= -60 | dBc | -108.3 | -111.6 | -100.9 | -94.41 | model, from block runs on the extracted ladder and schematic blocks | met (stretch) |
-| output_noise | <= 100 | uVrms | 58.58 | 52.03 | 67.14 | 63.26 | extracted ladder, other blocks schematic | met (stretch) |
-| function_tt | <= 0.75 | LSB | 0.08999 |  |  |  | extracted ladder, other blocks schematic | met |
-| function | <= 0.75 | LSB | 0.06707 | 0.07841 | 0.0734 | 0.03228 | extracted ladder, other blocks schematic | met |
-| stability_pm | >= 45 | degrees | 69.61 | 75.75 | 72.07 | 62.55 | extracted ladder, other blocks schematic | met |
-| stability_gm | >= 10 | dB | 30.29 | 27.32 | 31.39 | 32.52 | extracted ladder, other blocks schematic | met |
+| feedthrough_code0 | <= -54 | dBc | -65.92 | -66.63 | -66.81 | -65.13 | extracted ladder, other blocks schematic | met |
+| bandwidth | >= 4 | MHz | 10.4 | 8.894 | 8.166 | 12.45 | extracted ladder, other blocks schematic | met |
+| thd_1mhz | <= -46 | dBc | -66.15 | -59.56 | -58.47 | -65.58 | extracted ladder, other blocks schematic | met |
+| wake_time | <= 2 | us | 1.801 | 1.775 | 1.78 | 1.794 | extracted ladder, other blocks schematic | met |
+| pd_current | <= 1 | uA |  |  |  | 0.1472 | extracted ladder, other blocks schematic | met |
+| active_current | <= 0.4 | mA | 0.2628 |  |  |  | extracted ladder, other blocks schematic | met |
+| im3_two_tone | <= -60 | dBc | -109.3 | -109.2 | -112.1 | -95.35 | model, from block runs on the extracted ladder and schematic blocks | met (stretch) |
+| output_noise | <= 100 | uVrms | 58.59 | 52.04 | 67.14 | 63.25 | extracted ladder, other blocks schematic | met (stretch) |
+| function_tt | <= 0.75 | LSB | 0.1385 |  |  |  | extracted ladder, other blocks schematic | met |
+| function | <= 0.75 | LSB | 0.0699 | 0.128 | 0.1244 | 0.03985 | extracted ladder, other blocks schematic | met |
+| stability_pm | >= 45 | degrees | 78.16 | 86.8 | 83.56 | 67.93 | extracted ladder, other blocks schematic | met |
+| stability_gm | >= 10 | dB | 28.4 | 21.47 | 26.32 | 31.59 | extracted ladder, other blocks schematic | met |
 | bias_startup | >= 0.9 | ratio | 1 | 1 | 1 | 1 | schematic | met |
-| model_agreement | <= 0.5 | LSB | 0.04994 | 0.003981 | 0.008191 |  | model against transistors, extracted ladder, other blocks schematic | met |
+| model_agreement | <= 0.5 | LSB | 0.04963 | 0.004089 | 0.008526 |  | model against transistors, extracted ladder, other blocks schematic | met |
 | seq_bench | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
 | seq_reset | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
-| seq_setup_slack | >= 0 | ns | 18.34 |  |  |  | routed layout of the stock OpenROAD flow | met |
-| seq_hold_slack | >= 0 | ns | 0.1662 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_setup_slack | >= 0 | ns | 18.35 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_hold_slack | >= 0 | ns | 0.1693 |  |  |  | routed layout of the stock OpenROAD flow | met |
 | seq_route_violations | <= 0 | count | 0 |  |  |  | routed layout of the stock OpenROAD flow | met |
 
-Rows of the project's own (the drawn core's configuration, the start-up mismatch run and the design plan's budgets):
+Rows of the project's own (the drawn core's configuration, the start-up mismatch run, the design plan's budgets and the rows of the design review):
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup_mismatch | >= 0.9 | ratio |  | 1 |  |  | schematic | met |
-| switch_ron | <= 150 | ohm | 73.93 | 101.1 | 136.8 | 69.55 | schematic | met (stretch) |
-| switch_leg_shift | >= -100, <= 100 | ohm | 0.2693 | 20.9 | 54.88 | 2.517 | schematic | met (stretch) |
-| opamp_a0_low | >= 60 | dB | 65.33 | 68.57 | 61.43 | 59.64 | schematic | missed (stretch) |
-| opamp_a0_high | >= 60 | dB | 68.49 | 71.85 | 65.47 | 60.03 | schematic | met (stretch) |
-| opamp_ugb | >= 24 | MHz |  |  | 39.9 |  | schematic | met (stretch) |
+| switch_ron | <= 150 | ohm | 74.14 | 101.2 | 137 | 71.13 | schematic | met |
+| switch_leg_shift | >= -100, <= 100 | ohm | 0.4812 | 20.94 | 55.03 | 4.092 | schematic | met |
+| driver_skew | <= 50 | ps | 256.6 | 274.9 | 324.4 | 233.6 | schematic | missed (stretch) |
+| opamp_a0_low | >= 60 | dB | 65.66 | 69.08 | 61.73 | 59.9 | schematic | missed (stretch) |
+| opamp_a0_high | >= 60 | dB | 69.67 | 77.28 | 69.16 | 61.26 | schematic | met |
+| opamp_saturation | >= 50 | mV | -11.25 | 1.632 | -42.8 | -96.92 | schematic | missed, pending |
+| opamp_ugb | >= 24 | MHz |  |  | 54.71 |  | schematic | met |
+| glitch_impulse | <= 2 | nV s | 0.626 | 0.1364 | 0.2471 | 0.81 | extracted ladder, other blocks schematic | met |
+| glitch_peak | <= 30 | mV | 18.48 | 15.79 | 14.23 | 27.13 | extracted ladder, other blocks schematic | met |
+| supply_rejection | <= -40 | dB | -56.67 | -54.12 | -53.73 | -59.05 | extracted ladder, other blocks schematic | met |
+| rail_tunnelling | <= 0.2 | uA |  |  |  | 0.006805 | extracted ladder, other blocks schematic | met |
+| wake_hold | <= 2 | mV | 0.5766 | 1.355 | 1.004 | 0.5167 | extracted ladder, other blocks schematic | met |
+| wake_time_low | <= 2 | us | 0.5978 | 0.5717 | 0.5767 | 0.5907 | extracted ladder, other blocks schematic | met |
+| wake_hold_low | <= 2 | mV | 0.5766 | 1.355 | 1.004 | 0.5205 | extracted ladder, other blocks schematic | met |
+| ramp_wake_time | <= 2 | us | 1.798 | 1.772 | 1.777 | 1.791 | extracted ladder, other blocks schematic | met |
+| ramp_wake_hold | <= 2 | mV | 0.5589 | 1.178 | 1.006 | 0.5181 | extracted ladder, other blocks schematic | met |
+| offset_span | <= 0.5 | mV | 0.6109 | 0.5418 | 1.096 | 2.672 | extracted ladder, other blocks schematic | missed, pending |
 | ladder_inl | <= 0.75 | LSB |  | 0.07849 | 0.1001 |  | extracted ladder, other blocks schematic | met |
 | ladder_dnl | <= 0.5 | LSB |  | 0.1197 | 0.1805 |  | extracted ladder, other blocks schematic | met |
 | ladder_leg_weight | <= 0.05 | percent | 0.005924 |  |  |  | extracted ladder, other blocks schematic | met |
@@ -67,13 +79,21 @@ Worst of the 40 mismatch samples at each corner of linearity_yield (extracted la
 
 | corner | largest \|INL\| (LSB) | largest \|DNL\| (LSB) |
 |---|---|---|
-| ss_cold | 0.196 | 0.214 |
-| ss_hot | 0.206 | 0.263 |
+| ss_cold | 0.198 | 0.213 |
+| ss_hot | 0.209 | 0.263 |
 <!-- end of results -->
 
 ## Why it holds at 1.08 V
 
-Both ends of every 2R leg sit at 0.35 V: one end on the op-amp's virtual ground, the other on VCM. The switches therefore see a gate-source voltage of VDD - 0.35 V whatever the signal, 0.73 V at 1.08 V, and they stay in strong inversion at ss and -40 C. Their on-resistance does not move with the signal, so the ladder stays linear. Each switch is 24 um / 0.3 um, and L = 0.3 um is used because this kit's threshold falls with length. The ron bench measures 73.9 ohm at tt (schematic). The two rppd units of every leg are each shortened by half of that typical on-resistance (37 ohm), so a leg with its switch is exactly 2R at tt. In the same bench the leg moves by at most 54.9 ohm from 2R at the four corners (ss_hot), and by 69.8 ohm at the crossed corner of slow transistors and fast passives. The terminating leg has an identical dummy switch so that the R-2R ratio holds at every node.
+Both ends of every 2R leg sit at 0.35 V: one end on the op-amp's virtual ground, the other on VCM. The switches therefore see a gate-source voltage of VDD - 0.35 V whatever the signal, 0.73 V at 1.08 V, and they stay in strong inversion at ss and -40 C. Their on-resistance does not move with the signal, so the ladder stays linear. Each switch is 24 um / 0.3 um, and L = 0.3 um is used because this kit's threshold falls with length. The ron bench, whose gates come from the drivers on the filtered driver supply, measures 74.1 ohm at tt (schematic). The two rppd units of every leg are each shortened by half of that typical on-resistance (37 ohm), so a leg with its switch is exactly 2R at tt. In the same bench the leg moves by at most 55.0 ohm from 2R at the four corners (ss_hot). The terminating leg has an identical dummy switch so that the R-2R ratio holds at every node.
+
+## Code changes, supply and wake
+
+A switch that turns on draws channel and overlap charge from the virtual ground, and Cf integrates it before the loop can answer. Beside every bit's IOUT switch a charge dummy of half its width, with drain and source on IOUT and its gate on SB, gives that charge back. The sequencer drives D and DN, and each driver bit is one inverter from each phase. The inverters are sized so that the gate that turns on leads the one that turns off: the switches turn near VCM + VTH, well above VDRV/2, and the IOUT switch must take the leg before the VCM switch lets go. With Cf at 0.65 pF the worst of six code steps (0 to 255 and back at VIN = VCM, 127 to 128 and back at VCM and VCM - 0.2 V) is 0.81 nV s and 27.1 mV at ff_hot, against 6 nV s and 205 mV without dummies.
+
+The gate capacitance of every switch that is on couples its driver's supply into the virtual ground. The drivers and the terminator's gate therefore run from VDRV, made by fl_rail from VDD through 230 kohm of rppd with 35 to 45 pF of PMOS gate in accumulation, a corner of 17 to 19 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 dB at worst (ss_hot). After the supply comes up, keep PD high for 40 us so that VDRV settles.
+
+While the sequencer counts the wake-up, CLAMP holds the op-amp's stage1 and both output devices off and parks its Miller capacitor on VCM, so VOUT stays within 1.4 mV of VCM until release. The op-amp then starts and settles within the 2 us at the top legal WAKE of 15.
 
 ## Drawn core
 
@@ -99,17 +119,12 @@ The core is 25,660 um2 (fl_ladder.area_um2, 118 um x 217 um), is DRC clean and m
 |---|---|
 | VIN to IOUT | 0.06 fF |
 | IOUT to any ladder node, largest | 0.002 fF (n6) |
-| IOUT in all, Cf aside | 20.2 fF (13.4 fF to VSS, 6.4 fF to VOUT) |
-| VOUT in all, Cf aside | 71.5 fF |
+| IOUT in all, Cf aside | 20.8 fF (13.8 fF to VSS, 6.5 fF to VOUT) |
+| VOUT in all, Cf aside | 79.3 fF |
 
-Because 16 fF from VIN to IOUT alone would give -54 dBc, the core's own coupling lies far below the feedthrough that the macro shows. The feedthrough and bw benches of signoff/fulcrum_ladder.toml, run on the extracted core and the schematics of the other blocks with `signoff sim signoff/fulcrum_ladder.toml feedthrough bw --corner tt,ss_cold,ss_hot,ff_hot`, give:
+Because 16 fF from VIN to IOUT alone would give -54 dBc, the core's own coupling lies far below the feedthrough that the macro shows (feedthrough_code0 in the results table, on the extracted core).
 
-| bench | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| feedthrough at code 0 (dBc) | -66.00 | -66.73 | -66.91 | -65.21 |
-| bandwidth (MHz) | 12.62 | 11.05 | 10.13 | 14.80 |
-
-The drawn core has its own configuration, signoff/fl_ladder.toml. Its bench loads the extracted ladder with the switch schematic and holds IOUT and VCM at 0.35 V. The IOUT current over all codes gives INL and DNL over 10 mismatch samples at both ss corners. At tt with mismatch off it gives the largest error of a leg weight against binary, which catches a leg shortened by the whole on-resistance instead of half (0.18%) or one unit drawn at the wrong length. In `signoff run signoff/fl_ladder.toml` the clean core reads 0.0059%, the planted unit-length fault 0.092%, and the worst sample 0.176 LSB of INL and 0.352 LSB of DNL (ss_cold, sample 3). Note that a sample's mismatch follows the order in which the extraction lists the devices, so a redrawn core can move the worst sample even with the same seeds.
+The drawn core has its own configuration, signoff/fl_ladder.toml. Its bench loads the extracted ladder with the switch schematic and holds IOUT and VCM at 0.35 V. The IOUT current over all codes gives INL and DNL over 10 mismatch samples at both ss corners. At tt with mismatch off it gives the largest error of a leg weight against binary, which catches a leg shortened by the whole on-resistance instead of half (0.18%) or one unit drawn at the wrong length. In the sign-off run above the clean core reads 0.0059%, the planted unit-length fault 0.092%, and the worst of the 20 samples 0.100 LSB of INL and 0.180 LSB of DNL (ss_hot, sample 7). Note that a sample's mismatch follows the order in which the extraction lists the devices, so a redrawn core can move the worst sample even with the same seeds.
 
 ## Using it
 
@@ -124,7 +139,7 @@ The drawn core has its own configuration, signoff/fl_ladder.toml. Its bench load
 | CLK | in | 10 MHz | counts the wake-up only |
 | WAKE[3:0] | in | 3 to 15 | clocks from PD falling to release |
 
-After PD falls, the outputs are released WAKE + 1 to WAKE + 2 clock periods later, depending on the phase of PD against CLK. WAKE must lie from 3 to 15: below 3 the bias and op-amp may not have settled at release, and 15 with the later phase still meets the 2 us wake-up limit at every corner (wake bench).
+After PD falls, the outputs are released WAKE + 1 to WAKE + 2 clock periods later, depending on the phase of PD against CLK, and VOUT is held at VCM until then. WAKE must lie from 3 to 15: below 3 the bias may not have settled at release, 3 is run at every corner by the wake_low bench, and 15 with the later phase still meets the 2 us wake-up limit at every corner (wake bench). After VDD comes up, keep PD high for at least 40 us (ramp bench).
 
 ## Commands
 
@@ -137,6 +152,6 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus 
 - `make model CORNER=ss_cold` runs the model's two command benches at one corner. Each simulates the ladder core with its switches, the op-amp's open-loop bench and the whole macro's wake-up, fits the model's parameters, compiles model/fl_model.va with OpenVAF and then runs it. model compares its DC output with the transistors' over all 256 codes, and im3 drives it with two tones. The model and its parameters are described in the datasheet.
 - `make seq` runs the sequencer's self-checking testbench and its reset test in Icarus. `make flow` takes rtl/fl_seq.sv through the stock OpenROAD flow for ihp-sg13g2 into build/flow and times the routed block at the slow and fast Liberty corners with a 5% derate.
 - `make datasheet`, after `make test` or `make signoff`, runs the psrr, glitch and twotone benches and 40 mismatch samples at tt and ff_hot with signoff sim into build/datasheet/, draws doc/*.png with gnuplot (the Debian package gnuplot-nox, which CI does not need) and writes the generated sections of doc/datasheet.md from those runs and the sign-off runs.
-- `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit, which the op-amp's gain budget does at three of those corners.
+- `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit. Every row of the specification holds there; the misses are the project rows that stand in signoff/pending (the first stage's saturation, the systematic offset, the gain and skew budgets) and the glitch peak at ff, 1.32 V, -40 C (33.4 mV).
 
 Benches are plain ngspice decks in benches/, the leaf blocks are in ip/ (fl_analog.sp joins them), the layout script is in layout/, the sequencer is rtl/fl_seq.sv with its testbenches in benches/seq/ and its flow in flow/, and the model is in model/. The datasheet, doc/datasheet.md, is the user guide of the macro. The design review is in doc/design_review.rst and the failures met during design, with their causes and fixes, are in doc/failures/.

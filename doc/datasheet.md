@@ -31,8 +31,8 @@ Once awake, CODE goes to the switch drivers through logic alone, so a change of 
 
 WAKE must lie from 3 to 15.
 
-- At 3, the bias and the op-amp have settled at release at every corner. The func testbench runs the whole macro at WAKE = 3 and checks the major-carry codes at every corner.
-- At 15, release comes at most 1.7 us after PD falls, which leaves the op-amp time to settle VOUT within 1 LSB of its final value inside the specification's 2 us. The wake testbench runs at WAKE = 15 at every corner (wake_time in the results table).
+- At 3, release comes 0.4 to 0.5 us after PD falls, and the bias has settled by then. The wake_low testbench wakes the whole macro at WAKE = 3 at every corner and checks the time to 1 LSB and the clamp's hold (wake_time_low and wake_hold_low in the results table), and the func testbench checks the major-carry codes after a wake-up at WAKE = 3.
+- At 15, release comes at most 1.7 us after PD falls. The op-amp is held until release, so it must start and settle VOUT within 1 LSB of its final value in the 0.3 us that remain of the specification's 2 us. The wake testbench runs at WAKE = 15 at every corner (wake_time and wake_hold in the results table).
 
 ### Timing of PD and CLK
 
@@ -123,7 +123,7 @@ The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its la
 
 The psrr testbench applies a small signal to VDD (to the supplies of all blocks together) with the code static, PD low, the clamp off and VIN at VCM through 200 ohm. The table gives the gain from VDD to VOUT. Ripple on the switch gates reaches VOUT through the gate capacitance of every switch that is on, which couples it into the op-amp's virtual ground, where the feedback resistor turns that current into output. The switch drivers therefore run from VDRV, a copy of VDD filtered by an RC low-pass with its corner at 17 to 20 kHz, so the gates see VDD ripple at 1 MHz about 35 dB down.
 
-After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. At 40 us after the ramp it still lies about 1.5% below VDD.
+After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. When PD falls 40 us after a 10 us ramp, VDRV lies 2.5 to 23 mV below VDD in the ramp testbench, up to 18 mV of it (at ff_hot) the steady drop under the leakage of the drivers and switch gates, and the wake-up still meets 2 us.
 
 The sequencer's clock activity on VDD takes the same path. Stop CLK once the macro is awake, and keep VDD quiet while you transmit.
 
@@ -142,7 +142,7 @@ Run: `signoff sim signoff/fulcrum_ladder.toml psrr --corner tt,ss_cold,ss_hot,ff
 
 The glitch testbench steps the code pins of the analog core, each through 1 kohm with the sequencer's 0.2 ns edges, in three pairs: from 127 to 128 and back with VIN at VCM - 0.2 V, the same with VIN at VCM, and from 0 to 255 and back with VIN at VCM. At VIN = VCM the intended step is zero, and at VCM - 0.2 V it is 0.77 mV. The impulse of a step is the integral of |VOUT - Vsettled| over 1 us from the code edge, where Vsettled is the mean of VOUT over the last 100 ns of that window. The peak is the largest |VOUT - Vsettled| in the same window, and the settled step is the change of VOUT across the code step.
 
-A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, so the glitch left is set by how the switches hand each leg over. If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
+A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, and the drivers let the switch that turns on take its leg before the other lets go, so the glitch left is set by how the switches hand each leg over. It is largest at ff_hot. The results table holds the worst impulse and peak of the six steps to 2 nV s and 30 mV at every corner (glitch_impulse and glitch_peak). If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
 
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
 Run: `signoff sim signoff/fulcrum_ladder.toml glitch --corner tt,ss_cold -j 8 --out build/datasheet/glitch`, finished 2026-12-20 08:33 UTC. Netlist: extracted ladder, other blocks schematic.
@@ -223,21 +223,21 @@ The drawn ladder core (its layout, build/gds/fl_ladder.gds from `make layout`, d
 
 ## Model
 
-model/fl_model.va is a Verilog-A model of the analog blocks for system simulation. It has no events, so OpenVAF compiles it and ngspice runs it through OSDI. Its pins are those of the analog core: VIN, VCM, VOUT, D[7:0], CLAMP, PD, VDD and VSS. D[7:0] and CLAMP are the sequencer's outputs, so in your simulation the sequencer (or your own logic) drives them.
+model/fl_model.va is a Verilog-A model of the analog blocks for system simulation. It has no events, so OpenVAF compiles it and ngspice runs it through OSDI. Its pins are those of the analog core: VIN, VCM, VOUT, D[7:0], DN[7:0], CLAMP, PD, VDD and VSS. D[7:0], DN[7:0] and CLAMP are the sequencer's outputs, so in your simulation the sequencer (or your own logic) drives them. As in the drivers, a leg's IOUT switch is on while its DN is low and its VCM switch while its D is low, so DN must be the complement of D.
 
 The model contains these parts:
 
 - The ladder as a nodal R-2R network. Seven series arms of r_arm join the legs, each leg is a conductance g_leg0 to g_leg7 that includes its switch, and the terminator is g_term. A leg is steered to the virtual ground when its D input is above VDD / 2 and to VCM otherwise, with a smooth step 20 mV wide.
 - The feedback resistor r_fb with c_fb across it, and c_iout on the virtual ground.
 - The op-amp as an integrator with gain-bandwidth f_gbw that settles where its input difference equals a fourth-order polynomial of its output (vid0 to vid4, about v_mid = 0.35 V). This polynomial is the op-amp's DC transfer curve with its load, so it carries the finite gain, the systematic offset and the curvature at the swing ends. The output follows the integrator through g_out.
-- A wake state that rises with the time constant tau_wake after PD falls and scales the op-amp's drive, and the clamp, 1 kohm from VOUT to VCM while CLAMP is high.
+- A wake state that rises with the time constant tau_wake once PD and CLAMP are both low, as the op-amp starts at release, and scales the op-amp's drive, and the clamp, 1 kohm from VOUT to VCM while CLAMP is high.
 
 | parameter | meaning | taken from |
 |---|---|---|
 | r_arm, g_leg0 to g_leg7, g_term | ladder arms and legs with their switches | the ladder core with its switches, ends held at 0.35 V, fitted to the eight leg currents and the input current |
 | r_fb, c_fb, c_iout | feedback resistor, its capacitor, virtual-ground capacitance | the same run, driving VOUT at DC and at 1 MHz |
 | vid0 to vid4, f_gbw | op-amp DC curve and gain-bandwidth | the openloop testbench, nine output levels from 0.15 to 0.55 V |
-| tau_wake | wake-up time constant | the whole macro from PD falling, 63% of the op-amp's final supply current |
+| tau_wake | wake-up time constant | the whole macro from its release (CLAMP falling), 63% of the op-amp's final supply current |
 | r_clamp, v_width, g_out | clamp resistance, logic step width, output conductance | fixed values in the model, not extracted |
 
 `make model CORNER=ss_cold` runs the block simulations at that corner, fits the parameters, compiles the model and compares it with the transistors. The parameters of the corner are then in build/model/spec/model/ss_cold/model/card.inc as a `.model fl_model_corner fl_model` card. Include that card, load the compiled model with `pre_osdi fl_model.osdi` and instantiate it with an N line, as model/sweep.sp does.
@@ -246,7 +246,7 @@ The model_agreement row in the results table is the largest difference between t
 
 ## Sequencer
 
-rtl/fl_seq.sv is the wake sequencer, written in SystemVerilog. PD resets it asynchronously, holds CLAMP high and D at 0. After PD falls a two-flop synchroniser releases a 4-bit counter that is loaded from WAKE and counts down on CLK, and at zero CLAMP falls and D follows CODE through gates alone.
+rtl/fl_seq.sv is the wake sequencer, written in SystemVerilog. PD resets it asynchronously, holds CLAMP high, D at 0 and DN at 255. After PD falls a two-flop synchroniser releases a 4-bit counter that is loaded from WAKE and counts down on CLK, and at zero CLAMP falls and D follows CODE through gates alone, with DN its complement.
 
 The sequencer is checked in three ways, each a row of the results table:
 
