@@ -63,6 +63,10 @@ Rclamp clamp 0 1k
 .func level(x) = high(x) > 0.5 ? 0.55 : 0.15
 Bvin vin_src 0 V=phase(v(index)) < 0.5 ? level(v(index)) : (phase(v(index)) < 1.5 ? 0.35 : (phase(v(index)) < 2.5 ? level(v(index)) : 0.35))
 
+* Start the first operating point from the driver supply at VDD and the loop at VCM
+.nodeset v(xdut.vdrv)={vdd} v(xdut.xrail.r1)={vdd} v(xdut.xrail.r2)={vdd} v(xdut.xrail.r3)={vdd}
++ v(xdut.iout)=0.35 v(vout)=0.35
+
 .control
 set num_threads=1
 save v(vout) v(index) i(vdd_bias)
