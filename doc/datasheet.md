@@ -57,43 +57,55 @@ In every testbench, CODE, PD and WAKE are driven through 1 kohm with 0.5 ns edge
 The table gives every row of the specification and of the project's own checks at each corner where it is run. The ladder core is drawn and every testbench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
 
 <!-- datasheet results: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 09:13 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC.
 
 Rows of the specification:
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | linearity_yield | >= 0.95 | share of samples |  | 1 | 1 |  | extracted ladder, other blocks schematic | met |
-| feedthrough_code0 | <= -54 | dBc | -66.01 | -66.75 | -66.93 | -65.22 | extracted ladder, other blocks schematic | met |
-| bandwidth | >= 4 | MHz | 12.74 | 11.14 | 10.2 | 14.97 | extracted ladder, other blocks schematic | met |
-| thd_1mhz | <= -46 | dBc | -66.52 | -68.44 | -63.02 | -65.98 | extracted ladder, other blocks schematic | met |
-| wake_time | <= 2 | us | 1.801 | 1.806 | 1.82 | 1.825 | extracted ladder, other blocks schematic | met |
-| pd_current | <= 1 | uA |  |  |  | 0.1207 | extracted ladder, other blocks schematic | met |
-| active_current | <= 0.4 | mA | 0.2413 |  |  |  | extracted ladder, other blocks schematic | met |
-| im3_two_tone | <= -60 | dBc | -108.3 | -111.6 | -100.9 | -94.41 | model, from block runs on the extracted ladder and schematic blocks | met (stretch) |
-| output_noise | <= 100 | uVrms | 58.58 | 52.03 | 67.14 | 63.26 | extracted ladder, other blocks schematic | met (stretch) |
-| function_tt | <= 0.75 | LSB | 0.08999 |  |  |  | extracted ladder, other blocks schematic | met |
-| function | <= 0.75 | LSB | 0.06707 | 0.07841 | 0.0734 | 0.03228 | extracted ladder, other blocks schematic | met |
-| stability_pm | >= 45 | degrees | 69.61 | 75.75 | 72.07 | 62.55 | extracted ladder, other blocks schematic | met |
-| stability_gm | >= 10 | dB | 30.29 | 27.32 | 31.39 | 32.52 | extracted ladder, other blocks schematic | met |
+| feedthrough_code0 | <= -54 | dBc | -65.92 | -66.63 | -66.81 | -65.13 | extracted ladder, other blocks schematic | met |
+| bandwidth | >= 4 | MHz | 10.4 | 8.894 | 8.166 | 12.45 | extracted ladder, other blocks schematic | met |
+| thd_1mhz | <= -46 | dBc | -66.15 | -59.56 | -58.47 | -65.58 | extracted ladder, other blocks schematic | met |
+| wake_time | <= 2 | us | 1.801 | 1.775 | 1.78 | 1.794 | extracted ladder, other blocks schematic | met |
+| pd_current | <= 1 | uA |  |  |  | 0.1472 | extracted ladder, other blocks schematic | met |
+| active_current | <= 0.4 | mA | 0.2628 |  |  |  | extracted ladder, other blocks schematic | met |
+| im3_two_tone | <= -60 | dBc | -109.3 | -109.2 | -112.1 | -95.35 | model, from block runs on the extracted ladder and schematic blocks | met (stretch) |
+| output_noise | <= 100 | uVrms | 58.59 | 52.04 | 67.14 | 63.25 | extracted ladder, other blocks schematic | met (stretch) |
+| function_tt | <= 0.75 | LSB | 0.1385 |  |  |  | extracted ladder, other blocks schematic | met |
+| function | <= 0.75 | LSB | 0.0699 | 0.128 | 0.1244 | 0.03985 | extracted ladder, other blocks schematic | met |
+| stability_pm | >= 45 | degrees | 78.16 | 86.8 | 83.56 | 67.93 | extracted ladder, other blocks schematic | met |
+| stability_gm | >= 10 | dB | 28.4 | 21.47 | 26.32 | 31.59 | extracted ladder, other blocks schematic | met |
 | bias_startup | >= 0.9 | ratio | 1 | 1 | 1 | 1 | schematic | met |
-| model_agreement | <= 0.5 | LSB | 0.04994 | 0.003981 | 0.008191 |  | model against transistors, extracted ladder, other blocks schematic | met |
+| model_agreement | <= 0.5 | LSB | 0.04963 | 0.004089 | 0.008526 |  | model against transistors, extracted ladder, other blocks schematic | met |
 | seq_bench | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
 | seq_reset | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
-| seq_setup_slack | >= 0 | ns | 18.34 |  |  |  | routed layout of the stock OpenROAD flow | met |
-| seq_hold_slack | >= 0 | ns | 0.1662 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_setup_slack | >= 0 | ns | 18.35 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_hold_slack | >= 0 | ns | 0.1693 |  |  |  | routed layout of the stock OpenROAD flow | met |
 | seq_route_violations | <= 0 | count | 0 |  |  |  | routed layout of the stock OpenROAD flow | met |
 
-Rows of the project's own (the drawn core's configuration, the start-up mismatch run and the design plan's budgets):
+Rows of the project's own (the drawn core's configuration, the start-up mismatch run, the design plan's budgets and the rows of the design review):
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup_mismatch | >= 0.9 | ratio |  | 1 |  |  | schematic | met |
-| switch_ron | <= 150 | ohm | 73.93 | 101.1 | 136.8 | 69.55 | schematic | met (stretch) |
-| switch_leg_shift | >= -100, <= 100 | ohm | 0.2693 | 20.9 | 54.88 | 2.517 | schematic | met (stretch) |
-| opamp_a0_low | >= 60 | dB | 65.33 | 68.57 | 61.43 | 59.64 | schematic | missed (stretch) |
-| opamp_a0_high | >= 60 | dB | 68.49 | 71.85 | 65.47 | 60.03 | schematic | met (stretch) |
-| opamp_ugb | >= 24 | MHz |  |  | 39.9 |  | schematic | met (stretch) |
+| switch_ron | <= 150 | ohm | 74.14 | 101.2 | 137 | 71.13 | schematic | met |
+| switch_leg_shift | >= -100, <= 100 | ohm | 0.4812 | 20.94 | 55.03 | 4.092 | schematic | met |
+| driver_skew | <= 50 | ps | 256.6 | 274.9 | 324.4 | 233.6 | schematic | missed (stretch) |
+| opamp_a0_low | >= 60 | dB | 65.66 | 69.08 | 61.73 | 59.9 | schematic | missed (stretch) |
+| opamp_a0_high | >= 60 | dB | 69.67 | 77.28 | 69.16 | 61.26 | schematic | met |
+| opamp_saturation | >= 50 | mV | -11.25 | 1.632 | -42.8 | -96.92 | schematic | missed, pending |
+| opamp_ugb | >= 24 | MHz |  |  | 54.71 |  | schematic | met |
+| glitch_impulse | <= 2 | nV s | 0.626 | 0.1364 | 0.2471 | 0.81 | extracted ladder, other blocks schematic | met |
+| glitch_peak | <= 30 | mV | 18.48 | 15.79 | 14.23 | 27.13 | extracted ladder, other blocks schematic | met |
+| supply_rejection | <= -40 | dB | -56.67 | -54.12 | -53.73 | -59.05 | extracted ladder, other blocks schematic | met |
+| rail_tunnelling | <= 0.2 | uA |  |  |  | 0.006805 | extracted ladder, other blocks schematic | met |
+| wake_hold | <= 2 | mV | 0.5766 | 1.355 | 1.004 | 0.5167 | extracted ladder, other blocks schematic | met |
+| wake_time_low | <= 2 | us | 0.5978 | 0.5717 | 0.5767 | 0.5907 | extracted ladder, other blocks schematic | met |
+| wake_hold_low | <= 2 | mV | 0.5766 | 1.355 | 1.004 | 0.5205 | extracted ladder, other blocks schematic | met |
+| ramp_wake_time | <= 2 | us | 1.798 | 1.772 | 1.777 | 1.791 | extracted ladder, other blocks schematic | met |
+| ramp_wake_hold | <= 2 | mV | 0.5589 | 1.178 | 1.006 | 0.5181 | extracted ladder, other blocks schematic | met |
+| offset_span | <= 0.5 | mV | 0.6109 | 0.5418 | 1.096 | 2.672 | extracted ladder, other blocks schematic | missed, pending |
 | ladder_inl | <= 0.75 | LSB |  | 0.07849 | 0.1001 |  | extracted ladder, other blocks schematic | met |
 | ladder_dnl | <= 0.5 | LSB |  | 0.1197 | 0.1805 |  | extracted ladder, other blocks schematic | met |
 | ladder_leg_weight | <= 0.05 | percent | 0.005924 |  |  |  | extracted ladder, other blocks schematic | met |
@@ -102,8 +114,8 @@ Worst of the 40 mismatch samples at each corner of linearity_yield (extracted la
 
 | corner | largest \|INL\| (LSB) | largest \|DNL\| (LSB) |
 |---|---|---|
-| ss_cold | 0.196 | 0.214 |
-| ss_hot | 0.206 | 0.263 |
+| ss_cold | 0.198 | 0.213 |
+| ss_hot | 0.209 | 0.263 |
 <!-- end of results -->
 
 ## Relative accuracy
@@ -113,10 +125,10 @@ The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its la
 <!-- datasheet bits: written by scripts/datasheet.tcl; do not edit -->
 | corner | worst (bits) | median (bits) | samples | run | netlist |
 |---|---|---|---|---|---|
-| tt | 10.46 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 08:36 UTC | extracted ladder, other blocks schematic |
-| ss_cold | 10.35 | 10.90 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 09:13 UTC | extracted ladder, other blocks schematic |
-| ss_hot | 10.28 | 10.85 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 09:13 UTC | extracted ladder, other blocks schematic |
-| ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 08:36 UTC | extracted ladder, other blocks schematic |
+| tt | 10.45 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 17:03 UTC | extracted ladder, other blocks schematic |
+| ss_cold | 10.33 | 10.87 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC | extracted ladder, other blocks schematic |
+| ss_hot | 10.26 | 10.81 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC | extracted ladder, other blocks schematic |
+| ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 17:03 UTC | extracted ladder, other blocks schematic |
 <!-- end of bits -->
 
 ## Supply rejection
@@ -128,14 +140,14 @@ After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. When PD fal
 The sequencer's clock activity on VDD takes the same path. Stop CLK once the macro is awake, and keep VDD quiet while you transmit.
 
 <!-- datasheet psrr: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff sim signoff/fulcrum_ladder.toml psrr --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/psrr`, finished 2026-12-20 08:32 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| code 0, 100 kHz | dB | -79.2 | -80.3 | -79.9 | -71.7 |
-| code 0, 1 MHz | dB | -63.5 | -61.2 | -60.3 | -61.9 |
-| code 255, 100 kHz | dB | -41.1 | -40.8 | -40.8 | -40.5 |
-| code 255, 1 MHz | dB | -21.1 | -20.8 | -20.8 | -21.4 |
+| code 0, 100 kHz | dB | -63.6 | -62.0 | -62.1 | -65.6 |
+| code 0, 1 MHz | dB | -60.3 | -57.8 | -57.0 | -61.2 |
+| code 255, 100 kHz | dB | -58.0 | -56.3 | -56.4 | -60.1 |
+| code 255, 1 MHz | dB | -56.7 | -54.1 | -53.7 | -59.1 |
 <!-- end of psrr -->
 
 ## Code-change glitch
@@ -145,16 +157,24 @@ The glitch testbench steps the code pins of the analog core, each through 1 kohm
 A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, and the drivers let the switch that turns on take its leg before the other lets go, so the glitch left is set by how the switches hand each leg over. It is largest at ff_hot. The results table holds the worst impulse and peak of the six steps to 2 nV s and 30 mV at every corner (glitch_impulse and glitch_peak). If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
 
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff sim signoff/fulcrum_ladder.toml glitch --corner tt,ss_cold -j 8 --out build/datasheet/glitch`, finished 2026-12-20 08:33 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC. Netlist: extracted ladder, other blocks schematic.
 
-| figure | unit | tt | ss_cold |
-|---|---|---|---|
-| impulse, 128 to 127 | nV s | 6.01 | 4.25 |
-| impulse, 127 to 128 | nV s | 0.84 | 1.07 |
-| peak, 128 to 127 | mV | 205.3 | 138.1 |
-| peak, 127 to 128 | mV | 44.7 | 48.9 |
-| settled step, 128 to 127 | mV | -0.701 | -0.647 |
-| settled step, 127 to 128 | mV | 0.701 | 0.647 |
+| figure | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| impulse, 128 to 127, VIN at VCM - 0.2 V | nV s | 0.53 | 0.07 | 0.15 | 0.52 |
+| impulse, 127 to 128, VIN at VCM - 0.2 V | nV s | 0.33 | 0.07 | 0.08 | 0.45 |
+| impulse, 128 to 127, VIN at VCM | nV s | 0.57 | 0.07 | 0.18 | 0.66 |
+| impulse, 127 to 128, VIN at VCM | nV s | 0.27 | 0.11 | 0.06 | 0.50 |
+| impulse, 255 to 0, VIN at VCM | nV s | 0.09 | 0.14 | 0.18 | 0.49 |
+| impulse, 0 to 255, VIN at VCM | nV s | 0.63 | 0.10 | 0.25 | 0.81 |
+| peak, 128 to 127, VIN at VCM - 0.2 V | mV | 15.9 | 12.3 | 8.7 | 17.6 |
+| peak, 127 to 128, VIN at VCM - 0.2 V | mV | 12.9 | 11.6 | 7.8 | 21.3 |
+| peak, 128 to 127, VIN at VCM | mV | 17.2 | 11.4 | 8.6 | 22.6 |
+| peak, 127 to 128, VIN at VCM | mV | 9.9 | 12.6 | 9.9 | 23.3 |
+| peak, 255 to 0, VIN at VCM | mV | 13.0 | 15.8 | 14.2 | 24.3 |
+| peak, 0 to 255, VIN at VCM | mV | 18.5 | 12.0 | 8.6 | 27.1 |
+| settled step, 128 to 127, VIN at VCM - 0.2 V | mV | -0.680 | -0.655 | -0.482 | -0.288 |
+| settled step, 127 to 128, VIN at VCM - 0.2 V | mV | 0.652 | 0.614 | 0.443 | 0.353 |
 <!-- end of glitch -->
 
 ## Two-tone intermodulation
@@ -162,12 +182,12 @@ Run: `signoff sim signoff/fulcrum_ladder.toml glitch --corner tt,ss_cold -j 8 --
 The im3 row of the specification drives the model with two tones of 0.2 Vpp each at 0.9 and 1.1 MHz at full-scale code, and takes the larger third-order product (0.7 or 1.3 MHz) against the larger tone over a coherent 10 us record. The twotone testbench runs the same stimulus on transistors at every corner. Both are far below the stretch limit of -60 dBc, but the model's figure is the lower one at every corner, because the model holds only the op-amp's DC transfer curve and one pole and so leaves out distortion that rises with frequency. At tt the thd testbench gives a second harmonic of -66.6 dBc at 1 MHz, which the model does not reproduce. Use the transistor figure where the margin matters.
 
 <!-- datasheet im3: written by scripts/datasheet.tcl; do not edit -->
-Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 09:13 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/datasheet/twotone`, finished 2026-12-20 08:37 UTC, extracted ladder, other blocks schematic.
+Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/twotone`, finished 2026-12-20 17:00 UTC, extracted ladder, other blocks schematic.
 
 | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| model | -108.3 dBc | -111.6 dBc | -100.9 dBc | -94.4 dBc |
-| transistors | -93.7 dBc | -99.0 dBc | -87.7 dBc | -87.4 dBc |
+| model | -109.3 dBc | -109.2 dBc | -112.1 dBc | -95.3 dBc |
+| transistors | -96.9 dBc | -80.0 dBc | -87.2 dBc | -87.5 dBc |
 <!-- end of im3 -->
 
 ## Output offset
@@ -175,12 +195,12 @@ Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 09:13 UTC,
 The op-amp's offset appears at VOUT multiplied by the noise gain of the loop, which moves from about 1 at code 0 to about 2.3 at full scale. Under mismatch the output offset therefore changes with code. The INL of the specification is taken on the swing, where this cancels, but your mixer sees it as a code-dependent carrier leak. The table gives the span of the mid level (VOUT at VCM + 0.2 V and at VCM - 0.2 V, averaged) over the 256 codes for every mismatch sample at both ss corners, and the largest single-ended INL, in LSB of the single-ended step.
 
 <!-- datasheet offset: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 09:13 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | corner | samples | smallest (mV) | median (mV) | largest (mV) | largest single-ended INL (LSB) |
 |---|---|---|---|---|---|
-| ss_cold | 40 | 0.02 | 1.69 | 4.46 | 2.56 |
-| ss_hot | 40 | 0.03 | 1.78 | 4.78 | 2.72 |
+| ss_cold | 40 | 0.05 | 1.28 | 3.50 | 2.09 |
+| ss_hot | 40 | 0.04 | 1.64 | 4.12 | 2.40 |
 <!-- end of offset -->
 
 ## Area
@@ -190,13 +210,14 @@ The ladder core is drawn, and its area is that of its layout. The other blocks a
 <!-- datasheet area: written by scripts/datasheet.tcl; do not edit -->
 | block | area (um2) | from |
 |---|---|---|
-| fl_ladder | 28562.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 08:59 UTC |
-| fl_switches | 129.6 | estimate from the schematic (ip/fl_switches.sp), not a layout |
-| fl_drivers | 1.9 | estimate from the schematic (ip/fl_drivers.sp), not a layout |
-| fl_opamp | 1537.1 | estimate from the schematic (ip/fl_opamp.sp), not a layout |
+| fl_ladder | 25660.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 16:48 UTC |
+| fl_switches | 158.4 | estimate from the schematic (ip/fl_switches.sp), not a layout |
+| fl_drivers | 2.3 | estimate from the schematic (ip/fl_drivers.sp), not a layout |
+| fl_opamp | 1544.3 | estimate from the schematic (ip/fl_opamp.sp), not a layout |
 | fl_bias | 416.0 | estimate from the schematic (ip/fl_bias.sp), not a layout |
 | fl_clamp | 0.5 | estimate from the schematic (ip/fl_clamp.sp), not a layout |
-| all analog blocks | 30647.3 | drawn core plus the estimates, without wiring or the sequencer |
+| fl_rail | 3744.0 | estimate from the schematic (ip/fl_rail.sp), not a layout |
+| all analog blocks | 31525.8 | drawn core plus the estimates, without wiring or the sequencer |
 <!-- end of area -->
 
 ## Plots
