@@ -17,7 +17,7 @@ X7 D7 DN7 S7 SB7 VDRV VSS fl_driver_bit
 * pits Xps (S up) against Xnsb (SB down), a falling bit Xns (S down) against Xpsb (SB up). SB carries
 * the VCM-side switch and the charge dummy, about 1.5 times the gate of S, and its inverter is 1.5
 * times wider. The PMOS are twice the NMOS, so the gate that turns on leads the one that turns off by
-* 210 to 270 ps at VDRV/2 (skew bench, schematic). The switches and the dummy turn near VCM + VTH,
+* 230 to 330 ps at VDRV/2 (skew bench, schematic). The switches and the dummy turn near VCM + VTH,
 * well above VDRV/2, so the IOUT device takes the leg before the VCM device lets go. Inverters sized
 * to cross at VDRV/2 let the leg float and threw a larger glitch.
 * Minimum L everywhere. In power-down (D low) Xps and Xnsb are off, and their leakage is the drivers'

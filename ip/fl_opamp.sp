@@ -65,7 +65,7 @@ Xout_n out_low stage1 VSS VSS sg13_lv_nmos w=100u l=0.2u ng=20 as=34p ad=34p ps=
 
 * Compensate
 Xzero stage1 comp VSS rppd w=2u l=12u $ 1.6 kohm puts the Miller zero in the left half-plane
-Xmiller comp miller_top cap_cmim w=27u l=27u $ 1.1 pF, UGB 40 MHz at ss_hot with 10 uA bias
+Xmiller comp miller_top cap_cmim w=27u l=27u $ 1.1 pF, UGB 55 MHz at ss_hot with 10 uA bias
 
 * Hold stage1 and Cc while CLAMP is high
 * Stage1 is tied to the mirror's diode node, and Cc's output plate is parked on INP (VCM), where the

@@ -18,7 +18,7 @@ Attempts 2 and 3 ran the pair at VIN = VCM - 0.2 V alone (a shortened copy of th
 
 For comparison, the first drivers (S inverter 0.3/0.6 um, SB inverter 0.45/0.9 um) let the rising gate lead by 230 to 320 ps, so the IOUT device holds the leg before the VCM device lets go. Their worst peaks are 22.4 mV at tt, 12.7 mV at ss_cold, 10.9 mV at ss_hot and 32.2 mV at ff_hot, with impulses of at most 0.92 nV s.
 
-Four more driver sizes and three dummy widths were then run with the glitch bench at tt and ff_hot (S inverter NMOS/PMOS, SB inverter NMOS/PMOS, the lead of the rising gate at VDRV/2 from the skew bench at tt):
+Four more driver sizes and three dummy widths were then run with the glitch bench at tt and ff_hot (S inverter NMOS/PMOS, SB inverter NMOS/PMOS, and how far the rising gate leads at VDRV/2 in the skew bench at tt):
 
 | attempt | lead at VDRV/2 | peak tt | peak ff_hot | impulse tt / ff_hot |
 |---|---|---|---|---|

@@ -17,4 +17,4 @@ Two larger mirrors were run on copies of fl_opamp with the noise and openloop be
 Four times the area takes the noise under the stretch limit, so the mirror's flicker noise is the main term. Both larger mirrors sit lower than stage1, which pulls the folding nodes down, takes the NMOS cascodes out of saturation at ff_hot and brings back an offset of 0.7 to 0.9 mV.
 
 ## Fix
-None yet. The small mirror is kept, because the first stage's saturation and the offset row need it, and the output_noise stretch row stands in signoff/pending. A larger mirror at the same length and current density is not possible, and a longer mirror no longer tracks stage1. The candidate is a mirror of several series-connected 0.13 um fingers for area, whose margin must then be checked device by device.
+None in the folded stage. It was not kept (opamp-stage1-window.md), and the telescopic stage gives 52 to 67 uVrms again. A larger mirror at the same length and current density is not possible, and a longer mirror no longer tracks stage1. The candidate is a mirror of several series-connected 0.13 um fingers for area, whose margin must then be checked device by device.

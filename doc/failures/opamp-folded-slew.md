@@ -12,3 +12,5 @@ In a folded stage the current that charges stage1 cannot exceed the PMOS branch 
 
 ## Fix
 Each folded branch carries 5 uA, which halves the share of the branch current that the tone needs. The thd bench then gives -52.9 dBc at ss_hot and -57.4 to -59.2 dBc at the other corners, and the bandwidth row 8.3 MHz at ss_hot (extracted ladder, other blocks schematic). The cost is 0.8 dB of first-stage gain: A0 at ff_hot and OUT = 0.15 V is 59.7 dB against the plan's 60 dB budget (openloop bench, schematic), as it was with the telescopic op-amp (59.6 dB). The specification's rows take precedence over that budget.
+
+The folded stage was not kept, because its small mirror multiplied the random offset (opamp-stage1-window.md).
