@@ -22,7 +22,7 @@ Its main figure is linearity at low supply: at least 38 of 40 mismatch samples k
 Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on. model_agreement compares the Verilog-A model with the transistors, im3_two_tone runs the model alone, and the seq rows come from the sequencer's RTL and its routed layout. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds supply rejection, the code-change glitch, the output offset over mismatch, relative bits and area.
 
 <!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC.
 
 Rows of the specification:
 

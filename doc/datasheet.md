@@ -57,7 +57,7 @@ In every testbench, CODE, PD and WAKE are driven through 1 kohm with 0.5 ns edge
 The table gives every row of the specification and of the project's own checks at each corner where it is run. The ladder core is drawn and every testbench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
 
 <!-- datasheet results: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC.
 
 Rows of the specification:
 
@@ -126,8 +126,8 @@ The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its la
 | corner | worst (bits) | median (bits) | samples | run | netlist |
 |---|---|---|---|---|---|
 | tt | 10.45 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 17:03 UTC | extracted ladder, other blocks schematic |
-| ss_cold | 10.33 | 10.87 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC | extracted ladder, other blocks schematic |
-| ss_hot | 10.26 | 10.81 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC | extracted ladder, other blocks schematic |
+| ss_cold | 10.33 | 10.87 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC | extracted ladder, other blocks schematic |
+| ss_hot | 10.26 | 10.81 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC | extracted ladder, other blocks schematic |
 | ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 17:03 UTC | extracted ladder, other blocks schematic |
 <!-- end of bits -->
 
@@ -140,7 +140,7 @@ After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. When PD fal
 The sequencer's clock activity on VDD takes the same path. Stop CLK once the macro is awake, and keep VDD quiet while you transmit.
 
 <!-- datasheet psrr: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -157,7 +157,7 @@ The glitch testbench steps the code pins of the analog core, each through 1 kohm
 A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, and the drivers let the switch that turns on take its leg before the other lets go, so the glitch left is set by how the switches hand each leg over. It is largest at ff_hot. The results table holds the worst impulse and peak of the six steps to 2 nV s and 30 mV at every corner (glitch_impulse and glitch_peak). If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
 
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -182,7 +182,7 @@ Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC. N
 The im3 row of the specification drives the model with two tones of 0.2 Vpp each at 0.9 and 1.1 MHz at full-scale code, and takes the larger third-order product (0.7 or 1.3 MHz) against the larger tone over a coherent 10 us record. The twotone testbench runs the same stimulus on transistors at every corner. Both are far below the stretch limit of -60 dBc, but the model's figure is the lower one at every corner, because the model holds only the op-amp's DC transfer curve and one pole and so leaves out distortion that rises with frequency. At tt the thd testbench gives a second harmonic of -66.6 dBc at 1 MHz, which the model does not reproduce. Use the transistor figure where the margin matters.
 
 <!-- datasheet im3: written by scripts/datasheet.tcl; do not edit -->
-Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/twotone`, finished 2026-12-20 17:00 UTC, extracted ladder, other blocks schematic.
+Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/twotone`, finished 2026-12-20 17:00 UTC, extracted ladder, other blocks schematic.
 
 | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -195,7 +195,7 @@ Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC,
 The op-amp's offset appears at VOUT multiplied by the noise gain of the loop, which moves from about 1 at code 0 to about 2.3 at full scale. Under mismatch the output offset therefore changes with code. The INL of the specification is taken on the swing, where this cancels, but your mixer sees it as a code-dependent carrier leak. The table gives the span of the mid level (VOUT at VCM + 0.2 V and at VCM - 0.2 V, averaged) over the 256 codes for every mismatch sample at both ss corners, and the largest single-ended INL, in LSB of the single-ended step.
 
 <!-- datasheet offset: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 16:55 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | corner | samples | smallest (mV) | median (mV) | largest (mV) | largest single-ended INL (LSB) |
 |---|---|---|---|---|---|
@@ -210,7 +210,7 @@ The ladder core is drawn, and its area is that of its layout. The other blocks a
 <!-- datasheet area: written by scripts/datasheet.tcl; do not edit -->
 | block | area (um2) | from |
 |---|---|---|
-| fl_ladder | 25660.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 16:48 UTC |
+| fl_ladder | 25660.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 17:07 UTC |
 | fl_switches | 158.4 | estimate from the schematic (ip/fl_switches.sp), not a layout |
 | fl_drivers | 2.3 | estimate from the schematic (ip/fl_drivers.sp), not a layout |
 | fl_opamp | 1544.3 | estimate from the schematic (ip/fl_opamp.sp), not a layout |
