@@ -9,4 +9,4 @@ The second stage gives 15 to 19.5 dB at every corner, because it drives 10 kohm 
 Three changes were tried on copies of fl_opamp in the openloop bench, and none helped both ends. Narrower PMOS cascodes (12 um) squeezed the input pair and lost 1 to 3 dB everywhere. An output NMOS at L = 0.15 um raised the high end at the fast corners to 62.5 dB but dropped the low end at sf, 1.08 V, 85 C to 53.7 dB. A wider cascode-bias diode (3 um) cost up to 2 dB at the fast corners, and at ss_cold one operating point of the bench settled with stage1 at 0 V, which its alive check failed.
 
 ## Fix
-The first stage is now folded (see opamp-stage1-window.md), which widens the stage1 window: the PMOS side sits between VDD and stage1 instead of between the input drains and stage1, and every first-stage device keeps 50 mV of saturation margin at ss_cold and ff_hot. In the openloop bench (schematic) A0 is 59.7 and 65.6 dB at OUT = 0.15 and 0.55 V at ff_hot, and 61.3 dB or more at both ends at the other three corners. The low end at ff_hot therefore still misses the budget by 0.3 dB, because the folded branches need 5 uA for slew (opamp-folded-slew.md). The crossed corners have not been run on the folded op-amp. The low end at sf, 1.08 V, 85 C is the corner to check first, because slow NMOS there raise stage1 toward the PMOS side.
+None yet. A folded first stage (opamp-stage1-window.md, attempt 4) widened the stage1 window and kept every first-stage device 50 mV in saturation, but A0 at ff_hot and OUT = 0.15 V stayed at 59.7 dB because its branches need 5 uA for slew (opamp-folded-slew.md), and its small mirror multiplied the random offset, so it was not kept. The telescopic stage with the hold on CLAMP gives 59.9 dB at ff_hot and 58.5 dB at the crossed corner sf, 1.08 V, 85 C (openloop bench, schematic, `make crossed`). The budget stays open in signoff/pending.
