@@ -398,6 +398,69 @@ puts -nonewline $channel [regsub {(\n\s+\S+\s+\S+\s*\n\s+\S+\s+)\S+} $text {\1--
 close $channel
 refuse "garbled number" wake.tcl [list [file join $work wake_garbled.txt] --t0 0.5e-6 --final $final]
 
+
+# dB-linear steps
+# Each step's swing is the ideal one at its decoded code; errors are in dB on
+# the swing of one step, rises in LSB of the swing over the step before it.
+proc decoded {k} {
+    return [expr {min(255, int(floor(256 * pow(2.0, -$k / 12.0) + 0.5)))}]
+}
+
+proc db_steps {name args} {
+    global vcm ratio
+    set options [dict merge {errors {} rises {} swap 0 count 64 first 0 header {step vout_hi vout_lo}} $args]
+    set rows {}
+    set lsb [expr {0.4 / 256}]
+    set previous 0
+    for {set k [dict get $options first]} {$k < [dict get $options first] + [dict get $options count]} {incr k} {
+        set swing [expr {0.4 * $ratio * [decoded $k] / 256}]
+        if {[dict exists $options errors $k]} {
+            set swing [expr {$swing * pow(10, [dict get $options errors $k] / 20.0)}]
+        }
+        if {[dict exists $options rises $k]} {
+            set swing [expr {$previous + [dict get $options rises $k] * $lsb}]
+        }
+        set previous $swing
+        set hi [expr {$vcm - $swing / 2}]
+        set lo [expr {$vcm + $swing / 2}]
+        lappend rows [expr {[dict get $options swap] ? [list $k $lo $hi] : [list $k $hi $lo]}]
+    }
+    return [write_table $name [dict get $options header] $rows]
+}
+
+set file [db_steps db_ideal.txt]
+expect "ideal steps" db.tcl [list $file] \
+    [list db_gain_err_db 0 1e-6 db_rising_steps 0 0 err_k35_db 0 1e-6 gain_k0_db [expr {20 * log10($ideal)}] 1e-5]
+expect "levels swapped" db.tcl [list [db_steps db_swapped.txt swap 1]] \
+    [list db_gain_err_db 0 1e-6 db_rising_steps 0 0]
+expect "step 20 low by 0.1 dB" db.tcl [list [db_steps db_low20.txt errors {20 -0.1}]] \
+    [list db_gain_err_db 0.1 1e-6 err_k20_db -0.1 1e-6 err_k19_db 0 1e-6 db_rising_steps 0 0]
+expect "worst of two, larger first" db.tcl [list [db_steps db_worst_a.txt errors {10 0.08 30 -0.03}]] \
+    [list db_gain_err_db 0.08 1e-6 err_k10_db 0.08 1e-6 err_k30_db -0.03 1e-6]
+expect "worst of two, larger last" db.tcl [list [db_steps db_worst_b.txt errors {10 0.03 30 -0.08}]] \
+    [list db_gain_err_db 0.08 1e-6 err_k10_db 0.03 1e-6 err_k30_db -0.08 1e-6]
+expect "error past k = 35 printed, not held" db.tcl [list [db_steps db_late.txt errors {50 1.0}]] \
+    [list db_gain_err_db 0 1e-6 err_k50_db 1.0 1e-6]
+expect "reference step high by 0.05 dB" db.tcl [list [db_steps db_k0.txt errors {0 0.05}]] \
+    [list db_gain_err_db 0.05 1e-6 err_k01_db -0.05 1e-6 gain_k0_db [expr {20 * log10($ideal) + 0.05}] 1e-5]
+expect "repeated code 0.02 LSB up" db.tcl [list [db_steps db_rise.txt rises {52 0.02}]] \
+    [list db_rising_steps 1 0 db_largest_rise_lsb 0.02 1e-6]
+expect "repeated code 0.005 LSB up, inside the resolution" db.tcl [list [db_steps db_small_rise.txt rises {52 0.005}]] \
+    [list db_rising_steps 0 0 db_largest_rise_lsb 0.005 1e-6]
+expect "gain 6 dB low is not alive" db.tcl [list [db_steps db_half.txt] --gain [expr {$ideal * 2}]] \
+    [list db_gain_err_db 99 0 db_rising_steps 64 0] "out of window"
+refuse "63 steps" db.tcl [list [db_steps db_short.txt count 63]]
+refuse "step 64" db.tcl [list [db_steps db_past.txt first 1]]
+refuse "missing column" db.tcl [list [db_steps db_header.txt header {step vout_a vout_lo}]]
+refuse "missing file" db.tcl [list [file join $work absent_db.txt]]
+set channel [open $file r]
+set text [read $channel]
+close $channel
+set channel [open [file join $work db_garbled.txt] w]
+puts -nonewline $channel [regsub {(\n\s+\S+\s+)\S+} $text {\1nan}]
+close $channel
+refuse "garbled number" db.tcl [list [file join $work db_garbled.txt]]
+
 cd $base
 file delete -force $work
 puts "$passed passed, $failed failed"
