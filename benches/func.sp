@@ -5,6 +5,9 @@ fulcrum-ladder func: whole macro with its sequencer at the lowest legal WAKE, ma
 .include $ROOT/benches/seq.inc
 .include $ROOT/benches/seq_pins.inc
 
+* linear decoding
+.param db=0
+
 * timing
 .param tstep=0.5u t0=4u wake=3
 .param tstop={t0+32*tstep}

@@ -5,6 +5,9 @@ fulcrum-ladder ramp: supply ramp, PD falling 40 us later, wake-up at the highest
 .include $ROOT/benches/seq.inc
 .include $ROOT/benches/seq_pins.inc
 
+* linear decoding
+.param db=0
+
 * supply ramp over 10 us, PD falling 40 us after its end
 * These override the defaults of fixture.inc and seq_pins.inc. PD keeps the clock phase of the
 * wake bench, 1 ns after an edge.

@@ -7,13 +7,13 @@
 
 * Sample the logic inputs at vdd/2
 .model fl_seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-Aseq_in [clk pd code0 code1 code2 code3 code4 code5 code6 code7 wake0 wake1 wake2 wake3]
+Aseq_in [clk pd code0 code1 code2 code3 code4 code5 code6 code7 wake0 wake1 wake2 wake3 db]
 + [seq_clk seq_pd seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5 seq_code6 seq_code7
-+ seq_wake0 seq_wake1 seq_wake2 seq_wake3] fl_seq_adc
++ seq_wake0 seq_wake1 seq_wake2 seq_wake3 seq_db] fl_seq_adc
 
 * Run the sequencer in Icarus
 * The shim maps the first node of each list to the vector's most significant bit,
-* so the lists run from in[13] down to in[0] and from out[16] down to out[0].
+* so the lists run from in[14] down to in[0] and from out[16] down to out[0].
 * Icarus runs only in a transient, and only once a process. An op or dc analysis
 * leaves every output at 0 V (clamp off), and a second analysis of any kind,
 * including an op ahead of the tran, finds the run spent and hangs. A deck that
@@ -21,7 +21,7 @@ Aseq_in [clk pd code0 code1 code2 code3 code4 code5 code6 code7 wake0 wake1 wake
 * The outputs also start at 0 V in the tran's operating point, and clamp rises
 * about 0.2 ns later, once pd (which must be high at time zero) resets the logic.
 .model fl_seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fl_seq.vvp"] delay=100p
-Aseq [seq_wake3 seq_wake2 seq_wake1 seq_wake0 seq_code7 seq_code6 seq_code5 seq_code4
+Aseq [seq_db seq_wake3 seq_wake2 seq_wake1 seq_wake0 seq_code7 seq_code6 seq_code5 seq_code4
 + seq_code3 seq_code2 seq_code1 seq_code0 seq_pd seq_clk]
 + [seq_clamp seq_dn7 seq_dn6 seq_dn5 seq_dn4 seq_dn3 seq_dn2 seq_dn1 seq_dn0
 + seq_d7 seq_d6 seq_d5 seq_d4 seq_d3 seq_d2 seq_d1 seq_d0] fl_seq_vvp

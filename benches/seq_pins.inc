@@ -1,4 +1,4 @@
-* sequencer pins: 10 MHz clock, PD and WAKE through 1 kohm, from the deck's wake parameter
+* sequencer pins: 10 MHz clock, PD, WAKE and DB through 1 kohm, from the deck's wake and db parameters
 
 * PD falls 1 ns after a clock edge, the phase that gives the longest synchroniser delay
 .param tpd=1.05125u
@@ -16,3 +16,6 @@ Rwake3 wakes3 wake3 1k
 Rwake2 wakes2 wake2 1k
 Rwake1 wakes1 wake1 1k
 Rwake0 wakes0 wake0 1k
+
+Vdb dbs 0 {vdd*db}
+Rdb dbs db 1k

@@ -5,6 +5,9 @@ fulcrum-ladder tb: whole macro with its sequencer, wake-up, tone and all codes
 .include $ROOT/benches/seq.inc
 .include $ROOT/benches/seq_pins.inc
 
+* linear decoding
+.param db=0
+
 * timing
 * The code steps every 0.5 us from 10 us, counting down from 255 so that the wake-up and the
 * tone before it see full scale. VIN sits at VCM - 0.2 V for the first sweep and VCM + 0.2 V

@@ -1,6 +1,6 @@
 * wake-up run: full-scale code, DC input at VCM - 0.2 V, a reference macro awake from the start
 
-* The including deck sets wake, tpd (after seq_pins.inc), t_stop, t_fine (start of the 2 ns grid)
+* The including deck sets wake, db, tpd (after seq_pins.inc), t_stop, t_fine (start of the 2 ns grid)
 * and t_first (start of the record).
 .csparam vdd={vdd}
 .csparam t_stop={t_stop}

@@ -8,6 +8,11 @@ export VERILOG_FILES = $(FL_ROOT)/rtl/fl_seq.sv
 export SDC_FILE = $(FL_ROOT)/flow/fl_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Map for area
+# Every path has tens of nanoseconds of slack, and the speed script makes the
+# dB decoder a third larger.
+export ABC_AREA = 1
+
 # Repair and report both corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -17,8 +22,8 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
 # The core margin holds the platform's TopMetal rings.
-export DIE_AREA = 0 0 76 76
-export CORE_AREA = 17.5 17.5 58.5 58.5
+export DIE_AREA = 0 0 105 105
+export CORE_AREA = 17.5 17.5 87.5 87.5
 export PLACE_DENSITY = 0.5
 
 # Clock tree

@@ -10,7 +10,7 @@ add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings 
   -core_offsets {4.5} -connect_to_pads
 
 # Narrow the stripe pitch to fit the core
-# The platform's 75.6 um pitch does not fit the 41 um core.
+# The platform's 75.6 um pitch does not fit the 70 um core.
 add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins \
   -extend_to_core_ring
 add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {15.0} -offset {5.0} \

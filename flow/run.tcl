@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # fl_seq through the stock flow
 
-set failing {setup_slack_ns -999 hold_slack_ns -999 drc_violations 999}
+set failing {setup_slack_ns -999 hold_slack_ns -999 drc_violations 999 d_dn_skew_ps 999}
 
 # Print failing figures and stop
 proc fail {message} {
@@ -34,6 +34,71 @@ proc worst_slack {text kind} {
         error "worst slack $kind reads '$value'"
     }
     return $value
+}
+
+# Take each bit's arrival difference of dn against d from one timing session
+# Every bit needs exactly one line for d rising with dn falling and one for d
+# falling with dn rising. The difference is dn's arrival less d's, in ps.
+proc d_dn_differences {text} {
+    set arrivals [dict create]
+    foreach line [split $text \n] {
+        if {![string match d_dn_arrival* $line]} {
+            continue
+        }
+        if {![regexp {^d_dn_arrival bit ([0-7]) d (rise|fall) (\S+) ps dn (rise|fall) (\S+) ps\s*$} $line \
+                -> bit d_edge d_arrival dn_edge dn_arrival]} {
+            error "unparsed arrival line '$line'"
+        }
+        if {$d_edge eq $dn_edge} {
+            error "d and dn on the same edge in '$line'"
+        }
+        foreach value [list $d_arrival $dn_arrival] {
+            if {![string is double -strict $value] || [string match -nocase *inf* $value]
+                    || [string match -nocase *nan* $value]} {
+                error "arrival '$value' in '$line'"
+            }
+        }
+        if {[dict exists $arrivals $bit $d_edge]} {
+            error "two arrival lines for bit $bit with d $d_edge"
+        }
+        dict set arrivals $bit $d_edge [expr {$dn_arrival - $d_arrival}]
+    }
+    set differences {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        foreach edge {rise fall} {
+            if {![dict exists $arrivals $bit $edge]} {
+                error "no arrival line for bit $bit with d $edge"
+            }
+            lappend differences [list $bit $edge [dict get $arrivals $bit $edge]]
+        }
+    }
+    return $differences
+}
+
+# Take the largest magnitude of any difference from any session
+proc largest_skew {args} {
+    set largest ""
+    foreach differences $args {
+        foreach entry $differences {
+            set magnitude [expr {abs([lindex $entry 2])}]
+            if {$largest eq "" || $magnitude > $largest} {
+                set largest $magnitude
+            }
+        }
+    }
+    if {$largest eq ""} {
+        error "no arrival differences"
+    }
+    return $largest
+}
+
+# Print one session's differences
+proc print_differences {corner differences} {
+    foreach entry $differences {
+        lassign $entry bit edge difference
+        set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+        puts [format "flow: %s corner, bit %d, d %s, dn %s: dn - d = %.1f ps" $corner $bit $edge $other $difference]
+    }
 }
 
 # Count the detailed router's remaining violations
@@ -82,7 +147,7 @@ proc time_corner {results liberty check log} {
     if {![regexp -line {^Found 0 unannotated drivers\.} $text]} {
         error "sta ($check): nets without routed parasitics, see $log"
     }
-    return [worst_slack $text [expr {$check eq "setup" ? "max" : "min"}]]
+    return [list [worst_slack $text [expr {$check eq "setup" ? "max" : "min"}]] [d_dn_differences $text]]
 }
 
 proc main {} {
@@ -128,12 +193,15 @@ proc main {} {
     set results [file join $work results ihp-sg13g2 fl_seq base]
     set libraries [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib]
     if {[catch {
-        set setup [time_corner $results [file join $libraries sg13g2_stdcell_slow_1p08V_125C.lib] setup \
-            [file join $work sta_setup_slow.log]]
+        lassign [time_corner $results [file join $libraries sg13g2_stdcell_slow_1p08V_125C.lib] setup \
+            [file join $work sta_setup_slow.log]] setup slow_differences
         puts "flow: setup timed at the slow corner"
-        set hold [time_corner $results [file join $libraries sg13g2_stdcell_fast_1p32V_m40C.lib] hold \
-            [file join $work sta_hold_fast.log]]
+        print_differences slow $slow_differences
+        lassign [time_corner $results [file join $libraries sg13g2_stdcell_fast_1p32V_m40C.lib] hold \
+            [file join $work sta_hold_fast.log]] hold fast_differences
         puts "flow: hold timed at the fast corner"
+        print_differences fast $fast_differences
+        set skew [largest_skew $slow_differences $fast_differences]
         set reports [file join $work reports ihp-sg13g2 fl_seq base]
         set logs [file join $work logs ihp-sg13g2 fl_seq base]
         set violations [route_violations [file join $reports 5_route_drc.rpt] [file join $logs 5_2_route.log]]
@@ -145,6 +213,7 @@ proc main {} {
     puts "setup_slack_ns = $setup"
     puts "hold_slack_ns = $hold"
     puts "drc_violations = $violations"
+    puts [format "d_dn_skew_ps = %.1f" $skew]
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]

@@ -23,3 +23,24 @@ if {$::env(FL_CHECK) eq "setup"} {
   report_checks -path_delay min -group_path_count 3 -fields {slew cap} -digits 3
   report_worst_slack -min -digits 4
 }
+
+# Report the arrivals of d and dn from code
+# Each bit gets the latest arrival from any code bit of d rising and of dn
+# falling, then of d falling and of dn rising. No hold check reaches the
+# outputs, so the late arrival is taken at the fast corner as well.
+proc latest_arrival {port edge} {
+  set ends [find_timing_paths -from [get_ports {code[*]}] -${edge}_to [get_ports $port] -path_delay max]
+  if {[llength $ends] != 1} {
+    return none
+  }
+  set point [lindex [get_property [lindex $ends 0] points] end]
+  return [format %.3f [expr {[get_property $point arrival] * [sta::unit_scale time] * 1e12}]]
+}
+
+for {set bit 0} {$bit < 8} {incr bit} {
+  foreach {d_edge dn_edge} {rise fall fall rise} {
+    set d_arrival [latest_arrival "d\[$bit\]" $d_edge]
+    set dn_arrival [latest_arrival "dn\[$bit\]" $dn_edge]
+    puts "d_dn_arrival bit $bit d $d_edge $d_arrival ps dn $dn_edge $dn_arrival ps"
+  }
+}

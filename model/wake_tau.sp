@@ -5,8 +5,8 @@ fulcrum-ladder model: wake-up of the whole macro from its release
 .include $ROOT/benches/seq.inc
 .include $ROOT/benches/seq_pins.inc
 
-* lowest legal WAKE, full-scale code, DC input
-.param wake=3
+* lowest legal WAKE, linear decoding, full-scale code, DC input
+.param wake=3 db=0
 .csparam vdd={vdd}
 Vcode codes 0 {vdd}
 Rc0 codes code0 1k

@@ -5,6 +5,7 @@
 module fl_seq (
   input  logic       clk,
   input  logic       pd,
+  input  logic       db,
   input  logic [7:0] code,
   input  logic [3:0] wake,
   output logic [7:0] d,
@@ -12,9 +13,16 @@ module fl_seq (
   output logic       clamp
 );
 
-  logic [1:0] sync;
-  logic [3:0] count;
-  logic       awake;
+  logic [1:0]  sync;
+  logic [3:0]  count;
+  logic        awake;
+  logic [5:0]  step;
+  logic [2:0]  segment;
+  logic [3:0]  position;
+  logic [10:0] mantissa;
+  logic [8:0]  rounded;
+  logic [7:0]  decoded;
+  logic [7:0]  level;
 
   // Synchronise the fall of pd
   always_ff @(posedge clk or posedge pd)
@@ -29,14 +37,48 @@ module fl_seq (
     else if (!sync[1])      count <= wake;
     else if (count != 4'd0) count <= count - 4'd1;
 
+  // Split the attenuation step into segment and position
+  assign step     = code[5:0];
+  assign segment  = 3'(step / 6'd12);
+  assign position = 4'(step % 6'd12);
+
+  // Look up 256 x 2^(-m/12) with two fraction bits
+  // Entries rounded to whole codes would round twice and give 86, 61 and 9
+  // at k = 19, 25 and 59, where the formula gives 85, 60 and 8.
+  always_comb
+    case (position)
+      4'd0:    mantissa = 11'd1024;
+      4'd1:    mantissa = 11'd967;
+      4'd2:    mantissa = 11'd912;
+      4'd3:    mantissa = 11'd861;
+      4'd4:    mantissa = 11'd813;
+      4'd5:    mantissa = 11'd767;
+      4'd6:    mantissa = 11'd724;
+      4'd7:    mantissa = 11'd683;
+      4'd8:    mantissa = 11'd645;
+      4'd9:    mantissa = 11'd609;
+      4'd10:   mantissa = 11'd575;
+      4'd11:   mantissa = 11'd542;
+      default: mantissa = 'x;
+    endcase
+
+  // Shift the entry right by the segment, rounding half up
+  assign rounded  = 9'((mantissa + (11'd2 << segment)) >> (segment + 3'd2));
+
+  // Hold k = 0 at full scale
+  assign decoded  = rounded[8] ? 8'd255 : rounded[7:0];
+
+  // Pick the decoding
+  assign level    = db ? decoded : code;
+
   // Release the outputs
   // Release comes wake + 1 to wake + 2 clock periods after pd falls, by the
   // phase of the fall against the clock.
   assign awake = sync[1] & (count == 4'd0);
   assign clamp = ~awake;
-  assign d     = awake ? code : 8'd0;
+  assign d     = awake ? level : 8'd0;
 
   // Drive the complement of d
-  assign dn    = ~(awake ? code : 8'd0);
+  assign dn    = ~(awake ? level : 8'd0);
 
 endmodule

@@ -51,6 +51,33 @@ proc refuse {name interpreter command} {
     report "$name ($result)" $problems
 }
 
+# Expect a script to return a number within a tolerance
+proc expect_near {name script expected tolerance} {
+    set problems {}
+    if {[catch {uplevel #0 $script} result]} {
+        lappend problems "error: $result"
+    } elseif {![string is double -strict $result] || abs($result - $expected) > $tolerance} {
+        lappend problems "got $result, expected $expected"
+    }
+    report $name $problems
+}
+
+# Pick one bit's arrival difference from a timing report
+proc difference {name bit edge} {
+    foreach entry [flow eval [list d_dn_differences [case_text $name]]] {
+        if {[lindex $entry 0] == $bit && [lindex $entry 1] eq $edge} {
+            return [lindex $entry 2]
+        }
+    }
+    error "no difference for bit $bit with d $edge"
+}
+
+# Take the largest difference over the reports named
+proc skew {args} {
+    set sessions [lmap name $args {flow eval [list d_dn_differences [case_text $name]]}]
+    return [flow eval [list largest_skew {*}$sessions]]
+}
+
 # Run a script as signoff does, keeping figures and status
 # Variables are put back one by one, because unsetting the whole env array
 # cuts its link to the environment of later child processes.
@@ -105,6 +132,25 @@ refuse "setup asked of a hold report" flow [list worst_slack [case_text sta_hold
 refuse "infinite slack" flow [list worst_slack [case_text sta_unconstrained.log] max]
 refuse "empty report" flow [list worst_slack "" max]
 
+# Read the arrival differences of d and dn
+expect_near "slow corner, bit 0, d rising" {difference sta_arrivals_slow.log 0 rise} -35.668 0.001
+expect_near "slow corner, bit 0, d falling" {difference sta_arrivals_slow.log 0 fall} -26.490 0.001
+expect_near "slow corner, bit 7, d falling" {difference sta_arrivals_slow.log 7 fall} 49.015 0.001
+expect_near "fast corner, bit 7, d rising" {difference sta_arrivals_fast.log 7 rise} 13.276 0.001
+expect_near "sixteen differences a session" {llength [flow eval [list d_dn_differences [case_text sta_arrivals_fast.log]]]} 16 0
+refuse "arrival line cut short" flow [list d_dn_differences [case_text sta_arrivals_garbled.log]]
+refuse "arrival line missing" flow [list d_dn_differences [case_text sta_arrivals_missing.log]]
+refuse "arrival without a path" flow [list d_dn_differences [case_text sta_arrivals_none.log]]
+refuse "arrival line twice" flow [list d_dn_differences [case_text sta_arrivals_twice.log]]
+refuse "report without arrivals" flow [list d_dn_differences [case_text sta_setup.log]]
+refuse "no sessions" flow [list largest_skew]
+
+# Take the largest difference, either sign, in either order
+expect_near "largest of slow and fast" {skew sta_arrivals_slow.log sta_arrivals_fast.log} 49.015 0.001
+expect_near "largest of fast and slow" {skew sta_arrivals_fast.log sta_arrivals_slow.log} 49.015 0.001
+expect_near "negative largest first" {skew sta_arrivals_negative.log sta_arrivals_slow.log} 60.0 0.001
+expect_near "negative largest last" {skew sta_arrivals_slow.log sta_arrivals_negative.log} 60.0 0.001
+
 # Count the router's violations
 expect "three violations" flow [list route_violations [file join $cases drc_three.rpt] [file join $cases route_three.log]] 3
 expect "none left after an iteration" flow [list route_violations [file join $cases drc_empty.rpt] [file join $cases route_clean.log]] 0
@@ -143,6 +189,22 @@ if {[catch {exec patch -d $copy -p1 -s < [file join $root tests faults seq_singl
 }
 report "planted fault gives failures" $problems
 
+# Run it on the planted mantissa entry
+set copy [scratch mantissa]
+set problems {}
+if {[catch {exec patch -d $copy -p1 -s < [file join $root tests faults seq_mantissa_entry.patch]} message]} {
+    lappend problems "patch: $message"
+} else {
+    set result [run_script [file join $copy benches seq] seq_sim.tcl [list SIGNOFF_DIR [file join $copy out]]]
+    if {[dict get $result status]} {
+        lappend problems "exit non-zero"
+    }
+    if {![dict exists $result figures failures] || [dict get $result figures failures] <= 0} {
+        lappend problems "failures [dict get $result figures]"
+    }
+}
+report "planted mantissa entry gives failures" $problems
+
 # Run the reset test on a synchroniser with no reset
 set copy [scratch noreset]
 set problems {}
@@ -179,7 +241,7 @@ set problems {}
 if {![dict get $result status]} {
     lappend problems "exit status 0"
 }
-if {[dict get $result figures] ne {setup_slack_ns -999 hold_slack_ns -999 drc_violations 999}} {
+if {[dict get $result figures] ne {setup_slack_ns -999 hold_slack_ns -999 drc_violations 999 d_dn_skew_ps 999}} {
     lappend problems "figures [dict get $result figures]"
 }
 report "flow that cannot run fails" $problems

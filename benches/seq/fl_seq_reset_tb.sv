@@ -10,6 +10,7 @@ module fl_seq_reset_tb;
   // Inputs of one sequencer for each scenario
   logic [SCENARIOS-1:0] clk;
   logic [SCENARIOS-1:0] pd;
+  logic [SCENARIOS-1:0] db;
   logic [7:0]           code [SCENARIOS];
   logic [3:0]           wake [SCENARIOS];
   wire  [7:0]           d    [SCENARIOS];
@@ -20,6 +21,7 @@ module fl_seq_reset_tb;
     fl_seq dut (
       .clk   (clk[s]),
       .pd    (pd[s]),
+      .db    (db[s]),
       .code  (code[s]),
       .wake  (wake[s]),
       .d     (d[s]),
@@ -30,11 +32,11 @@ module fl_seq_reset_tb;
 
   function automatic string describe(input int s);
     case (s)
-      0:       return "pd from x, clk, code and wake x";
-      1:       return "pd from 0, clk, code and wake z";
-      2:       return "pd from x, clk between x and 1, code and wake x";
-      3:       return "pd from x, clk running, code and wake x, then a wake-up";
-      default: return "pd from 0, clk running, code and wake arbitrary, pd raised during the count";
+      0:       return "pd from x, clk, db, code and wake x";
+      1:       return "pd from 0, clk, db, code and wake z";
+      2:       return "pd from x, clk between x and 1, db, code and wake x";
+      3:       return "pd from x, clk running, db, code and wake x, then a wake-up in dB decoding";
+      default: return "pd from 0, clk running, db, code and wake arbitrary, pd raised during the count";
     endcase
   endfunction
 
@@ -46,14 +48,17 @@ module fl_seq_reset_tb;
     for (int s = 0; s < SCENARIOS; s++) begin
       clk[s]  = 1'bx;
       pd[s]   = 1'bx;
+      db[s]   = 1'bx;
       code[s] = 8'bx;
       wake[s] = 4'bx;
     end
     clk[1]  = 1'bz;
+    db[1]   = 1'bz;
     code[1] = 8'bz;
     wake[1] = 4'bz;
     pd[1]   = 1'b0;
     pd[4]   = 1'b0;
+    db[4]   = 1'b1;
     code[4] = 8'h96;
     wake[4] = 4'd7;
     #10;
@@ -79,6 +84,7 @@ module fl_seq_reset_tb;
   // Wake scenario 3 once its inputs are known
   initial begin
     #1000;
+    db[3]   = 1'b1;
     code[3] = 8'h5a;
     wake[3] = 4'd3;
     #201;

@@ -11,6 +11,7 @@ module fl_seq_tb;
   logic       clk      = 1'b0;
   logic       clock_on = 1'b1;
   logic       pd;
+  logic       db       = 1'b0;
   logic [7:0] code     = 8'd0;
   logic [3:0] wake     = 4'd0;
   wire  [7:0] d;
@@ -20,6 +21,7 @@ module fl_seq_tb;
   fl_seq dut (
     .clk   (clk),
     .pd    (pd),
+    .db    (db),
     .code  (code),
     .wake  (wake),
     .d     (d),
@@ -50,8 +52,20 @@ module fl_seq_tb;
     return (pd === 1'b0) && (edges >= wake + 2);
   endfunction
 
+  // Reference: round(256 x 2^(-k/12)) with k from code[5:0], held at 255
+  function automatic logic [7:0] ref_decoded(input logic [7:0] value);
+    real exact;
+    exact = $floor(256.0 * $pow(2.0, -$itor(value[5:0]) / 12.0) + 0.5);
+    if (exact > 255.0) return 8'd255;
+    return 8'($rtoi(exact));
+  endfunction
+
+  function automatic logic [7:0] ref_level(input logic [7:0] value);
+    return (db === 1'b1) ? ref_decoded(value) : value;
+  endfunction
+
   function automatic real ref_vout(input logic [7:0] value);
-    return VCM - (VIN - VCM) * value / 256.0;
+    return VCM - (VIN - VCM) * ref_level(value) / 256.0;
   endfunction
 
   // Keep the mismatch counts
@@ -78,7 +92,8 @@ module fl_seq_tb;
       if (dn !== ~d) mismatch($sformatf("dn %h is not the complement of d %h", dn, d));
       if (ref_awake()) begin
         if (clamp !== 1'b0) mismatch($sformatf("clamp %b while awake", clamp));
-        if (d !== code)     mismatch($sformatf("d %h while awake with code %h", d, code));
+        if (d !== ref_level(code))
+          mismatch($sformatf("d %h while awake with code %h, db %b", d, code, db));
       end else begin
         if (clamp !== 1'b1) mismatch($sformatf("clamp %b before release", clamp));
         if (d !== 8'd0)     mismatch($sformatf("d %h before release", d));
@@ -140,7 +155,7 @@ module fl_seq_tb;
     if (release_time < expected - 0.001 || release_time > expected + 0.001)
       mismatch($sformatf("release at %0.3f ns, expected at the edge at %0.3f ns", release_time, expected));
     #0.1;
-    if (clamp !== 1'b0 || d !== value)
+    if (clamp !== 1'b0 || d !== ref_level(value))
       mismatch($sformatf("outputs clamp %b, d %h just after release", clamp, d));
     if (vout < ref_vout(value) - 1.0e-9 || vout > ref_vout(value) + 1.0e-9)
       mismatch($sformatf("vout %0.6f V at release, expected %0.6f V", vout, ref_vout(value)));
@@ -153,7 +168,7 @@ module fl_seq_tb;
     #20;
     code = ~value;
     #0.1;
-    if (d !== ~value || clamp !== 1'b0)
+    if (d !== ref_level(~value) || clamp !== 1'b0)
       mismatch($sformatf("d %h, clamp %b after a code change with the clock stopped", d, clamp));
     if (vout < ref_vout(~value) - 1.0e-9 || vout > ref_vout(~value) + 1.0e-9)
       mismatch($sformatf("vout %0.6f V after a code change, expected %0.6f V", vout, ref_vout(~value)));
@@ -184,7 +199,7 @@ module fl_seq_tb;
     check_release(w, fall_time, value);
     check_awake(value);
     #(PERIOD * 2.5);
-    end_case($sformatf("wake %0d, pd falls 1 ns %0s an edge, code %h", w, ahead ? "before" : "after", value));
+    end_case($sformatf("wake %0d, pd falls 1 ns %0s an edge, db %b, code %h", w, ahead ? "before" : "after", db, value));
   endtask
 
   // Raise pd during the count, after some edges, for some time
@@ -208,7 +223,42 @@ module fl_seq_tb;
     check_release(w, fall_time, value);
     check_awake(value);
     #(PERIOD * 2.5);
-    end_case($sformatf("wake %0d, pd raised for %0.0f ns after edge %0d of the count", w, width, after_edges));
+    end_case($sformatf("wake %0d, pd raised for %0.0f ns after edge %0d of the count, db %b", w, width, after_edges, db));
+  endtask
+
+  // Step code through all 256 values once awake
+  // With db = 1 this covers every k from 0 to 63 with code[7:6] at 0, 1, 2 and 3.
+  task automatic sweep_case(input logic decoding);
+    real        fall_time;
+    logic [7:0] expected;
+    string      decoded;
+    start_case();
+    pd   = 1'b1;
+    wake = 4'd3;
+    code = 8'd0;
+    #(PERIOD * 1.2);
+    db = decoding;
+    #(PERIOD);
+    fall_near_edge(1'b0, fall_time);
+    #(next_edge(fall_time) + 4 * PERIOD + 5.0 - $realtime);
+    check_release(3, fall_time, 8'd0);
+    decoded = "";
+    for (int value = 0; value < 256; value++) begin
+      code = 8'(value);
+      #0.1;
+      expected = decoding ? ref_decoded(code) : code;
+      if (d !== expected || dn !== ~expected || clamp !== 1'b0)
+        mismatch($sformatf("d %h, dn %h, clamp %b at code %h, expected d %h", d, dn, clamp, code, expected));
+      if (vout < ref_vout(code) - 1.0e-9 || vout > ref_vout(code) + 1.0e-9)
+        mismatch($sformatf("vout %0.6f V at code %h, expected %0.6f V", vout, code, ref_vout(code)));
+      if (value < 64) decoded = {decoded, $sformatf(" %0d", d)};
+      #9.9;
+    end
+    if (decoding) $display("d for k = 0 to 63:%s", decoded);
+    pd = 1'b1;
+    #(PERIOD * 2.5);
+    db = 1'b0;
+    end_case($sformatf("db %b, every code from 0 to 255 once awake", decoding));
   endtask
 
   // Stop a run that hangs
@@ -250,6 +300,18 @@ module fl_seq_tb;
     restart_case(15, 8, 30.0, 8'hc3);
     restart_case(15, 16, 30.0, 8'h3c);
     restart_case(15, 16, 250.0, 8'h7e);
+    sweep_case(1'b0);
+    sweep_case(1'b1);
+
+    // Wake in dB decoding
+    // pd is high between cases, so db changes only in power-down.
+    db = 1'b1;
+    wake_case(3, 1'b0, 8'h13);
+    wake_case(3, 1'b1, 8'h59);
+    wake_case(15, 1'b0, 8'hbb);
+    wake_case(15, 1'b1, 8'hc0);
+    restart_case(3, 3, 30.0, 8'h7f);
+    db = 1'b0;
     $display("failures = %0d", failures);
     $finish;
   end
