@@ -8,7 +8,7 @@ cut on transistors was then read with its netlists, benches and waveforms (C1 to
 drawn core and CI time were reviewed again (D1 to D5), and each block's shortest benches were run
 at crossed corners of the specified ranges (X1). The model's runs added M1 and M2. The built macro
 was then read again as a user and a radio designer would (L1 to L9), the plan for code changes,
-supply and the drawn core was reviewed (P1 to P9, of which P2 and P6 belong to the dB-linear mode),
+supply and the drawn core was reviewed (P1 to P9),
 and the work on them added G1 and O1. Status is taken from the sign-off runs quoted in the README
 unless a row names another run.
 
@@ -315,6 +315,20 @@ unless a row names another run.
      - The full-scale steps run with VIN at VCM, and the major carry at VCM and VCM - 0.2 V.
      - glitch bench
      - met
+   * - P2
+     - In the dB-linear mode, "every step attenuating" fails on a perfect circuit, because
+       D = round(256 x 2^(-k/12)) repeats from k = 51 (13 at k = 51 and 52, 8 at k = 59 to 61), and
+       the gain at k = 0 is -0.12 dB (255/256 and the 200 ohm source), outside 0.1 dB of 0 dB.
+     - serious
+     - seq_bench checks the decoder against the formula exactly, at every k with each value of
+       CODE[7:6]. The db bench wakes the whole macro in the dB mode and holds the gain at k = 0 to
+       35, relative to k = 0, within 0.05 dB of 20 log10(D_k / D_0), and counts steps whose swing
+       grows by more than 0.01 LSB. Most of the error comes from the 10 ohm VCM source, whose
+       off-leg and load current offset the swing by about 0.2 mV: the db deck at tt gave 0.037 dB,
+       and a copy of it with Rcm at 0.01 ohm gave 0.003 dB (design runs, extracted ladder, other
+       blocks schematic).
+     - db_gain_error and db_rising_steps at every corner, seq_bench
+     - met
    * - P3
      - Holding the output stage alone lets stage1 slew open loop and Cc carry it into VOUT.
      - serious
@@ -334,6 +348,13 @@ unless a row names another run.
      - serious
      - The sequencer gives D and DN, and each driver bit is one inverter from each.
      - seq_bench (DN is the complement of D), glitch rows
+     - met
+   * - P6
+     - A mantissa table of 8-bit entries rounds twice and decodes 86, 61 and 9 where the formula
+       gives 85, 60 and 8.
+     - minor
+     - The entries carry two fraction bits (quarters of a code), so every k decodes to the formula.
+     - seq_bench; fault seq_mantissa_entry (one entry rounded to a whole code) against it
      - met
    * - P7
      - The terminator's VCM device had no supply port.
