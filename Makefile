@@ -28,10 +28,11 @@ build/rtl/fl_seq.vvp: rtl/fl_seq.sv benches/fl_seq_cosim.sv
 	iverilog -g2012 -Wall -s fl_seq_cosim -o $@ $^
 	echo '* $@ built from $^' > $@.inc
 
-# whole-macro bench at one corner
+# whole-macro bench at one corner, then its summary from the post script
 tb: rtl layout
 	@args=$$(tclsh scripts/corner.tcl '$(KIT)' '$(CORNER)' '$(VDD)' '$(T)') && \
-	signoff sim $(CONFIG) tb $$args --out build/tb
+	signoff sim $(CONFIG) tb $$args --out build/tb && \
+	sed -n '/^whole macro/,$$p' build/tb/spec/tb/*/post.log
 
 # fixed-seed mismatch samples of the code sweep
 mc: layout

@@ -14,6 +14,7 @@ fulcrum-ladder tb: whole macro with its sequencer, wake-up, tone and all codes
 .csparam tstop={tstop}
 .csparam t0={t0}
 .csparam tstep={tstep}
+.csparam wake={wake}
 
 * code counting down from 255
 Vc0 cs0 0 pulse({vdd} 0 {t0+1*tstep} 0.5n 0.5n {1*tstep-0.5n} {2*tstep})
@@ -67,6 +68,7 @@ while n lt 512
   let n = n + 1
 end
 echo "t_pd = $&tpd" > marks.txt
+echo "wake = $&wake" >> marks.txt
 
 * uniform records of the wake-up (1 to 3 us) and the tone (3 to 10 us), 1 ns apart
 linearize v(vout)

@@ -32,11 +32,12 @@ proc mark {marks name} {
     return [dict get $marks $name]
 }
 
-# Run one measurement script and pass its figures on
+# Run one measurement script, pass its figures on and return them
 proc measure {script args} {
     global measure
     if {[catch {exec tclsh [file join $measure $script] {*}$args 2>@stderr} output]} {
         fail "$script failed"
     }
     puts $output
+    return $output
 }
