@@ -7,6 +7,9 @@ set corners {tt ss_cold ss_hot ff_hot}
 set here [file dirname [file normalize [info script]]]
 set ladder_label "extracted ladder, other blocks schematic"
 
+source [file join $here .. benches measure columns.tcl]
+
+# columns.tcl brings its own fail, which exits 1, so the report scripts' is taken again
 source [file join $here files.tcl]
 
 # Run folders
@@ -433,23 +436,378 @@ proc area_section {ladder config} {
     return $lines
 }
 
+# Configuration files
+
+# the corners of a limits file, each a dict of its keys
+proc config_corners {path} {
+    set corners {}
+    set inside 0
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\[\[corner\]\]} $line]} {
+            set inside 1
+            lappend corners [dict create]
+        } elseif {[regexp {^\[} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*("[^"]*"|[^\s#]+)} $line -> key value]} {
+            lset corners end [dict merge [lindex $corners end] [dict create $key [string trim $value \"]]]
+        }
+    }
+    return $corners
+}
+
+# the bench names of a configuration
+proc config_benches {path} {
+    set benches {}
+    set section ""
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\[\[?(\w+)\]\]?} $line -> section]} {
+        } elseif {$section eq "bench" && [regexp {^name = "(\w+)"} $line -> name]} {
+            lappend benches $name
+        }
+    }
+    return $benches
+}
+
+# figures of a bench at each corner, merged from several runs
+# A corner found in two runs is refused, because the table could name only one of them.
+proc merged_figures {folders bench} {
+    set found [dict create]
+    foreach folder $folders {
+        dict for {corner figures} [corner_figures $folder $bench] {
+            if {[dict exists $found $corner]} {
+                fail "$bench at $corner in two runs, [dict get $found $corner folder] and $folder"
+            }
+            dict set found $corner [dict create folder $folder figures $figures]
+        }
+    }
+    return $found
+}
+
+# Corners
+
+proc corners_section {limits} {
+    set lines [list "From the corners of $limits." "" \
+        "| corner | MOS | VDD (V) | temperature (C) | resistors | capacitors |" "|---|---|---|---|---|---|"]
+    set named [dict create]
+    foreach corner [config_corners $limits] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                fail "a corner of $limits has no $key"
+            }
+        }
+        set passives {}
+        foreach key {res cap} {
+            lappend passives [expr {[dict exists $corner $key] ? [dict get $corner $key] : "typical"}]
+        }
+        dict set named [dict get $corner name] 1
+        lappend lines [format "| %s | %s | %s | %s | %s | %s |" [dict get $corner name] [dict get $corner process] \
+            [dict get $corner vdd] [dict get $corner temp] {*}$passives]
+    }
+    foreach corner $::corners {
+        if {![dict exists $named $corner]} {
+            fail "no corner $corner in $limits"
+        }
+    }
+    return $lines
+}
+
+# Supply current
+
+# one table of chosen figures over the corners, each corner taken from whichever run holds it
+proc merged_rows {found bench rows} {
+    set lines [list "| figure | unit | [join $::corners { | }] |" "|---|---|[string repeat ---| [llength $::corners]]"]
+    foreach {name label unit scale format} $rows {
+        set line "| $label | $unit |"
+        foreach corner $::corners {
+            if {![dict exists $found $corner]} {
+                fail "no run of $bench at $corner"
+            }
+            set value [figure [dict get $found $corner figures] $name "$bench at $corner"]
+            append line " [format $format [expr {$value * $scale}]] |"
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# the runs that a merged table came from, with the corners of each
+proc merged_label {found bench} {
+    set runs [dict create]
+    foreach corner $::corners {
+        if {![dict exists $found $corner]} {
+            fail "no run of $bench at $corner"
+        }
+        dict lappend runs [dict get $found $corner folder] $corner
+    }
+    set parts {}
+    dict for {folder held} $runs {
+        lappend parts "[run_label $folder] ([join $held {, }])"
+    }
+    set netlists [lsort -unique [lmap folder [dict keys $runs] {netlist_of $folder $bench}]]
+    if {[llength $netlists] != 1} {
+        fail "the runs of $bench simulated different netlists: [join $netlists {, }]"
+    }
+    return "Run: [join $parts {, and }]. Netlist: [lindex $netlists 0]."
+}
+
+proc current_section {iact ipd} {
+    set active [merged_figures $iact iact]
+    set lines [list "Active, full-scale code, DC input. [merged_label $active iact]" ""]
+    lappend lines {*}[merged_rows $active iact {
+        idd_ma "total" uA 1000 %.1f
+        iact_opamp_ua "fl_opamp" uA 1 %.1f
+        bias_ua "fl_bias" uA 1 %.1f
+        iact_drv_ua "fl_drivers, fl_switches and fl_rail (VDRV)" uA 1 %.4f
+    }]
+    set down [merged_figures $ipd ipd]
+    lappend lines "" "Power-down, averaged from 20 to 25 us after PD rises. [merged_label $down ipd]" ""
+    lappend lines {*}[merged_rows $down ipd {
+        ipd_ua "total" nA 1000 %.2f
+        ipd_opamp_ua "fl_opamp" nA 1000 %.2f
+        ipd_bias_ua "fl_bias" nA 1000 %.2f
+        ipd_drv_ua "fl_drivers, fl_switches and fl_rail (VDRV)" nA 1000 %.2f
+        ipd_rail_ua "of which fl_rail's capacitor" nA 1000 %.2f
+    }]
+    return $lines
+}
+
+# Carrier leak
+
+set leak_codes {1 2 4 8 16 32 64 128 255}
+set tone_v 0.2
+
+# output offset of one sample at every code against code 0, mid(c) - mid(0) in volts
+# A dead sample's record is zeroed or its swing shrunk, so a full-scale gain more than 0.1 dB off
+# the ideal refuses it rather than quoting its offsets.
+proc sample_offsets {path} {
+    set sweep [read_sweep $path]
+    if {[dict size $sweep] != 256} {
+        fail "$path holds [dict size $sweep] codes, not 256"
+    }
+    lassign [dict get $sweep 255] high low
+    set swing [expr {abs($high - $low)}]
+    set ideal [expr {0.4 * 255.0 / 256 * 20 / 20.2}]
+    if {$swing == 0 || abs(20 * log10($swing / $ideal)) > 0.1} {
+        fail [format "%s: full-scale swing %.4g V lies more than 0.1 dB off %.4g V" $path $swing $ideal]
+    }
+    lassign [dict get $sweep 0] high low
+    set zero [expr {($high + $low) / 2}]
+    set offsets {}
+    for {set code 0} {$code < 256} {incr code} {
+        lassign [dict get $sweep $code] high low
+        lappend offsets [expr {($high + $low) / 2 - $zero}]
+    }
+    return $offsets
+}
+
+# largest |offset| over the samples at every code, {volts sample} for each code
+proc worst_offsets {samples} {
+    if {[dict size $samples] == 0} {
+        fail "no samples to take the worst of"
+    }
+    set worst {}
+    for {set code 0} {$code < 256} {incr code} {
+        set largest -1.0
+        set which ""
+        dict for {sample offsets} $samples {
+            set value [expr {abs([lindex $offsets $code])}]
+            if {$value > $largest} {
+                set largest $value
+                set which $sample
+            }
+        }
+        lappend worst [list $largest $which]
+    }
+    return $worst
+}
+
+# leak of an offset in dBc against a tone of the given peak
+proc leak_dbc {offset reference} {
+    if {$offset <= 0 || $reference <= 0} {
+        fail "no leak in dBc for an offset of $offset V against $reference V"
+    }
+    return [expr {20 * log10($offset / $reference)}]
+}
+
+# leak against a full-scale tone and against the signal at each listed code, worst of the samples
+proc leak_section {folder} {
+    global leak_codes tone_v
+    set worst [dict create]
+    set counts {}
+    foreach corner {ss_cold ss_hot} {
+        set samples [dict create]
+        foreach directory [glob -nocomplain -types d -directory [file join $folder spec mc] ${corner}_sample_*] {
+            if {![regexp {_sample_(\d+)$} $directory -> sample]} {
+                fail "unexpected sample folder $directory"
+            }
+            dict set samples $sample [sample_offsets [file join $directory lin.dat]]
+        }
+        if {[dict size $samples] == 0} {
+            fail "no mismatch samples at $corner in $folder"
+        }
+        dict set worst $corner [worst_offsets $samples]
+        lappend counts "[dict size $samples] at $corner"
+    }
+
+    set lines [list "Run: [run_label $folder]. Netlist: [netlist_of $folder mc]. Samples: [join $counts {, }]." ""]
+    set header "| code |"
+    set rule "|---|"
+    foreach corner {ss_cold ss_hot} {
+        append header " $corner offset (mV) | $corner against full scale (dBc) | $corner against the signal (dBc) |"
+        append rule "---|---|---|"
+    }
+    lappend lines $header $rule
+    foreach code $leak_codes {
+        set line "| $code |"
+        foreach corner {ss_cold ss_hot} {
+            set offset [lindex [dict get $worst $corner] $code 0]
+            append line [format " %.3f | %.1f | %.1f |" [expr {1000 * $offset}] [leak_dbc $offset $tone_v] \
+                [leak_dbc $offset [expr {$tone_v * $code / 256.0}]]]
+        }
+        lappend lines $line
+    }
+
+    # worst over every code, against each reference
+    set line "| largest, codes 1 to 255 |"
+    foreach corner {ss_cold ss_hot} {
+        set full 0
+        set relative 1
+        for {set code 1} {$code < 256} {incr code} {
+            set offset [lindex [dict get $worst $corner] $code 0]
+            if {$offset > [lindex [dict get $worst $corner] $full 0]} {
+                set full $code
+            }
+            if {$offset / $code > [lindex [dict get $worst $corner] $relative 0] / $relative} {
+                set relative $code
+            }
+        }
+        set offset [lindex [dict get $worst $corner] $full 0]
+        set signal [lindex [dict get $worst $corner] $relative 0]
+        append line [format " %.3f (code %d) | %.1f (code %d) | %.1f (code %d) |" [expr {1000 * $offset}] $full \
+            [leak_dbc $offset $tone_v] $full [leak_dbc $signal [expr {$tone_v * $relative / 256.0}]] $relative]
+    }
+    lappend lines $line
+    return $lines
+}
+
+# dB-linear decoding
+
+# the code of step k, round(256 x 2^(-k/12)) with 255 at k = 0
+proc db_code {k} {
+    if {![string is integer -strict $k] || $k < 0 || $k > 63} {
+        fail "step $k lies outside 0 to 63"
+    }
+    if {$k == 0} {
+        return 255
+    }
+    return [expr {int(round(256 * pow(2, -$k / 12.0)))}]
+}
+
+# nominal attenuation of step k, 1/12 octave a step
+proc db_nominal {k} {
+    return [expr {$k * 20 * log10(2) / 12}]
+}
+
+# gain of the decoded code against the nominal grid, in dB
+proc db_quantisation {k} {
+    return [expr {20 * log10([db_code $k] / 256.0) + [db_nominal $k]}]
+}
+
+# a signed figure in dB to 1 mdB, without a negative zero
+proc signed_db {value} {
+    if {abs($value) < 5e-4} {
+        set value 0.0
+    }
+    return [format %+.3f $value]
+}
+
+# every step with its code, the decoder's error and the measured gain error at each corner
+proc db_section {folder config} {
+    set measured [expr {"db" in [config_benches $config]}]
+    if {$measured} {
+        set found [corner_figures $folder db]
+        foreach corner $::corners {
+            if {![dict exists $found $corner]} {
+                fail "no run of db at $corner in $folder"
+            }
+        }
+        set lines [list "Run: [run_label $folder]. Netlist: [netlist_of $folder db]." ""]
+    } else {
+        set lines [list "Measured columns: no db bench is configured in $config, so none is run." ""]
+    }
+
+    set header "| k | code | nominal attenuation (dB) | quantisation error (dB) |"
+    set rule "|---|---|---|---|"
+    foreach corner $::corners {
+        append header " gain error, $corner (dB) |"
+        append rule "---|"
+    }
+    lappend lines $header $rule
+    set largest [dict create]
+    for {set k 0} {$k < 64} {incr k} {
+        set line [format "| %d | %d | %.2f | %s |" $k [db_code $k] [db_nominal $k] [signed_db [db_quantisation $k]]]
+        foreach corner $::corners {
+            if {$measured} {
+                set error [figure [dict get $found $corner] [format err_k%02d_db $k] "db at $corner"]
+                append line " [signed_db $error] |"
+                if {$k <= 35 && (![dict exists $largest $corner] || abs($error) > [dict get $largest $corner])} {
+                    dict set largest $corner [expr {abs($error)}]
+                }
+            } else {
+                append line " not run |"
+            }
+        }
+        lappend lines $line
+    }
+    if {!$measured} {
+        return $lines
+    }
+
+    # the bench's own summary, which must agree with its rows
+    lappend lines "" "| figure | [join $::corners { | }] |" "|---|[string repeat ---| [llength $::corners]]"
+    set errors "| largest absolute gain error, k 0 to 35 (dB) |"
+    set rising "| steps that raise the gain, k 0 to 63 |"
+    foreach corner $::corners {
+        set figures [dict get $found $corner]
+        set summary [figure $figures db_gain_err_db "db at $corner"]
+        if {abs($summary - [dict get $largest $corner]) > 1e-4} {
+            fail "db at $corner: db_gain_err_db = $summary, but its rows give [dict get $largest $corner]"
+        }
+        set steps [figure $figures db_rising_steps "db at $corner"]
+        if {$steps != round($steps) || $steps < 0} {
+            fail "db at $corner: db_rising_steps = $steps is not a count"
+        }
+        append errors [format " %.3f |" $summary]
+        append rising [format " %d |" [expr {int($steps)}]]
+    }
+    lappend lines $errors $rising
+    return $lines
+}
+
 proc main {argv} {
-    set options [dict create macro build/signoff/fulcrum_ladder ladder build/signoff/fl_ladder mc {} \
-        psrr build/signoff/fulcrum_ladder glitch build/signoff/fulcrum_ladder twotone build/datasheet/twotone config signoff/fulcrum_ladder.toml doc doc/datasheet.md]
+    set options [dict create macro build/signoff/fulcrum_ladder ladder build/signoff/fl_ladder mc {} iact {} ipd {} \
+        psrr build/signoff/fulcrum_ladder glitch build/signoff/fulcrum_ladder twotone build/datasheet/twotone \
+        config signoff/fulcrum_ladder.toml limits signoff/fulcrum_ladder.limits.toml doc doc/datasheet.md]
+    set lists {mc iact ipd}
     while {[llength $argv] > 0} {
         set argv [lassign $argv word value]
         set name [string range $word 2 end]
         if {![string match --* $word] || ![dict exists $options $name] || $value eq ""} {
-            fail "usage: datasheet.tcl \[--macro RUN\] \[--ladder RUN\] --mc RUN ... \[--psrr RUN\] \[--glitch RUN\] \[--twotone RUN\] \[--config TOML\] \[--doc FILE\]"
+            fail "usage: datasheet.tcl \[--macro RUN\] \[--ladder RUN\] --mc RUN ... --iact RUN ... --ipd RUN ... \[--psrr RUN\] \[--glitch RUN\] \[--twotone RUN\] \[--config TOML\] \[--limits TOML\] \[--doc FILE\]"
         }
-        if {$name eq "mc"} {
-            dict lappend options mc $value
+        if {$name in $lists} {
+            dict lappend options $name $value
         } else {
             dict set options $name $value
         }
     }
     dict with options {}
-    foreach folder [list $macro $ladder $psrr $glitch $twotone {*}$mc] {
+    foreach name $lists {
+        if {[llength [dict get $options $name]] == 0} {
+            fail "no --$name run given"
+        }
+    }
+    foreach folder [list $macro $ladder $psrr $glitch $twotone {*}$mc {*}$iact {*}$ipd] {
         if {![file isdirectory $folder]} {
             fail "no run folder $folder"
         }
@@ -460,6 +818,10 @@ proc main {argv} {
     set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] datasheet_results.[pid].md]
     puts "results table from $macro and $ladder"
     set text [replace_section $text results [results_section $macro $ladder $scratch]]
+    puts "corners from $limits"
+    set text [replace_section $text corners [corners_section $limits]]
+    puts "supply current from $iact and $ipd"
+    set text [replace_section $text current [current_section $iact $ipd]]
     puts "relative bits from $macro and $mc"
     set text [replace_section $text bits [bits_section [list $macro {*}$mc]]]
     puts "supply rejection from $psrr"
@@ -490,6 +852,10 @@ proc main {argv} {
     set text [replace_section $text im3 [im3_section $macro $twotone]]
     puts "offset spread from $macro"
     set text [replace_section $text offset [offset_section $macro]]
+    puts "carrier leak from the samples' sweeps in $macro"
+    set text [replace_section $text leak [leak_section $macro]]
+    puts "dB-linear steps from $macro"
+    set text [replace_section $text db [db_section $macro $config]]
     puts "area from $ladder and the schematics"
     set text [replace_section $text area [area_section $ladder $config]]
     spill $doc $text

@@ -2,11 +2,7 @@
 # Datasheet plots from the run folders
 
 source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
-source [file join [file dirname [file normalize [info script]]] .. benches measure columns.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches measure tones.tcl]
-
-# columns.tcl brings its own fail, which exits 1, so the report scripts' is taken again
-source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 set lsb 1.5625e-3
 

@@ -84,19 +84,43 @@ write $work/dead/run.log "note: macro not alive (bias window or full-scale gain)
 lassign [run "run_figures $work/dead"] status output
 check "a dead macro's run is refused" [expr {$status != 0 && [string match "*not alive*" $output]}]
 
+# A code sweep at the ideal gain whose mid level rises by slope * c / 255, plus bump at one code
+proc leak_sweep {path slope {bump_code -1} {bump 0.0}} {
+    set text " code vout_hi vout_lo\n"
+    for {set k 0} {$k < 256} {incr k} {
+        set middle [expr {0.35 + $slope * $k / 255.0 + ($k == $bump_code ? $bump : 0.0)}]
+        set half [expr {0.2 * $k / 256.0 * 20 / 20.2}]
+        append text [format " %d %.12e %.12e\n" $k [expr {$middle - $half}] [expr {$middle + $half}]]
+    }
+    write $path $text
+}
+
 # a macro run, a ladder run and the datasheet's own runs
 proc runs {base} {
     global cases
     write $base/macro/spec/values.csv [slurp $cases/values.csv]
     write $base/macro/report.json {{"name": "fulcrum_ladder", "figures": {}}}
     write $base/macro/spec/bw/tt/cells.spice "* The cells of bench bw\n* fl_ladder, extracted by Magic\n"
-    foreach {corner sample bits span single} {
-        ss_cold 1 10.2 1.5 0.9  ss_cold 2 9.8 4.0 2.1  ss_cold 3 10.0 2.5 1.2
-        ss_hot 1 9.1 3.0 1.0  ss_hot 2 9.5 2.0 3.1
+    foreach {corner sample bits span single slope bump_code bump} {
+        ss_cold 1 10.2 1.5 0.9 1e-3 -1 0  ss_cold 2 9.8 4.0 2.1 -3e-3 -1 0  ss_cold 3 10.0 2.5 1.2 2e-3 -1 0
+        ss_hot 1 9.1 3.0 1.0 2e-3 -1 0  ss_hot 2 9.5 2.0 3.1 0 2 0.5e-3
     } {
         run_folder $base/macro/spec/mc/${corner}_sample_$sample "bias_ua = 10.5\n" \
             "inl_lsb = 0.2\ndnl_lsb = 0.1\nrel_bits = $bits\noffset_span_mv = $span\ninl_se_lsb = $single\n"
+        leak_sweep $base/macro/spec/mc/${corner}_sample_$sample/lin.dat $slope $bump_code $bump
     }
+    write $base/iact/command.txt "signoff sim signoff/fulcrum_ladder.toml iact --corner tt,ss_cold,ss_hot,ff_hot\n"
+    foreach {corner total opamp bias driver} {tt 0.26 249 10.9 0.0052 ss_cold 0.24 230 9.8 0.0011 ss_hot 0.25 238 11.9 0.0093 ff_hot 0.30 286 13.5 0.0420} {
+        run_folder $base/iact/spec/iact/$corner "bias_ua = $bias\niact_opamp_ua = $opamp\niact_drv_ua = $driver\ngain_err_db = 0.04\nidd_ma = $total\n"
+    }
+    write $base/ipd/command.txt "signoff sim signoff/fulcrum_ladder.toml ipd --corner tt,ss_cold,ss_hot\n"
+    foreach {folder corner total opamp bias driver rail} {
+        ipd tt 0.010 0.004 0.001 0.005 0.0002  ipd ss_cold 0.002 0.0005 0.0005 0.001 0.00001
+        ipd ss_hot 0.030 0.010 0.005 0.015 0.0011  macro ff_hot 0.147 0.050 0.020 0.077 0.0068
+    } {
+        run_folder $base/$folder/spec/ipd/$corner "bias_ua = 10\nipd_opamp_ua = $opamp\nipd_bias_ua = $bias\nipd_drv_ua = $driver\nipd_rail_ua = $rail\nipd_ua = $total\n"
+    }
+    write $base/limits.toml [slurp $cases/limits.toml]
     write $base/ladder/spec/values.csv [slurp $cases/ladder_values.csv]
     write $base/ladder/report.json {{"name": "fl_ladder", "figures": {"core.area_um2": 28562.2558}}}
     write $base/mc/command.txt "signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 2\n"
@@ -134,6 +158,7 @@ proc runs {base} {
 proc generate {base} {
     global script
     set status [catch {exec tclsh $script --macro $base/macro --ladder $base/ladder --mc $base/mc \
+        --iact $base/iact --ipd $base/ipd --ipd $base/macro --limits $base/limits.toml \
         --psrr $base/psrr --glitch $base/glitch --twotone $base/twotone --config $base/config.toml --doc $base/datasheet.md 2>@1} output]
     return [list $status $output [slurp $base/datasheet.md]]
 }
@@ -195,6 +220,52 @@ check "other blocks estimated from the schematic" [expr {[lindex $row 1] eq "38.
 set row [cells $text "all analog blocks"]
 check "area total" [expr {[lindex $row 1] eq "28600.4"}]
 
+set corners [section $text corners]
+check "a corner with typical passives" [expr {[lrange [cells $corners tt] 1 end] eq {tt 1.2 27 typical typical}}]
+check "a corner's comment is left out" [expr {[lrange [cells $corners ss_cold] 1 end] eq {ss 1.08 -40 wcs wcs}}]
+check "resistor and capacitor corners kept apart" [expr {[lrange [cells $corners ss_hot] 1 end] eq {ss 1.08 85 wcs bcs}}]
+
+puts "checking the supply current tables"
+set current [section $text current]
+set active [string range $current 0 [string first "Power-down" $current]]
+set down [string range $current [string first "Power-down" $current] end]
+check "active total in uA at every corner in order" [expr {[lrange [cells $active total] 1 end] eq {uA 260.0 240.0 250.0 300.0}}]
+check "active op-amp and bias kept apart" [expr {[lrange [cells $active fl_opamp] 2 end] eq {249.0 230.0 238.0 286.0}
+    && [lrange [cells $active fl_bias] 2 end] eq {10.9 9.8 11.9 13.5}}]
+check "active driver share" [expr {[lrange [cells $active "fl_drivers, fl_switches and fl_rail (VDRV)"] 2 end] eq {0.0052 0.0011 0.0093 0.0420}}]
+check "power-down total in nA, ff_hot from the sign-off run" [expr {[lrange [cells $down total] 1 end] eq {nA 10.00 2.00 30.00 147.00}}]
+check "power-down shares" [expr {[lrange [cells $down fl_opamp] 2 end] eq {4.00 0.50 10.00 50.00}
+    && [lrange [cells $down fl_bias] 2 end] eq {1.00 0.50 5.00 20.00}
+    && [lrange [cells $down "of which fl_rail's capacitor"] 2 end] eq {0.20 0.01 1.10 6.80}}]
+check "power-down names both runs with their corners" [expr {[string match "*ipd --corner tt,ss_cold,ss_hot`, finished * (tt, ss_cold, ss_hot), and `signoff run signoff/fulcrum_ladder.toml`, finished * (ff_hot)*" $down]}]
+
+puts "checking the carrier leak"
+set leak [section $text leak]
+check "leak names the run and both sample counts" [string match "*Samples: 3 at ss_cold, 2 at ss_hot.*" $leak]
+set row [cells $leak 255]
+check "worst offset at full scale from the middle sample, and its leak" [expr {[lrange $row 1 3] eq {3.000 -36.5 -36.4}}]
+check "ss_hot at full scale from the first sample" [expr {[lrange $row 4 6] eq {2.000 -40.0 -40.0}}]
+set row [cells $leak 1]
+check "leak at code 1 against full scale and against the signal" [expr {[lrange $row 1 3] eq {0.012 -84.6 -36.4}}]
+set row [cells $leak 2]
+check "a bump in the last sample wins at its code" [expr {[lrange $row 4 6] eq {0.500 -52.0 -9.9}}]
+set row [cells $leak 4]
+check "the bump is left at its own code" [expr {[lindex $row 4] eq "0.031"}]
+set row [cells $leak "largest, codes 1 to 255"]
+check "largest offset and full-scale leak at their code" [expr {[lrange $row 1 2] eq {{3.000 (code 255)} {-36.5 (code 255)}}}]
+check "largest leak against the signal at the bump" [expr {[lindex $row 6] eq "-9.9 (code 2)"}]
+
+puts "checking the dB-linear table"
+set db [section $text db]
+check "no db bench configured says so" [string match "*no db bench is configured*" $db]
+check "step 0 holds 255 and its quantisation" [expr {[lrange [cells $db 0] 1 3] eq {255 0.00 -0.034}}]
+check "step 1 rounds up to 242" [expr {[lrange [cells $db 1] 1 3] eq {242 0.50 +0.013}}]
+check "step 12 is exact without a negative zero" [expr {[lrange [cells $db 12] 1 3] eq {128 6.02 +0.000}}]
+check "step 35 is code 34" [expr {[lrange [cells $db 35] 1 3] eq {34 17.56 +0.025}}]
+check "codes repeat at 51 and 52" [expr {[lindex [cells $db 51] 1] == 13 && [lindex [cells $db 52] 1] == 13}]
+check "codes repeat from 59 to 61" [expr {[lmap k {59 60 61} {lindex [cells $db $k] 1}] eq {8 8 8}}]
+check "unmeasured columns say not run" [expr {[lrange [cells $db 63] 4 end] eq {{not run} {not run} {not run} {not run}}}]
+
 # faults
 set row [cells [section $text im3] model]
 check "model intermodulation at every corner in order" [expr {[lrange $row 1 end] eq {{-108.3 dBc} {-111.6 dBc} {-104.0 dBc} {-109.9 dBc}}}]
@@ -234,6 +305,90 @@ set base [runs $work/nomarker]
 write $base/datasheet.md "# test datasheet\n"
 lassign [generate $base] status output text
 check "a document without markers fails" [expr {$status != 0 && [string match "*no markers*" $output]}]
+set base [runs $work/twoipd]
+run_folder $base/ipd/spec/ipd/ff_hot "bias_ua = 10\nipd_opamp_ua = 0\nipd_bias_ua = 0\nipd_drv_ua = 0\nipd_rail_ua = 0\nipd_ua = 0\n"
+lassign [generate $base] status output text
+check "power-down at one corner in two runs fails" [expr {$status != 0 && [string match "*ipd at ff_hot in two runs*" $output]}]
+set base [runs $work/noiact]
+file delete -force $base/iact/spec/iact/ss_hot
+lassign [generate $base] status output text
+check "a missing active-current corner fails" [expr {$status != 0 && [string match "*no run of iact at ss_hot*" $output]}]
+set base [runs $work/deadiact]
+write $base/iact/spec/iact/tt/run.log "note: macro not alive (bias window or full-scale gain)\nidd_ma = 1000\n"
+lassign [generate $base] status output text
+check "a dead active-current run is refused" [expr {$status != 0 && [string match "*not alive*" $output]}]
+set base [runs $work/nocorner]
+write $base/limits.toml [string map {"name = \"ff_hot\"" "name = \"ff_cold\""} [slurp $cases/limits.toml]]
+lassign [generate $base] status output text
+check "limits without ff_hot fail" [expr {$status != 0 && [string match "*no corner ff_hot*" $output]}]
+set base [runs $work/nolin]
+file delete $base/macro/spec/mc/ss_hot_sample_2/lin.dat
+lassign [generate $base] status output text
+check "a sample without its sweep fails" [expr {$status != 0 && [string match "*cannot read*lin.dat*" $output]}]
+set base [runs $work/garbledlin]
+write $base/macro/spec/mc/ss_cold_sample_1/lin.dat " code vout_hi vout_lo\n 0 0.35 0.35\n 1 0.35 nan\n"
+lassign [generate $base] status output text
+check "a garbled sweep fails" [expr {$status != 0 && [string match "*not a number*" $output]}]
+set base [runs $work/shortlin]
+set lines [split [string trim [slurp $base/macro/spec/mc/ss_cold_sample_3/lin.dat]] \n]
+write $base/macro/spec/mc/ss_cold_sample_3/lin.dat [join [lreplace $lines 100 100] \n]
+lassign [generate $base] status output text
+check "a sweep without one code fails" [expr {$status != 0 && [string match "*not 256*" $output]}]
+set base [runs $work/deadlin]
+leak_sweep $base/macro/spec/mc/ss_hot_sample_1/lin.dat 0
+set text " code vout_hi vout_lo\n"
+for {set k 0} {$k < 256} {incr k} {
+    append text " $k 0 0\n"
+}
+write $base/macro/spec/mc/ss_hot_sample_1/lin.dat $text
+lassign [generate $base] status output text
+check "a zeroed sweep of a dead sample fails" [expr {$status != 0 && [string match "*0.1 dB*" $output]}]
+set base [runs $work/flatleak]
+foreach path [glob $base/macro/spec/mc/ss_cold_sample_*/lin.dat] {
+    leak_sweep $path 0
+}
+lassign [generate $base] status output text
+check "no offset in any sample fails rather than giving no leak" [expr {$status != 0 && [string match "*no leak in dBc*" $output]}]
+
+puts "feeding db runs"
+proc db_runs {base} {
+    global cases
+    runs $base
+    write $base/config.toml "[slurp $base/config.toml]\n\[\[bench\]\]\nname = \"db\"\ndeck = \"benches/db.sp\"\n"
+    foreach corner {tt ss_cold ss_hot ff_hot} {
+        run_folder $base/macro/spec/db/$corner "bias_ua = 10.6\n" [slurp $cases/db/$corner.log]
+    }
+    return $base
+}
+lassign [generate [db_runs $work/db]] status output text
+check "a configured db bench is written" [expr {$status == 0}]
+if {$status != 0} {
+    puts $output
+}
+set db [section $text db]
+check "db names its run" [string match "Run: `signoff run signoff/fulcrum_ladder.toml`, finished *extracted ladder*" [string range $db [string first "Run:" $db] end]]
+check "gain errors at every corner in order, both signs" [expr {[lrange [cells $db 35] 4 end] eq {-0.035 -0.070 -0.105 -0.014}
+    && [lrange [cells $db 34] 4 end] eq {+0.034 +0.068 +0.102 +0.014}}]
+check "a step past 35 is listed" [expr {[lrange [cells $db 40] 4 end] eq {+0.500 +0.500 +0.500 +0.500}}]
+check "largest error up to k = 35 from the bench" [expr {[lrange [cells $db "largest absolute gain error, k 0 to 35 (dB)"] 1 end] eq {0.035 0.070 0.105 0.014}}]
+check "rising steps at every corner" [expr {[lrange [cells $db "steps that raise the gain, k 0 to 63"] 1 end] eq {0 1 0 2}}]
+set base [db_runs $work/dbmissing]
+file delete -force $base/macro/spec/db/ss_hot
+lassign [generate $base] status output text
+check "a configured db bench missing a corner fails" [expr {$status != 0 && [string match "*no run of db at ss_hot*" $output]}]
+set base [db_runs $work/dbgarbled]
+write $base/macro/spec/db/ff_hot/post.log [string map {"err_k07_db = -0.0028" "err_k07_db = low"} [slurp $cases/db/ff_hot.log]]
+lassign [generate $base] status output text
+check "a garbled step fails" [expr {$status != 0 && [string match "*no figure err_k07_db*" $output]}]
+set base [db_runs $work/dbsummary]
+write $base/macro/spec/db/tt/post.log [string map {"db_gain_err_db = 0.035" "db_gain_err_db = 0.5"} [slurp $cases/db/tt.log]]
+lassign [generate $base] status output text
+check "a summary that disagrees with its rows fails" [expr {$status != 0 && [string match "*rows give*" $output]}]
+set base [db_runs $work/dbcount]
+write $base/macro/spec/db/ss_cold/post.log [string map {"db_rising_steps = 1" "db_rising_steps = 1.5"} [slurp $cases/db/ss_cold.log]]
+lassign [generate $base] status output text
+check "a rising-step count that is no count fails" [expr {$status != 0 && [string match "*not a count*" $output]}]
+
 set base [runs $work/novalues]
 file delete $base/macro/spec/values.csv
 lassign [generate $base] status output text

@@ -11,19 +11,69 @@ A small sequencer powers the analog blocks down and wakes them up in a set numbe
 | pin | direction | range | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for the analog blocks and the sequencer |
-| VIN | in | 0.35 V +/- 0.2 V | baseband input |
+| VIN | in | 0.35 V +/- 0.2 V | baseband input, from a source of 200 ohm |
 | VCM | in | 0.35 V | common level of input and output, from a source of 10 ohm or less |
 | VOUT | out | 0.15 to 0.55 V | output, for a load of up to 2 pF parallel to 10 kohm returned to VCM |
-| CODE[7:0] | in | logic | gain setting, CODE / 256 |
+| CODE[7:0] | in | logic | gain setting, CODE / 256 with DB = 0 |
+| DB | in | logic, static | 1 selects the dB-linear decoding of CODE, where CODE[5:0] is the attenuation in steps of 1/12 octave (0.5017 dB). Change it only while PD is high. |
 | PD | in | logic, asynchronous | 1 powers the macro down and clamps VOUT to VCM |
 | CLK | in | 10 MHz | counts the wake-up, needed only while waking |
 | WAKE[3:0] | in | 3 to 15 | clock periods from PD falling to release |
 
+## Operating conditions
+
+The macro is specified within these conditions, and every figure in this datasheet is simulated within them.
+
+| condition | min | typical | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| VIN | 0.15 | 0.35 | 0.55 | V |
+| source resistance of VIN | | 200 | | ohm |
+| VCM | | 0.35 | | V |
+| source resistance of VCM | | | 10 | ohm |
+| load capacitance, VOUT to VCM | | | 2 | pF |
+| load resistance, VOUT to VCM | 10 | | | kohm |
+| VDD settled before PD falls | 40 | | | us |
+| CLK during the wake count | | 10 | | MHz |
+| WAKE | 3 | | 15 | clock periods |
+
+Every testbench drives VIN from 200 ohm, drives VCM from an ideal 0.35 V source through 10 ohm, loads VOUT with 2 pF in parallel with 10 kohm returned to VCM, and takes VDD from an ideal source at the corner's supply.
+
+VIN sees the ladder's input resistance of 20 kohm at every code, so the source resistance of VIN scales the gain by 20 kohm / (20 kohm + Rsource). With 200 ohm the full-scale gain is 255/256 x 20/20.2 (-0.12 dB). VCM carries up to 10 uA of current from the legs that are steered off and up to 20 uA of load current returned from VOUT, and its source resistance appears in series with both. Within the VIN range, VOUT stays from 0.15 to 0.55 V at every code.
+
+### Logic pins
+
+CODE[7:0], DB, PD, CLK and WAKE[3:0] are inputs of the sequencer's standard cells. Drive them between VSS and VDD. In the testbenches each is driven through 1 kohm with 0.5 ns edges and sampled at VDD/2 by an ideal bridge, so the thresholds of the cells themselves are not simulated.
+
+- CODE reaches the switch drivers through gates alone. Change its bits together, within a few ns, because a bit that lags applies an intermediate code to the ladder for that time.
+- DB is static. Change it only while PD is high.
+- PD is asynchronous and may change at any phase of CLK.
+- CLK must run at 10 MHz from PD falling until release, and is not needed otherwise.
+- WAKE must stay steady from PD falling until release.
+
+### Corners
+
+Every table in this datasheet names its columns after these four sign-off corners. Each sets the MOS process, the supply, the temperature and the kit's corner of the rppd resistors and MIM capacitors (wcs and bcs are the kit's worst-case and best-case models).
+
+<!-- datasheet corners: written by scripts/datasheet.tcl; do not edit -->
+From the corners of signoff/fulcrum_ladder.limits.toml.
+
+| corner | MOS | VDD (V) | temperature (C) | resistors | capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical | typical |
+| ss_cold | ss | 1.08 | -40 | wcs | wcs |
+| ss_hot | ss | 1.08 | 85 | wcs | wcs |
+| ff_hot | ff | 1.32 | 85 | bcs | bcs |
+<!-- end of corners -->
+
+`make crossed` runs each block's shortest testbenches at 13 further corners that cross the supply, temperature and process ranges. That run is made outside CI, its figures (misses included) are recorded in doc/crossed_corners.md, and none of them appears in the tables here.
+
 ## Normal operation
 
-While PD is high, the bias and the op-amp are off and VOUT is clamped to VCM. The sequencer holds every D low and every DN high, so the drivers stay powered from the filtered driver supply and keep SB high: every leg is steered to VCM, and VIN still sees the ladder's 20 kohm to VCM. The macro then draws the leakage of its devices and the gate current of the switches that are on and of the driver supply's capacitor (ipd in the results table).
+While PD is high, the bias and the op-amp are off and VOUT is clamped to VCM. The sequencer holds every D low and every DN high, so the drivers stay powered from the filtered driver supply and keep SB high: every leg is steered to VCM, and VIN still sees the ladder's 20 kohm to VCM. The macro then draws the leakage of its devices and the gate current of the switches that are on and of the driver supply's capacitor (see Supply current).
 
-To wake the macro, set WAKE, run CLK at 10 MHz and take PD low. A two-flop synchroniser passes the fall of PD to a counter that counts WAKE clock periods, and the sequencer then releases the clamp and applies CODE. During the count the bias starts, while the clamp input of the op-amp holds its first stage and both output devices off, so VOUT stays at VCM. The op-amp starts at release. Release comes WAKE + 1 to WAKE + 2 clock periods after PD falls, depending on the phase of PD against CLK. Hold WAKE steady from PD falling until release. If PD rises during the count, the macro powers down again and the next fall starts a new count.
+To wake the macro, set WAKE, run CLK at 10 MHz and take PD low. A two-flop synchroniser passes the fall of PD to a counter that counts WAKE clock periods, and the sequencer then releases the clamp and applies CODE. During the count the bias starts, while the clamp input of the op-amp holds its first stage and both output devices off, so VOUT stays at VCM. The op-amp starts at release. Release comes WAKE + 1 to WAKE + 2 clock periods after PD falls, depending on the phase of PD against CLK. If PD rises during the count, the macro powers down again and the next fall starts a new count.
 
 Once awake, CODE goes to the switch drivers through logic alone, so a change of CODE needs no clock edge. You can stop CLK as soon as the macro is awake, and you should, because clock activity on VDD reaches VOUT (see Supply rejection).
 
@@ -42,22 +92,12 @@ PD is asynchronous. It may fall at any phase of CLK, and the synchroniser absorb
 
 Keep PD high for at least 40 us after VDD has settled. The switch drivers run from VDRV, a copy of VDD filtered by an RC low-pass inside the macro, and VDRV needs that time to come within a few millivolts of its final level. The ramp testbench ramps VDD from 0 V over 10 us, takes PD low 40 us after the ramp and checks the wake-up time against the same 2 us at every corner (ramp_wake_time in the results table).
 
-## Input and load conditions
-
-Drive VCM at 0.35 V from 10 ohm or less. VCM carries up to 10 uA of current from the legs that are steered off and up to 20 uA of load current returned from VOUT, and its source impedance appears in series with both.
-
-VIN sees the ladder's input resistance of 20 kohm. The source resistance of VIN therefore scales the gain by 20 kohm / (20 kohm + Rsource). Every figure in this datasheet is taken with a 200 ohm source, which makes the full-scale gain 255/256 x 20/20.2 (-0.12 dB).
-
-Load VOUT with at most 2 pF in parallel with 10 kohm, returned to VCM. VOUT must stay from 0.15 to 0.55 V, which VIN = 0.35 V +/- 0.2 V keeps it within at every code.
-
-In every testbench, CODE, PD and WAKE are driven through 1 kohm with 0.5 ns edges, and VDD is ideal.
-
 ## Results
 
-The table gives every row of the specification and of the project's own checks at each corner where it is run. The ladder core is drawn and every testbench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
+The table gives every row of the specification and of the project's own checks at each corner where it is run, under the conditions of the testbenches given in Operating conditions. The ladder core is drawn and every testbench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
 
 <!-- datasheet results: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC.
 
 Rows of the specification:
 
@@ -118,6 +158,31 @@ Worst of the 40 mismatch samples at each corner of linearity_yield (extracted la
 | ss_hot | 0.209 | 0.263 |
 <!-- end of results -->
 
+## Supply current
+
+The testbenches feed fl_opamp, fl_bias and the switch drivers from three separate sources, so each block's share is measured on its own. The drivers, the switch gates that are on and fl_rail's capacitor all draw through fl_rail's resistor, on the driver source. The iact testbench averages the active current from 8 to 10 us at full-scale code with VIN at VCM - 0.2 V, then steps VIN to VCM + 0.2 V to check the full-scale gain on the swing. The ipd testbench runs the macro for 5 us, raises PD, and averages the power-down current from 20 to 25 us after PD rises, taken from a transient. The sequencer is not in either testbench, so its current is not included. The specification's limits apply to the totals, the active current at tt and the power-down current at ff_hot (active_current and pd_current in the results table).
+
+<!-- datasheet current: written by scripts/datasheet.tcl; do not edit -->
+Active, full-scale code, DC input. Run: `signoff sim signoff/fulcrum_ladder.toml iact --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out /tmp/sheet_data/datasheet/iact`, finished 2026-12-20 19:47 UTC (tt, ss_cold, ss_hot, ff_hot). Netlist: extracted ladder, other blocks schematic.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| total | uA | 262.8 | 240.3 | 260.9 | 294.1 |
+| fl_opamp | uA | 252.1 | 230.6 | 250.5 | 281.9 |
+| fl_bias | uA | 10.7 | 9.8 | 10.3 | 12.1 |
+| fl_drivers, fl_switches and fl_rail (VDRV) | uA | 0.0052 | 0.0003 | 0.0012 | 0.0800 |
+
+Power-down, averaged from 20 to 25 us after PD rises. Run: `signoff sim signoff/fulcrum_ladder.toml ipd --corner tt,ss_cold,ss_hot -j 3 --out /tmp/sheet_data/datasheet/ipd`, finished 2026-12-20 19:47 UTC (tt, ss_cold, ss_hot), and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC (ff_hot). Netlist: extracted ladder, other blocks schematic.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| total | nA | 8.51 | 0.73 | 4.55 | 147.15 |
+| fl_opamp | nA | 1.29 | 0.25 | 2.94 | 44.80 |
+| fl_bias | nA | 0.11 | 0.01 | 0.17 | 6.97 |
+| fl_drivers, fl_switches and fl_rail (VDRV) | nA | 7.12 | 0.48 | 1.44 | 95.39 |
+| of which fl_rail's capacitor | nA | 0.43 | 0.04 | 0.15 | 6.81 |
+<!-- end of current -->
+
 ## Relative accuracy
 
 The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its largest endpoint INL in LSB over the 256 codes, taken on the swing between VIN = VCM + 0.2 V and VCM - 0.2 V. A sample with 0.25 LSB of INL has 10 relative bits. Each row names the run it comes from. `make datasheet` takes the ss corners from the mismatch samples of the sign-off run and runs 40 samples of its own at tt and ff_hot.
@@ -125,10 +190,10 @@ The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its la
 <!-- datasheet bits: written by scripts/datasheet.tcl; do not edit -->
 | corner | worst (bits) | median (bits) | samples | run | netlist |
 |---|---|---|---|---|---|
-| tt | 10.45 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 17:03 UTC | extracted ladder, other blocks schematic |
-| ss_cold | 10.33 | 10.87 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC | extracted ladder, other blocks schematic |
-| ss_hot | 10.26 | 10.81 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC | extracted ladder, other blocks schematic |
-| ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 17:03 UTC | extracted ladder, other blocks schematic |
+| tt | 10.45 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 3 --out /tmp/sheet_data/datasheet/mc`, finished 2026-12-20 19:47 UTC | extracted ladder, other blocks schematic |
+| ss_cold | 10.33 | 10.87 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC | extracted ladder, other blocks schematic |
+| ss_hot | 10.26 | 10.81 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC | extracted ladder, other blocks schematic |
+| ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 3 --out /tmp/sheet_data/datasheet/mc`, finished 2026-12-20 19:47 UTC | extracted ladder, other blocks schematic |
 <!-- end of bits -->
 
 ## Supply rejection
@@ -140,7 +205,7 @@ After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. When PD fal
 The sequencer's clock activity on VDD takes the same path. Stop CLK once the macro is awake, and keep VDD quiet while you transmit.
 
 <!-- datasheet psrr: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -157,7 +222,7 @@ The glitch testbench steps the code pins of the analog core, each through 1 kohm
 A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, and the drivers let the switch that turns on take its leg before the other lets go, so the glitch left is set by how the switches hand each leg over. It is largest at ff_hot. The results table holds the worst impulse and peak of the six steps to 2 nV s and 30 mV at every corner (glitch_impulse and glitch_peak). If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
 
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -182,7 +247,7 @@ Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC. N
 The im3 row of the specification drives the model with two tones of 0.2 Vpp each at 0.9 and 1.1 MHz at full-scale code, and takes the larger third-order product (0.7 or 1.3 MHz) against the larger tone over a coherent 10 us record. The twotone testbench runs the same stimulus on transistors at every corner. Both are far below the stretch limit of -60 dBc, but the model's figure is the lower one at every corner, because the model holds only the op-amp's DC transfer curve and one pole and so leaves out distortion that rises with frequency. At tt the thd testbench gives a second harmonic of -66.6 dBc at 1 MHz, which the model does not reproduce. Use the transistor figure where the margin matters.
 
 <!-- datasheet im3: written by scripts/datasheet.tcl; do not edit -->
-Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/twotone`, finished 2026-12-20 17:00 UTC, extracted ladder, other blocks schematic.
+Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out /tmp/sheet_data/datasheet/twotone`, finished 2026-12-20 19:39 UTC, extracted ladder, other blocks schematic.
 
 | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -190,18 +255,116 @@ Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC,
 | transistors | -96.9 dBc | -80.0 dBc | -87.2 dBc | -87.5 dBc |
 <!-- end of im3 -->
 
-## Output offset
+## Output offset and carrier leak
 
-The op-amp's offset appears at VOUT multiplied by the noise gain of the loop, which moves from about 1 at code 0 to about 2.3 at full scale. Under mismatch the output offset therefore changes with code. The INL of the specification is taken on the swing, where this cancels, but your mixer sees it as a code-dependent carrier leak. The table gives the span of the mid level (VOUT at VCM + 0.2 V and at VCM - 0.2 V, averaged) over the 256 codes for every mismatch sample at both ss corners, and the largest single-ended INL, in LSB of the single-ended step.
+The op-amp's offset appears at VOUT multiplied by the noise gain of the loop, which moves from about 1 at code 0 to about 2.3 at full scale. Under mismatch the output offset therefore changes with code. The INL of the specification is taken on the swing, where this cancels, but the offset is a DC level at VOUT, and your upconversion mixer turns it into carrier leak. The first table gives the span of the mid level (VOUT at VCM + 0.2 V and at VCM - 0.2 V, averaged) over the 256 codes for every mismatch sample at both ss corners, and the largest single-ended INL, in LSB of the single-ended step.
 
 <!-- datasheet offset: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | corner | samples | smallest (mV) | median (mV) | largest (mV) | largest single-ended INL (LSB) |
 |---|---|---|---|---|---|
 | ss_cold | 40 | 0.05 | 1.28 | 3.50 | 2.09 |
 | ss_hot | 40 | 0.04 | 1.64 | 4.12 | 2.40 |
 <!-- end of offset -->
+
+A leak calibration taken once at code 0 removes the offset of that code only. What remains at code c is off(c) = mid(c) - mid(0), where mid is the mid level above. The second table gives it from the code sweeps of the same samples, as the largest |off(c)| over the samples at each code, in mV and as carrier leak in dBc against two references: a full-scale tone (0.2 V peak), 20 log10(|off(c)| / 0.2 V), and the signal at that code (0.2 V x c / 256 peak), 20 log10(|off(c)| / (0.2 V x c / 256)). The last row gives the worst code for each. The offset is a DC level that the mixer turns into carrier leak, it comes from the op-amp's mismatch, and these figures are taken on the schematic of the op-amp with the extracted ladder.
+
+Note that off(c) does not grow from zero with code. As soon as one leg is steered to IOUT, the op-amp sees the ladder through it (3R at code 1), so its noise gain steps from 1 to about 1.33, and off(1) is already a quarter of off(255). At the lowest codes the leak is therefore about as large as the signal, and a leak calibration must follow the code to remove it.
+
+<!-- datasheet leak: written by scripts/datasheet.tcl; do not edit -->
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. Netlist: extracted ladder, other blocks schematic. Samples: 40 at ss_cold, 40 at ss_hot.
+
+| code | ss_cold offset (mV) | ss_cold against full scale (dBc) | ss_cold against the signal (dBc) | ss_hot offset (mV) | ss_hot against full scale (dBc) | ss_hot against the signal (dBc) |
+|---|---|---|---|---|---|---|
+| 1 | 0.705 | -49.1 | -0.9 | 0.828 | -47.7 | 0.5 |
+| 2 | 0.704 | -49.1 | -6.9 | 0.828 | -47.7 | -5.5 |
+| 4 | 0.705 | -49.1 | -12.9 | 0.828 | -47.7 | -11.5 |
+| 8 | 0.706 | -49.0 | -18.9 | 0.829 | -47.6 | -17.5 |
+| 16 | 0.710 | -49.0 | -24.9 | 0.834 | -47.6 | -23.5 |
+| 32 | 0.727 | -48.8 | -30.7 | 0.853 | -47.4 | -29.3 |
+| 64 | 0.793 | -48.0 | -36.0 | 0.931 | -46.6 | -34.6 |
+| 128 | 1.056 | -45.5 | -39.5 | 1.243 | -44.1 | -38.1 |
+| 255 | 2.809 | -37.1 | -37.0 | 3.308 | -35.6 | -35.6 |
+| largest, codes 1 to 255 | 3.504 (code 235) | -35.1 (code 235) | -0.9 (code 1) | 4.123 (code 235) | -33.7 (code 235) | 0.5 (code 1) |
+<!-- end of leak -->
+
+## dB-linear decoding
+
+With DB = 1 the sequencer reads CODE[5:0] as an attenuation step k from 0 to 63 and ignores CODE[7:6]. It drives the ladder with the code D_k = round(256 x 2^(-k/12)), held at 255 for k = 0, so each step is 1/12 octave, 20 log10(2) / 12 = 0.5017 dB. The decoder is a 12-entry mantissa table shifted right by k div 12, and the sequencer's testbench checks all 64 codes against the formula exactly.
+
+Eight bits resolve the 0.5 dB steps well down to code 34 (k = 35). Below it the steps are coarser, and from k = 51 codes repeat (13 at k = 51 and 52, 8 at k = 59 to 61), so those steps attenuate by nothing. The table gives, for every k, the code D_k, the nominal attenuation k x 0.5017 dB, the decoder's quantisation error against that grid, 20 log10(D_k / 256) + k x 0.5017 dB, and the measured gain error at each corner. The db testbench runs the analog core at the 64 decoded codes at both DC input levels and takes the gain of each k from the swing, relative to k = 0. Its gain error is that relative gain minus 20 log10(D_k / D_0), so it holds the circuit to the decoded code, not to the nominal grid. Its rows hold the error within 0.05 dB for k up to 35 (0.2 LSB at code 34) and allow no step that raises the gain.
+
+<!-- datasheet db: written by scripts/datasheet.tcl; do not edit -->
+Measured columns: no db bench is configured in signoff/fulcrum_ladder.toml, so none is run.
+
+| k | code | nominal attenuation (dB) | quantisation error (dB) | gain error, tt (dB) | gain error, ss_cold (dB) | gain error, ss_hot (dB) | gain error, ff_hot (dB) |
+|---|---|---|---|---|---|---|---|
+| 0 | 255 | 0.00 | -0.034 | not run | not run | not run | not run |
+| 1 | 242 | 0.50 | +0.013 | not run | not run | not run | not run |
+| 2 | 228 | 1.00 | -0.003 | not run | not run | not run | not run |
+| 3 | 215 | 1.51 | -0.011 | not run | not run | not run | not run |
+| 4 | 203 | 2.01 | -0.008 | not run | not run | not run | not run |
+| 5 | 192 | 2.51 | +0.010 | not run | not run | not run | not run |
+| 6 | 181 | 3.01 | -0.001 | not run | not run | not run | not run |
+| 7 | 171 | 3.51 | +0.007 | not run | not run | not run | not run |
+| 8 | 161 | 4.01 | -0.015 | not run | not run | not run | not run |
+| 9 | 152 | 4.52 | -0.012 | not run | not run | not run | not run |
+| 10 | 144 | 5.02 | +0.020 | not run | not run | not run | not run |
+| 11 | 136 | 5.52 | +0.025 | not run | not run | not run | not run |
+| 12 | 128 | 6.02 | +0.000 | not run | not run | not run | not run |
+| 13 | 121 | 6.52 | +0.013 | not run | not run | not run | not run |
+| 14 | 114 | 7.02 | -0.003 | not run | not run | not run | not run |
+| 15 | 108 | 7.53 | +0.029 | not run | not run | not run | not run |
+| 16 | 102 | 8.03 | +0.035 | not run | not run | not run | not run |
+| 17 | 96 | 8.53 | +0.010 | not run | not run | not run | not run |
+| 18 | 91 | 9.03 | +0.047 | not run | not run | not run | not run |
+| 19 | 85 | 9.53 | -0.044 | not run | not run | not run | not run |
+| 20 | 81 | 10.03 | +0.039 | not run | not run | not run | not run |
+| 21 | 76 | 10.54 | -0.012 | not run | not run | not run | not run |
+| 22 | 72 | 11.04 | +0.020 | not run | not run | not run | not run |
+| 23 | 68 | 11.54 | +0.025 | not run | not run | not run | not run |
+| 24 | 64 | 12.04 | +0.000 | not run | not run | not run | not run |
+| 25 | 60 | 12.54 | -0.059 | not run | not run | not run | not run |
+| 26 | 57 | 13.04 | -0.003 | not run | not run | not run | not run |
+| 27 | 54 | 13.55 | +0.029 | not run | not run | not run | not run |
+| 28 | 51 | 14.05 | +0.035 | not run | not run | not run | not run |
+| 29 | 48 | 14.55 | +0.010 | not run | not run | not run | not run |
+| 30 | 45 | 15.05 | -0.049 | not run | not run | not run | not run |
+| 31 | 43 | 15.55 | +0.058 | not run | not run | not run | not run |
+| 32 | 40 | 16.05 | -0.069 | not run | not run | not run | not run |
+| 33 | 38 | 16.56 | -0.012 | not run | not run | not run | not run |
+| 34 | 36 | 17.06 | +0.020 | not run | not run | not run | not run |
+| 35 | 34 | 17.56 | +0.025 | not run | not run | not run | not run |
+| 36 | 32 | 18.06 | +0.000 | not run | not run | not run | not run |
+| 37 | 30 | 18.56 | -0.059 | not run | not run | not run | not run |
+| 38 | 29 | 19.07 | +0.148 | not run | not run | not run | not run |
+| 39 | 27 | 19.57 | +0.029 | not run | not run | not run | not run |
+| 40 | 25 | 20.07 | -0.137 | not run | not run | not run | not run |
+| 41 | 24 | 20.57 | +0.010 | not run | not run | not run | not run |
+| 42 | 23 | 21.07 | +0.142 | not run | not run | not run | not run |
+| 43 | 21 | 21.57 | -0.147 | not run | not run | not run | not run |
+| 44 | 20 | 22.08 | -0.069 | not run | not run | not run | not run |
+| 45 | 19 | 22.58 | -0.012 | not run | not run | not run | not run |
+| 46 | 18 | 23.08 | +0.020 | not run | not run | not run | not run |
+| 47 | 17 | 23.58 | +0.025 | not run | not run | not run | not run |
+| 48 | 16 | 24.08 | +0.000 | not run | not run | not run | not run |
+| 49 | 15 | 24.58 | -0.059 | not run | not run | not run | not run |
+| 50 | 14 | 25.09 | -0.156 | not run | not run | not run | not run |
+| 51 | 13 | 25.59 | -0.298 | not run | not run | not run | not run |
+| 52 | 13 | 26.09 | +0.203 | not run | not run | not run | not run |
+| 53 | 12 | 26.59 | +0.010 | not run | not run | not run | not run |
+| 54 | 11 | 27.09 | -0.244 | not run | not run | not run | not run |
+| 55 | 11 | 27.59 | +0.257 | not run | not run | not run | not run |
+| 56 | 10 | 28.10 | -0.069 | not run | not run | not run | not run |
+| 57 | 10 | 28.60 | +0.433 | not run | not run | not run | not run |
+| 58 | 9 | 29.10 | +0.020 | not run | not run | not run | not run |
+| 59 | 8 | 29.60 | -0.502 | not run | not run | not run | not run |
+| 60 | 8 | 30.10 | +0.000 | not run | not run | not run | not run |
+| 61 | 8 | 30.60 | +0.502 | not run | not run | not run | not run |
+| 62 | 7 | 31.11 | -0.156 | not run | not run | not run | not run |
+| 63 | 7 | 31.61 | +0.345 | not run | not run | not run | not run |
+<!-- end of db -->
 
 ## Area
 
@@ -210,7 +373,7 @@ The ladder core is drawn, and its area is that of its layout. The other blocks a
 <!-- datasheet area: written by scripts/datasheet.tcl; do not edit -->
 | block | area (um2) | from |
 |---|---|---|
-| fl_ladder | 25660.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 17:07 UTC |
+| fl_ladder | 25660.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 19:13 UTC |
 | fl_switches | 158.4 | estimate from the schematic (ip/fl_switches.sp), not a layout |
 | fl_drivers | 2.3 | estimate from the schematic (ip/fl_drivers.sp), not a layout |
 | fl_opamp | 1544.3 | estimate from the schematic (ip/fl_opamp.sp), not a layout |
@@ -244,7 +407,21 @@ The drawn ladder core (its layout, build/gds/fl_ladder.gds from `make layout`, d
 
 ## Model
 
-model/fl_model.va is a Verilog-A model of the analog blocks for system simulation. It has no events, so OpenVAF compiles it and ngspice runs it through OSDI. Its pins are those of the analog core: VIN, VCM, VOUT, D[7:0], DN[7:0], CLAMP, PD, VDD and VSS. D[7:0], DN[7:0] and CLAMP are the sequencer's outputs, so in your simulation the sequencer (or your own logic) drives them. As in the drivers, a leg's IOUT switch is on while its DN is low and its VCM switch while its D is low, so DN must be the complement of D.
+model/fl_model.va is a Verilog-A model of the analog blocks for system simulation. It has no events, so OpenVAF compiles it and ngspice runs it through OSDI. Its pins are those of the analog core, and D[7:0], DN[7:0] and CLAMP are the sequencer's outputs, so in your simulation the sequencer (or your own logic) drives them. As in the drivers, a leg's IOUT switch is on while its DN is low and its VCM switch while its D is low, so DN must be the complement of D.
+
+An N line connects its nodes by position, in the order in which the module declares its ports. Note that this order runs from D0 up to D7. A deck that lists D7 first runs without any error but reverses the code, so that D7 high alone runs as code 1.
+
+| position | port | connect to |
+|---|---|---|
+| 1 | VIN | baseband input |
+| 2 | VCM | common level |
+| 3 | VOUT | output |
+| 4 to 11 | D0 to D7 | the code, LSB first |
+| 12 to 19 | DN0 to DN7 | the complement of the code, LSB first |
+| 20 | CLAMP | 1 holds VOUT at VCM |
+| 21 | PD | 1 powers down |
+| 22 | VDD | supply |
+| 23 | VSS | ground |
 
 The model contains these parts:
 
@@ -261,7 +438,58 @@ The model contains these parts:
 | tau_wake | wake-up time constant | the whole macro from its release (CLAMP falling), 63% of the op-amp's final supply current |
 | r_clamp, v_width, g_out | clamp resistance, logic step width, output conductance | fixed values in the model, not extracted |
 
-`make model CORNER=ss_cold` runs the block simulations at that corner, fits the parameters, compiles the model and compares it with the transistors. The parameters of the corner are then in build/model/spec/model/ss_cold/model/card.inc as a `.model fl_model_corner fl_model` card. Include that card, load the compiled model with `pre_osdi fl_model.osdi` and instantiate it with an N line, as model/sweep.sp does.
+`make model CORNER=tt` (or ss_cold, ss_hot, ff_hot) runs the block simulations at that corner, fits the parameters, compiles the model and compares it with the transistors. It leaves the compiled model and the parameter card of the corner, a `.model fl_model_corner fl_model` card, in the model bench's run folder:
+
+| file | path after `make model CORNER=tt` |
+|---|---|
+| compiled model | build/model/spec/model/tt/model/fl_model.osdi |
+| parameter card | build/model/spec/model/tt/model/card.inc |
+
+The im3 bench leaves an equal pair under build/model/spec/im3/tt/model/. For another corner, replace tt in both paths. This deck holds the model at code 96 with VIN 0.2 V above VCM and prints VOUT. Save it as model_check.sp in the project's root after `make model CORNER=tt`, and run `ngspice -b model_check.sp` there.
+
+```
+fl_model at code 96, VIN 0.2 V above VCM
+
+.include build/model/spec/model/tt/model/card.inc
+.param code=96
+Nmodel vin vcm vout d0 d1 d2 d3 d4 d5 d6 d7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 clamp pd vdd 0
++ fl_model_corner
+
+Vdd vdd 0 1.2
+Vcm vcm 0 0.35
+Vin vin 0 0.55
+Rload vout vcm 10k
+Vclamp clamp 0 0
+Vpd pd 0 0
+
+* D[7:0] is the code, DN[7:0] its complement
+Vd0 d0 0 {1.2*(floor(code/1)-2*floor(code/2))}
+Vd1 d1 0 {1.2*(floor(code/2)-2*floor(code/4))}
+Vd2 d2 0 {1.2*(floor(code/4)-2*floor(code/8))}
+Vd3 d3 0 {1.2*(floor(code/8)-2*floor(code/16))}
+Vd4 d4 0 {1.2*(floor(code/16)-2*floor(code/32))}
+Vd5 d5 0 {1.2*(floor(code/32)-2*floor(code/64))}
+Vd6 d6 0 {1.2*(floor(code/64)-2*floor(code/128))}
+Vd7 d7 0 {1.2*(floor(code/128)-2*floor(code/256))}
+Bdn0 dn0 0 V=1.2-v(d0)
+Bdn1 dn1 0 V=1.2-v(d1)
+Bdn2 dn2 0 V=1.2-v(d2)
+Bdn3 dn3 0 V=1.2-v(d3)
+Bdn4 dn4 0 V=1.2-v(d4)
+Bdn5 dn5 0 V=1.2-v(d5)
+Bdn6 dn6 0 V=1.2-v(d6)
+Bdn7 dn7 0 V=1.2-v(d7)
+
+.control
+pre_osdi build/model/spec/model/tt/model/fl_model.osdi
+set num_threads=1
+op
+print v(vout)
+.endc
+.end
+```
+
+With the parameters of tt it printed `v(vout) = 2.757833e-01` (model, run after `make model CORNER=tt` at commit c18336c). The ideal output is VCM - 0.2 V x 96 / 256 = 0.275 V, and the fitted op-amp curve and ladder of the model put it 0.8 mV above. VIN is ideal in this deck, so the 200 ohm source of the testbenches is absent.
 
 The model_agreement row in the results table is the largest difference between the model's output and the transistors' over all 256 codes at both DC input levels, in LSB, at tt, ss_cold and ss_hot. The transistor side is the mismatch testbench's code sweep without mismatch. Only the DC output is compared. The wake-up time constant, the dynamics and the clamp are not compared with the transistors, and the model has no supply current, noise, supply rejection or code-change glitch.
 

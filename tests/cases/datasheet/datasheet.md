@@ -4,6 +4,12 @@
 old
 <!-- end of results -->
 
+<!-- datasheet corners: written by scripts/datasheet.tcl; do not edit -->
+<!-- end of corners -->
+
+<!-- datasheet current: written by scripts/datasheet.tcl; do not edit -->
+<!-- end of current -->
+
 <!-- datasheet bits: written by scripts/datasheet.tcl; do not edit -->
 <!-- end of bits -->
 
@@ -18,6 +24,12 @@ old
 
 <!-- datasheet offset: written by scripts/datasheet.tcl; do not edit -->
 <!-- end of offset -->
+
+<!-- datasheet leak: written by scripts/datasheet.tcl; do not edit -->
+<!-- end of leak -->
+
+<!-- datasheet db: written by scripts/datasheet.tcl; do not edit -->
+<!-- end of db -->
 
 <!-- datasheet area: written by scripts/datasheet.tcl; do not edit -->
 <!-- end of area -->
