@@ -7,7 +7,7 @@ with the fix taken and the run that now covers it. A second reading of the plan 
 cut on transistors was then read with its netlists, benches and waveforms (C1 to C6), the plan's
 drawn core and CI time were reviewed again (D1 to D5), and each block's shortest benches were run
 at crossed corners of the specified ranges (X1). The model's runs added M1 and M2. The built macro
-was then read again as a user and a radio designer would (L1 to L9), the plan for code changes,
+was then read again as a user and a radio designer would (L1 to L10), the plan for code changes,
 supply and the drawn core was reviewed (P1 to P9, of which P2 and P6 belong to the dB-linear mode),
 and the work on them added G1 and O1. Status is taken from the sign-off runs quoted in the README
 unless a row names another run.
@@ -281,7 +281,13 @@ unless a row names another run.
      - minor
      - The systematic part is held by the offset_span row on the func bench, mismatch off. It
        spans 0.61 mV at tt and 2.67 mV at ff_hot against 0.5 mV, set by the saturation loss of L5.
-     - offset_span at every corner, mc's offset_span_mv
+       The datasheet gives the leak over the 40 mismatch samples at each ss corner against code,
+       off(c) = mid(c) - mid(0). At worst it is -33.7 dBc against a full-scale tone (ss_hot, code
+       235) and +0.5 dBc against the signal at code 1, because the noise gain already steps from 1
+       to 1.33 at code 1 (sign-off run of commit c18336c, extracted ladder, op-amp schematic).
+     - offset_span at every corner, mc's offset_span_mv, and the datasheet's carrier-leak table
+       from mc's code sweeps (``make datasheet``), whose reader is checked by
+       tests/test_datasheet.tcl
      - open, listed in signoff/pending
    * - L7
      - VOUT rises up to 156 mV above VCM during the wake count at ss_cold, while the op-amp starts
@@ -302,13 +308,32 @@ unless a row names another run.
      - wake_time_low at every corner
      - met
    * - L9
-     - ``make tb``, ``make mc`` and ``make model`` stop on a fresh clone with no layout, and the
-       README gives no run times.
+     - ``make tb``, ``make mc`` and ``make model`` stop on a fresh clone with no layout, the
+       README gives no run times, and a model deck wired D7 first silently runs as code 1,
+       because the datasheet lists D[7:0] without the model's port order.
      - serious
-     - Every simulating target depends on the layout and the sequencer it simulates. Run times
-       and the model's port order are still to be added to the README and the datasheet.
-     - .ci/run from a clean clone
-     - fresh clone fixed; run times open
+     - Every simulating target depends on the layout and the sequencer it simulates. The README
+       gives each command's run time with the run and the JOBS it came from, and what a working
+       ``make tb`` prints. The datasheet gives the model's port order by position, the paths
+       where ``make model`` leaves the compiled model and its card, and a deck that was run
+       exactly as printed.
+     - .ci/run from a clean clone, and tests/test_model_ports.tcl, which holds the datasheet's
+       port table and deck to the module's port list
+     - met
+   * - L10
+     - The datasheet leaves out the operating temperature range, a definition of the corners
+       that every table names, the test conditions beside the results, the active current at
+       any corner but tt and any limit on the logic pins.
+     - minor
+     - An operating-conditions section gives the supply, temperature, input, common-level and
+       load conditions, the 40 us of settled supply before PD falls, the testbenches' source
+       impedances and edges, and the rules for CODE, DB, PD, CLK and WAKE. The corners are
+       defined once, in a table written from the locked corners. The supply-current table gives
+       the active and power-down current with each block's share at every corner.
+     - the datasheet's corners and supply-current tables (``make datasheet``: iact at every
+       corner, ipd at tt, ss_cold and ss_hot, ipd at ff_hot from the sign-off run), checked by
+       tests/test_datasheet.tcl
+     - met
    * - P1
      - A full-scale step with signal can never meet a peak limit taken against the settled value.
      - serious

@@ -134,7 +134,8 @@ The drawn core has its own configuration, signoff/fl_ladder.toml. Its bench load
 | VIN | in | 0.35 V +/- 0.2 V | baseband input |
 | VCM | in | 0.35 V | common level, driven from 10 ohm or less (it carries up to 10 uA of off-leg current and 20 uA of load return) |
 | VOUT | out | 0.15 to 0.55 V | into up to 2 pF parallel to 10 kohm to VCM |
-| CODE[7:0] | in | logic | gain = CODE / 256, applied without a clock once awake |
+| CODE[7:0] | in | logic | gain = CODE / 256 with DB = 0, applied without a clock once awake |
+| DB | in | logic, static | 1 selects the dB-linear decoding of CODE, where CODE[5:0] is the attenuation in steps of 1/12 octave (0.5017 dB). Change it only while PD is high. |
 | PD | in | logic, asynchronous | 1 powers down and clamps VOUT to VCM |
 | CLK | in | 10 MHz | counts the wake-up only |
 | WAKE[3:0] | in | 3 to 15 | clocks from PD falling to release |
@@ -145,13 +146,45 @@ After PD falls, the outputs are released WAKE + 1 to WAKE + 2 clock periods late
 
 You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus co-simulation, Icarus Verilog, OpenVAF, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, tclsh 8.6, KLayout with its Python module, Magic, Netgen and `signoff`, the sign-off tool of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-- `make tb` runs the whole macro with its sequencer at the typical corner: wake-up, a 1 MHz tone and all 256 codes at both DC inputs.
+- `make tb` runs the whole macro with its sequencer at the typical corner: wake-up at WAKE = 8, a 1 MHz tone and all 256 codes at both DC inputs. It prints signoff's line of figures and then a summary with units (see below).
 - `make test` builds the sequencer and the layout, runs the project's own tests, then `signoff run` on signoff/fl_ladder.toml and signoff/fulcrum_ladder.toml, and prints signoff/pending. CI runs `.ci/run`, which calls it.
 - `make mc CORNER=ss VDD=1.08 T=85` runs 40 fixed-seed mismatch samples of the code sweep and prints INL, DNL and relative bits for each, and the yield. `CORNER` is tt, ss or ff (or a named corner), and VDD and T must lie in the specified range.
 - `make layout` writes build/gds/fl_ladder.gds and prints the leg wiring and the metal cover of every unit. `make drc` and `make lvs` run signoff's checks of it, `make pex` writes its extracted netlist with `signoff extract`, and `make layout-png` redraws doc/fl_ladder.png.
 - `make model CORNER=ss_cold` runs the model's two command benches at one corner. Each simulates the ladder core with its switches, the op-amp's open-loop bench and the whole macro's wake-up, fits the model's parameters, compiles model/fl_model.va with OpenVAF and then runs it. model compares its DC output with the transistors' over all 256 codes, and im3 drives it with two tones. The model and its parameters are described in the datasheet.
 - `make seq` runs the sequencer's self-checking testbench and its reset test in Icarus. `make flow` takes rtl/fl_seq.sv through the stock OpenROAD flow for ihp-sg13g2 into build/flow and times the routed block at the slow and fast Liberty corners with a 5% derate.
-- `make datasheet`, after `make test` or `make signoff`, runs the psrr, glitch and twotone benches and 40 mismatch samples at tt and ff_hot with signoff sim into build/datasheet/, draws doc/*.png with gnuplot (the Debian package gnuplot-nox, which CI does not need) and writes the generated sections of doc/datasheet.md from those runs and the sign-off runs.
+- `make datasheet`, after `make test` or `make signoff`, runs the twotone and iact benches at every corner, ipd at tt, ss_cold and ss_hot, and 40 mismatch samples at tt and ff_hot with signoff sim into build/datasheet/, DATASHEET_JOBS (3) at a time. It then draws doc/*.png with gnuplot (the Debian package gnuplot-nox, which CI does not need) and writes the generated sections of doc/datasheet.md from those runs and the sign-off runs.
 - `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit. Every row of the specification holds there; the misses are the project rows that stand in signoff/pending (the first stage's saturation, the systematic offset, the gain and skew budgets) and the glitch peak at ff, 1.32 V, -40 C (33.4 mV).
+
+### Run times
+
+These wall times were taken on this project's 8-core machine while other work shared it, so take them as a guide. JOBS is the number of simulations that ran at once. Where a time comes from the sign-off run of `make test`, it is read from the time stamps of that run's folders.
+
+| command | wall time | JOBS | taken from |
+|---|---|---|---|
+| `make tb` | 6.1 min | 1 | timed, with the sequencer already built |
+| `make mc CORNER=ss_cold SAMPLES=40 JOBS=2` | 4.7 min | 2 | timed (9.1 core-minutes, 14 s a sample) |
+| `make model CORNER=tt` | 35 s | 2 (model and im3) | timed, layout and sequencer included |
+| `make seq` | 1 s | 1 | timed |
+| `make flow` | 2.5 min | 2 cores in OpenROAD | the seq_flow bench of the sign-off run |
+| `make layout` | 1 s | 1 | timed |
+| `make drc`, `make lvs`, `make pex` | 10 s, 3 s, 3 s | 1 | timed |
+| `make datasheet` | 8.4 min | 3 (DATASHEET_JOBS) | timed (24 core-minutes) |
+| `make crossed JOBS=3` | 9.4 min | 3 | timed (27 core-minutes, 156 runs), ending with the error that the recorded misses give |
+| `make test` | 13.0 min | signoff's default (no -j) | the whole sign-off run, from building the sequencer to the end of signoff/pending |
+
+A working `make tb` ends like this (`make tb` at commit c18336c, typical corner, extracted ladder and the other blocks schematic):
+
+```
+tb tt: clamp_v=3.4054e-08, bias_avg=-1.0742e-05, bias_ua=10.742, sample=0.15352..0.54846, inl_lsb=0.1385, dnl_lsb=0.029437, rel_bits=10.852, max_err_lsb=0.1385, pass=1, inl_se_lsb=0.45087, offset_span_mv=0.73705, gain_fs_db=-0.11043, t_wake_us=1.0978, thd_dbc=-65.57, h2_dbc=-65.877, h3_dbc=-81.944, fund_vpk=0.19705
+row function_tt, met on the schematic: 0.138501 LSB (at most 0.75) at tt
+Not a sign-off. Schematic of fl_switches, fl_drivers, fl_rail, fl_opamp, fl_bias and 1 more; runs in build/tb/spec
+whole macro with its sequencer, woken at WAKE 8 with CLK at 10 MHz
+  wake-up: VOUT within 1 LSB of its final value 1.098 us after PD falls (code 255, VIN at VCM - 0.2 V)
+  1 MHz tone, 0.2 V peak, code 255: -65.6 dBc THD, -65.9 dBc second and -81.9 dBc third harmonic, 197.0 mV peak out
+  all 256 codes at VIN of VCM +/- 0.2 V: largest INL 0.139 LSB, largest DNL 0.029 LSB, 10.85 relative bits
+  full-scale gain: -0.110 dB, against -0.120 dB from 255/256 and the 200 ohm source
+```
+
+signoff labels the row "met on the schematic" because some blocks of the bench are schematics, while the ladder core in it is extracted. The wake-up here is taken at WAKE = 8. The specification's wake_time is taken by the wake bench at the top legal WAKE of 15.
 
 Benches are plain ngspice decks in benches/, the leaf blocks are in ip/ (fl_analog.sp joins them), the layout script is in layout/, the sequencer is rtl/fl_seq.sv with its testbenches in benches/seq/ and its flow in flow/, and the model is in model/. The datasheet, doc/datasheet.md, is the user guide of the macro. The design review is in doc/design_review.rst and the failures met during design, with their causes and fixes, are in doc/failures/.
