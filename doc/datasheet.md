@@ -293,7 +293,7 @@ Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. N
 
 With DB = 1 the sequencer reads CODE[5:0] as an attenuation step k from 0 to 63 and ignores CODE[7:6]. It drives the ladder with the code D_k = round(256 x 2^(-k/12)), held at 255 for k = 0, so each step is 1/12 octave, 20 log10(2) / 12 = 0.5017 dB. The decoder is a 12-entry mantissa table shifted right by k div 12, and the sequencer's testbench checks all 64 codes against the formula exactly.
 
-Eight bits resolve the 0.5 dB steps well down to code 34 (k = 35). Below it the steps are coarser, and from k = 51 codes repeat (13 at k = 51 and 52, 8 at k = 59 to 61), so those steps attenuate by nothing. The table gives, for every k, the code D_k, the nominal attenuation k x 0.5017 dB, the decoder's quantisation error against that grid, 20 log10(D_k / 256) + k x 0.5017 dB, and the measured gain error at each corner. The db testbench runs the analog core at the 64 decoded codes at both DC input levels and takes the gain of each k from the swing, relative to k = 0. Its gain error is that relative gain minus 20 log10(D_k / D_0), so it holds the circuit to the decoded code, not to the nominal grid. Its rows hold the error within 0.05 dB for k up to 35 (0.2 LSB at code 34) and allow no step that raises the gain.
+Eight bits resolve the 0.5 dB steps well down to code 34 (k = 35). Below it the steps are coarser, and from k = 51 codes repeat (13 at k = 51 and 52, 11 at 54 and 55, 10 at 56 and 57, 8 at 59 to 61, and 7 at 62 and 63), so the steps into a repeated code attenuate by nothing. The table gives, for every k, the code D_k, the nominal attenuation k x 0.5017 dB, the decoder's quantisation error against that grid, 20 log10(D_k / 256) + k x 0.5017 dB, and the measured gain error at each corner. The db testbench runs the analog core at the 64 decoded codes at both DC input levels and takes the gain of each k from the swing, relative to k = 0. Its gain error is that relative gain minus 20 log10(D_k / D_0), so it holds the circuit to the decoded code, not to the nominal grid. Its rows hold the error within 0.05 dB for k up to 35 (0.2 LSB at code 34) and allow no step that raises the gain.
 
 <!-- datasheet db: written by scripts/datasheet.tcl; do not edit -->
 Measured columns: no db bench is configured in signoff/fulcrum_ladder.toml, so none is run.
