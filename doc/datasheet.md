@@ -86,7 +86,7 @@ WAKE must lie from 3 to 15.
 
 ### Timing of PD and CLK
 
-PD is asynchronous. It may fall at any phase of CLK, and the synchroniser absorbs the uncertainty as the one period of spread in the release time. CLK must run at 10 MHz from PD falling until release. Before PD falls and after release, CLK may stop in either state.
+The synchroniser absorbs the phase of PD against CLK as the one period of spread in the release time. Before PD falls and after release, CLK may stop in either state.
 
 ### Power-up
 
