@@ -157,7 +157,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus 
 
 ### Run times
 
-These wall times were taken on this project's 8-core machine while other work shared it, so take them as a guide. JOBS is the number of simulations that ran at once. Where a time comes from the sign-off run of `make test`, it is read from the time stamps of that run's folders.
+These wall times were taken on this project's 8-core machine while other work shared it, so take them as a guide. Every run simulated the circuit of commit c18336c. JOBS is the number of simulations that ran at once. Where a time comes from the sign-off run of `make test`, it is read from the time stamps of that run's folders.
 
 | command | wall time | JOBS | taken from |
 |---|---|---|---|
@@ -172,7 +172,7 @@ These wall times were taken on this project's 8-core machine while other work sh
 | `make crossed JOBS=3` | 9.4 min | 3 | timed (27 core-minutes, 156 runs), ending with the error that the recorded misses give |
 | `make test` | 13.0 min | signoff's default (no -j) | the whole sign-off run, from building the sequencer to the end of signoff/pending |
 
-A working `make tb` ends like this (`make tb` at commit c18336c, typical corner, extracted ladder and the other blocks schematic):
+A working `make tb` ends like this (the `make tb` run of commit 93961f2, typical corner, extracted ladder and the other blocks schematic):
 
 ```
 tb tt: clamp_v=3.4054e-08, bias_avg=-1.0742e-05, bias_ua=10.742, sample=0.15352..0.54846, inl_lsb=0.1385, dnl_lsb=0.029437, rel_bits=10.852, max_err_lsb=0.1385, pass=1, inl_se_lsb=0.45087, offset_span_mv=0.73705, gain_fs_db=-0.11043, t_wake_us=1.0978, thd_dbc=-65.57, h2_dbc=-65.877, h3_dbc=-81.944, fund_vpk=0.19705
