@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl tb mc test own-tests signoff lock-copy layout drc lvs pex model seq flow datasheet crossed layout-png
+.PHONY: all rtl tb db mc test own-tests signoff lock-copy layout drc lvs pex model seq flow datasheet crossed layout-png
 
 all: rtl
 
@@ -33,6 +33,11 @@ tb: rtl layout
 	@args=$$(tclsh scripts/corner.tcl '$(KIT)' '$(CORNER)' '$(VDD)' '$(T)') && \
 	signoff sim $(CONFIG) tb $$args --out build/tb && \
 	sed -n '/^whole macro/,$$p' build/tb/spec/tb/*/post.log
+
+# every dB-linear step through the sequencer at one corner
+db: rtl layout
+	@args=$$(tclsh scripts/corner.tcl '$(KIT)' '$(CORNER)' '$(VDD)' '$(T)') && \
+	signoff sim $(CONFIG) db $$args --out build/db
 
 # fixed-seed mismatch samples of the code sweep
 mc: layout

@@ -10,7 +10,7 @@ Its main figure is linearity at low supply: at least 38 of 40 mismatch samples k
                 +------------------------------- fulcrum_ladder ---------------------------------+
  PD, CLK,       |  fl_seq (SV) --D, DN[7:0]--> fl_drivers --S/SB[7:0]--> fl_switches (9 NMOS     |
  WAKE[3:0], --->|     | CLAMP                       ^ VDRV             pairs, 8 charge dummies) |
- CODE[7:0]      |     v                             |                    |  legs L[7:0], LT      |
+ CODE[7:0], DB  |     v                             |                    |  legs L[7:0], LT      |
  VIN ---------->|  fl_clamp   VDD --> fl_rail (RC)   VIN --> fl_ladder (R-2R, Rfb, Cf) --IOUT-->  |--> VOUT
  VCM ---------->|  (VOUT-VCM)                        VCM --> off legs, dummy leg, fl_opamp (+)    |
  VDD, VSS       |  PD ---------> fl_bias (beta multiplier, start-up, PD) --IB--> fl_opamp (CLAMP) |
@@ -95,6 +95,12 @@ The gate capacitance of every switch that is on couples its driver's supply into
 
 While the sequencer counts the wake-up, CLAMP holds the op-amp's stage1 and both output devices off and parks its Miller capacitor on VCM, so VOUT stays within 1.4 mV of VCM until release. The op-amp then starts and settles within the 2 us at the top legal WAKE of 15.
 
+## dB-linear mode
+
+With DB = 1 the sequencer reads CODE[5:0] as an attenuation step k from 0 to 63 and drives the ladder with D = round(256 x 2^(-k/12)), held at 255 for k = 0, so each step is 1/12 octave (0.5017 dB). A 12-entry table of 1024 x 2^(-m/12) in quarters of a code, shifted right by k div 12 with rounding, gives every one of the 64 codes exactly, and seq_bench checks them against the formula. The mode needs no analog change. Eight bits resolve the steps well down to code 34 (k = 35); from k = 51 some codes repeat, so those steps attenuate by nothing.
+
+The db bench wakes the whole macro in this mode and steps k from 0 to 63 on the clock grid, with VIN alternating between VCM - 0.2 V and VCM + 0.2 V within each step. The gain of each step, taken on the swing relative to k = 0, stays within 0.05 dB of 20 log10(D_k / D_0) up to k = 35 (db_gain_error), and no step raises the gain (db_rising_steps). Most of what remains comes from the 10 ohm VCM source, whose off-leg and load current offset the swing by about 0.2 mV. The datasheet lists every k with its code, its quantisation against the 0.5017 dB grid and its measured gain error at each corner.
+
 ## Drawn core
 
 ![fl_ladder layout](doc/fl_ladder.png)
@@ -147,6 +153,7 @@ After PD falls, the outputs are released WAKE + 1 to WAKE + 2 clock periods late
 You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus co-simulation, Icarus Verilog, OpenVAF, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, tclsh 8.6, KLayout with its Python module, Magic, Netgen and `signoff`, the sign-off tool of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 - `make tb` runs the whole macro with its sequencer at the typical corner: wake-up at WAKE = 8, a 1 MHz tone and all 256 codes at both DC inputs. It prints signoff's line of figures and then a summary with units (see below).
+- `make db CORNER=ss_cold` runs the dB-linear bench at one corner: every step k through the sequencer at both DC inputs, with the gain error of each step against its decoded code.
 - `make test` builds the sequencer and the layout, runs the project's own tests, then `signoff run` on signoff/fl_ladder.toml and signoff/fulcrum_ladder.toml, and prints signoff/pending. CI runs `.ci/run`, which calls it.
 - `make mc CORNER=ss VDD=1.08 T=85` runs 40 fixed-seed mismatch samples of the code sweep and prints INL, DNL and relative bits for each, and the yield. `CORNER` is tt, ss or ff (or a named corner), and VDD and T must lie in the specified range.
 - `make layout` writes build/gds/fl_ladder.gds and prints the leg wiring and the metal cover of every unit. `make drc` and `make lvs` run signoff's checks of it, `make pex` writes its extracted netlist with `signoff extract`, and `make layout-png` redraws doc/fl_ladder.png.

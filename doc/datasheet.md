@@ -293,7 +293,9 @@ Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. N
 
 With DB = 1 the sequencer reads CODE[5:0] as an attenuation step k from 0 to 63 and ignores CODE[7:6]. It drives the ladder with the code D_k = round(256 x 2^(-k/12)), held at 255 for k = 0, so each step is 1/12 octave, 20 log10(2) / 12 = 0.5017 dB. The decoder is a 12-entry mantissa table shifted right by k div 12, and the sequencer's testbench checks all 64 codes against the formula exactly.
 
-Eight bits resolve the 0.5 dB steps well down to code 34 (k = 35). Below it the steps are coarser, and from k = 51 codes repeat (13 at k = 51 and 52, 11 at 54 and 55, 10 at 56 and 57, 8 at 59 to 61, and 7 at 62 and 63), so the steps into a repeated code attenuate by nothing. The table gives, for every k, the code D_k, the nominal attenuation k x 0.5017 dB, the decoder's quantisation error against that grid, 20 log10(D_k / 256) + k x 0.5017 dB, and the measured gain error at each corner. The db testbench runs the analog core at the 64 decoded codes at both DC input levels and takes the gain of each k from the swing, relative to k = 0. Its gain error is that relative gain minus 20 log10(D_k / D_0), so it holds the circuit to the decoded code, not to the nominal grid. Its rows hold the error within 0.05 dB for k up to 35 (0.2 LSB at code 34) and allow no step that raises the gain.
+Eight bits resolve the 0.5 dB steps well down to code 34 (k = 35). Below it the steps are coarser, and from k = 51 codes repeat (13 at k = 51 and 52, 11 at 54 and 55, 10 at 56 and 57, 8 at 59 to 61, and 7 at 62 and 63), so the steps into a repeated code attenuate by nothing. The table gives, for every k, the code D_k, the nominal attenuation k x 0.5017 dB, the decoder's quantisation error against that grid, 20 log10(D_k / 256) + k x 0.5017 dB, and the measured gain error at each corner. The db testbench wakes the whole macro with its sequencer at DB = 1 and steps CODE[5:0] through k = 0 to 63, one step every six clock periods, each edge 2 ns after a rising edge of CLK. Within each step VIN spends 0.3 us at VCM - 0.2 V and 0.3 us at VCM + 0.2 V, and VOUT is sampled 20 ns before each change. The gain of each k is taken from the swing between the two levels, relative to k = 0, and its gain error is that relative gain minus 20 log10(D_k / D_0), so the testbench holds the circuit to the decoded code, not to the nominal grid. Its rows hold the error within 0.05 dB for k up to 35 (0.2 LSB at code 34) and count every step whose swing grows by more than 0.01 LSB, which must be none (db_gain_error and db_rising_steps in the results table).
+
+The gain error grows towards the deep steps at every corner, because the off legs' current and the load current return through the VCM source and offset the swing by about 0.2 mV, the same term that sets the code-0 feedthrough. In a design run of the db testbench at tt, the error at k = 35 was 0.037 dB with the 10 ohm VCM source of the operating conditions and 0.003 dB with 0.01 ohm (extracted ladder, other blocks schematic). Drive VCM from a lower impedance if you need the deep steps closer to the code's own ratio.
 
 <!-- datasheet db: written by scripts/datasheet.tcl; do not edit -->
 Measured columns: no db bench is configured in signoff/fulcrum_ladder.toml, so none is run.
@@ -497,10 +499,14 @@ The model_agreement row in the results table is the largest difference between t
 
 rtl/fl_seq.sv is the wake sequencer, written in SystemVerilog. PD resets it asynchronously, holds CLAMP high, D at 0 and DN at 255. After PD falls a two-flop synchroniser releases a 4-bit counter that is loaded from WAKE and counts down on CLK, and at zero CLAMP falls and D follows CODE through gates alone, with DN its complement.
 
+With DB = 1, D comes from the segment decoder instead of CODE. It splits k = CODE[5:0] into a segment s = k div 12 and a position m = k mod 12, looks m up in a table of 1024 x 2^(-m/12) rounded to whole quarters of a code, and shifts that entry right by s + 2 bits, rounding half up. The entries carry two fraction bits because entries rounded to whole codes round twice and give 86, 61 and 9 at k = 19, 25 and 59, where the formula gives 85, 60 and 8. The one result of 256 (k = 0) is held at 255. The decoder is combinational like the rest of the code path, so a change of k needs no clock either.
+
 The sequencer is checked in three ways, each a row of the results table:
 
-- seq_bench runs a self-checking testbench in Icarus around a behavioural model of the analog side. It covers release at WAKE + 1 to WAKE + 2 clock periods after PD falls at both phases of PD against CLK, WAKE from 0 to 15, PD raised during the count, CODE held back until release and passed without a clock afterwards, and the clamp throughout power-down.
+- seq_bench runs a self-checking testbench in Icarus around a behavioural model of the analog side. It covers release at WAKE + 1 to WAKE + 2 clock periods after PD falls at both phases of PD against CLK, WAKE from 0 to 15, PD raised during the count, CODE held back until release and passed without a clock afterwards, and the clamp throughout power-down. It checks every CODE with DB = 0, and every k with each value of CODE[7:6] with DB = 1, against round(256 x 2^(-k/12)) computed in the testbench itself.
 - seq_reset starts the sequencer with unknown inputs and counts every output bit that is still unknown once PD is high.
-- seq_setup_slack, seq_hold_slack and seq_route_violations come from the stock OpenROAD flow for ihp-sg13g2 (`make flow`). The routed block is timed at the slow Liberty corner (1.08 V, 125 C) for setup and the fast corner (1.32 V, -40 C) for hold, with a 5% derate on cells and wires and parasitics extracted from the routed layout. The die is 76 um x 76 um.
+- seq_setup_slack, seq_hold_slack and seq_route_violations come from the stock OpenROAD flow for ihp-sg13g2 (`make flow`). The routed block is timed at the slow Liberty corner (1.08 V, 125 C) for setup and the fast corner (1.32 V, -40 C) for hold, with a 5% derate on cells and wires and parasitics extracted from the routed layout. The die is 105 um x 105 um with a core of 70 um x 70 um, mapped with the area script of ABC because the decoder more than tripled the cell area.
+
+The flow also prints, for each bit and at both Liberty corners, the latest arrival of DN against D for a change of CODE (D rising with DN falling, and the reverse), and the largest difference as d_dn_skew_ps. The charge dummies of the switches cancel best when D and DN reach the drivers together, so this difference is the one to keep small when you place the sequencer. It is printed, and no row holds it.
 
 PD is timed as a bound of 20 ns on its reach in place of recovery and removal checks, because its fall may come at any phase of CLK and the synchroniser absorbs it. Paths from CODE to D and every output are bounded at 20 ns, because no clock samples them and the analog side takes about 100 ns to settle after a code change (see Code-change glitch).
