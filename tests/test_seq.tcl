@@ -173,37 +173,23 @@ foreach name {failures unknown_outputs} {
 }
 report "clean design gives no failures" $problems
 
-# Run it on the planted fault
-set copy [scratch fault]
-set problems {}
-if {[catch {exec patch -d $copy -p1 -s < [file join $root tests faults seq_single_sync.patch]} message]} {
-    lappend problems "patch: $message"
-} else {
-    set result [run_script [file join $copy benches seq] seq_sim.tcl [list SIGNOFF_DIR [file join $copy out]]]
-    if {[dict get $result status]} {
-        lappend problems "exit non-zero"
+# Run it on each planted fault
+foreach {name patch} {fault seq_single_sync.patch mantissa seq_mantissa_entry.patch} {
+    set copy [scratch $name]
+    set problems {}
+    if {[catch {exec patch -d $copy -p1 -s < [file join $root tests faults $patch]} message]} {
+        lappend problems "patch: $message"
+    } else {
+        set result [run_script [file join $copy benches seq] seq_sim.tcl [list SIGNOFF_DIR [file join $copy out]]]
+        if {[dict get $result status]} {
+            lappend problems "exit non-zero"
+        }
+        if {![dict exists $result figures failures] || [dict get $result figures failures] <= 0} {
+            lappend problems "failures [dict get $result figures]"
+        }
     }
-    if {![dict exists $result figures failures] || [dict get $result figures failures] <= 0} {
-        lappend problems "failures [dict get $result figures]"
-    }
+    report "planted fault [file rootname $patch] gives failures" $problems
 }
-report "planted fault gives failures" $problems
-
-# Run it on the planted mantissa entry
-set copy [scratch mantissa]
-set problems {}
-if {[catch {exec patch -d $copy -p1 -s < [file join $root tests faults seq_mantissa_entry.patch]} message]} {
-    lappend problems "patch: $message"
-} else {
-    set result [run_script [file join $copy benches seq] seq_sim.tcl [list SIGNOFF_DIR [file join $copy out]]]
-    if {[dict get $result status]} {
-        lappend problems "exit non-zero"
-    }
-    if {![dict exists $result figures failures] || [dict get $result figures failures] <= 0} {
-        lappend problems "failures [dict get $result figures]"
-    }
-}
-report "planted mantissa entry gives failures" $problems
 
 # Run the reset test on a synchroniser with no reset
 set copy [scratch noreset]
