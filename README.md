@@ -19,10 +19,10 @@ Its main figure is linearity at low supply: at least 38 of 40 mismatch samples k
 
 ## Results
 
-Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on. model_agreement compares the Verilog-A model with the transistors, im3_two_tone runs the model alone, and the seq rows come from the sequencer's RTL and its routed layout. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds supply rejection, the code-change glitch, the output offset over mismatch, relative bits and area.
+Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on. model_agreement compares the Verilog-A model with the transistors, im3_two_tone runs the model alone, and the seq rows come from the sequencer's RTL and its routed layout. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds the operating conditions, the supply current of each block at every corner, supply rejection, the code-change glitch, the output offset and carrier leak over mismatch, the gain of every dB-linear step, relative bits and area.
 
 <!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 17:15 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC.
 
 Rows of the specification:
 
@@ -45,8 +45,8 @@ Rows of the specification:
 | model_agreement | <= 0.5 | LSB | 0.04963 | 0.004089 | 0.008526 |  | model against transistors, extracted ladder, other blocks schematic | met |
 | seq_bench | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
 | seq_reset | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
-| seq_setup_slack | >= 0 | ns | 18.35 |  |  |  | routed layout of the stock OpenROAD flow | met |
-| seq_hold_slack | >= 0 | ns | 0.1693 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_setup_slack | >= 0 | ns | 16.39 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_hold_slack | >= 0 | ns | 0.1471 |  |  |  | routed layout of the stock OpenROAD flow | met |
 | seq_route_violations | <= 0 | count | 0 |  |  |  | routed layout of the stock OpenROAD flow | met |
 
 Rows of the project's own (the drawn core's configuration, the start-up mismatch run, the design plan's budgets and the rows of the design review):
@@ -71,6 +71,8 @@ Rows of the project's own (the drawn core's configuration, the start-up mismatch
 | ramp_wake_time | <= 2 | us | 1.798 | 1.772 | 1.777 | 1.791 | extracted ladder, other blocks schematic | met |
 | ramp_wake_hold | <= 2 | mV | 0.5589 | 1.178 | 1.006 | 0.5181 | extracted ladder, other blocks schematic | met |
 | offset_span | <= 0.5 | mV | 0.6109 | 0.5418 | 1.096 | 2.672 | extracted ladder, other blocks schematic | missed, pending |
+| db_gain_error | <= 0.05 | dB | 0.03731 | 0.03448 | 0.02928 | 0.03764 | extracted ladder, other blocks schematic | met |
+| db_rising_steps | <= 0 | count | 0 | 0 | 0 | 0 | extracted ladder, other blocks schematic | met |
 | ladder_inl | <= 0.75 | LSB |  | 0.07849 | 0.1001 |  | extracted ladder, other blocks schematic | met |
 | ladder_dnl | <= 0.5 | LSB |  | 0.1197 | 0.1805 |  | extracted ladder, other blocks schematic | met |
 | ladder_leg_weight | <= 0.05 | percent | 0.005924 |  |  |  | extracted ladder, other blocks schematic | met |
@@ -164,7 +166,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus 
 
 ### Run times
 
-These wall times were taken on this project's 8-core machine while other work shared it, so take them as a guide. Every run simulated the circuit of commit c18336c. JOBS is the number of simulations that ran at once. Where a time comes from the sign-off run of `make test`, it is read from the time stamps of that run's folders.
+These wall times were taken on this project's 8-core machine, so take them as a guide. The timed runs shared the machine with other work and simulated the circuit of commit c18336c, whose analog blocks are those of today. The rows that name the CI run come from `.ci/run` on a clean clone of commit 64f2ccc, which had the machine to itself, and a bench's time there is read from the time stamps of its run folder. JOBS is the number of simulations that ran at once.
 
 | command | wall time | JOBS | taken from |
 |---|---|---|---|
@@ -172,12 +174,13 @@ These wall times were taken on this project's 8-core machine while other work sh
 | `make mc CORNER=ss_cold SAMPLES=40 JOBS=2` | 4.7 min | 2 | timed (9.1 core-minutes, 14 s a sample) |
 | `make model CORNER=tt` | 35 s | 2 (model and im3) | timed, layout and sequencer included |
 | `make seq` | 1 s | 1 | timed |
-| `make flow` | 2.5 min | 2 cores in OpenROAD | the seq_flow bench of the sign-off run |
+| `make db` | 1.3 min | 1 | the db bench of the CI run, one corner (5.2 core-minutes for the four) |
+| `make flow` | 1.6 min | 2 cores in OpenROAD | the seq_flow bench of the CI run, with the dB decoder |
 | `make layout` | 1 s | 1 | timed |
 | `make drc`, `make lvs`, `make pex` | 10 s, 3 s, 3 s | 1 | timed |
-| `make datasheet` | 8.4 min | 3 (DATASHEET_JOBS) | timed (24 core-minutes) |
+| `make datasheet DATASHEET_JOBS=8` | 3.5 min | 8 | timed in the CI run's clone after it finished (21.5 core-minutes); with the default DATASHEET_JOBS of 3 it took 8.4 min at c18336c |
 | `make crossed JOBS=3` | 9.4 min | 3 | timed (27 core-minutes, 156 runs), ending with the error that the recorded misses give |
-| `make test` | 13.0 min | signoff's default (no -j) | the whole sign-off run, from building the sequencer to the end of signoff/pending |
+| `make test` | 10.9 min | signoff's default (no -j) | the CI run, from installing packages to the end of signoff/pending (651 s) |
 
 A working `make tb` ends like this (the `make tb` run of commit 93961f2, typical corner, extracted ladder and the other blocks schematic):
 

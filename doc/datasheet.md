@@ -97,7 +97,7 @@ Keep PD high for at least 40 us after VDD has settled. The switch drivers run fr
 The table gives every row of the specification and of the project's own checks at each corner where it is run, under the conditions of the testbenches given in Operating conditions. The ladder core is drawn and every testbench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
 
 <!-- datasheet results: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC.
 
 Rows of the specification:
 
@@ -120,8 +120,8 @@ Rows of the specification:
 | model_agreement | <= 0.5 | LSB | 0.04963 | 0.004089 | 0.008526 |  | model against transistors, extracted ladder, other blocks schematic | met |
 | seq_bench | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
 | seq_reset | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
-| seq_setup_slack | >= 0 | ns | 18.35 |  |  |  | routed layout of the stock OpenROAD flow | met |
-| seq_hold_slack | >= 0 | ns | 0.1693 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_setup_slack | >= 0 | ns | 16.39 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_hold_slack | >= 0 | ns | 0.1471 |  |  |  | routed layout of the stock OpenROAD flow | met |
 | seq_route_violations | <= 0 | count | 0 |  |  |  | routed layout of the stock OpenROAD flow | met |
 
 Rows of the project's own (the drawn core's configuration, the start-up mismatch run, the design plan's budgets and the rows of the design review):
@@ -146,6 +146,8 @@ Rows of the project's own (the drawn core's configuration, the start-up mismatch
 | ramp_wake_time | <= 2 | us | 1.798 | 1.772 | 1.777 | 1.791 | extracted ladder, other blocks schematic | met |
 | ramp_wake_hold | <= 2 | mV | 0.5589 | 1.178 | 1.006 | 0.5181 | extracted ladder, other blocks schematic | met |
 | offset_span | <= 0.5 | mV | 0.6109 | 0.5418 | 1.096 | 2.672 | extracted ladder, other blocks schematic | missed, pending |
+| db_gain_error | <= 0.05 | dB | 0.03731 | 0.03448 | 0.02928 | 0.03764 | extracted ladder, other blocks schematic | met |
+| db_rising_steps | <= 0 | count | 0 | 0 | 0 | 0 | extracted ladder, other blocks schematic | met |
 | ladder_inl | <= 0.75 | LSB |  | 0.07849 | 0.1001 |  | extracted ladder, other blocks schematic | met |
 | ladder_dnl | <= 0.5 | LSB |  | 0.1197 | 0.1805 |  | extracted ladder, other blocks schematic | met |
 | ladder_leg_weight | <= 0.05 | percent | 0.005924 |  |  |  | extracted ladder, other blocks schematic | met |
@@ -163,7 +165,7 @@ Worst of the 40 mismatch samples at each corner of linearity_yield (extracted la
 The testbenches feed fl_opamp, fl_bias and the switch drivers from three separate sources, so each block's share is measured on its own. The drivers, the switch gates that are on and fl_rail's capacitor all draw through fl_rail's resistor, on the driver source. The iact testbench averages the active current from 8 to 10 us at full-scale code with VIN at VCM - 0.2 V, then steps VIN to VCM + 0.2 V to check the full-scale gain on the swing. The ipd testbench runs the macro for 5 us, raises PD, and averages the power-down current from 20 to 25 us after PD rises, taken from a transient. The sequencer is not in either testbench, so its current is not included. The specification's limits apply to the totals, the active current at tt and the power-down current at ff_hot (active_current and pd_current in the results table).
 
 <!-- datasheet current: written by scripts/datasheet.tcl; do not edit -->
-Active, full-scale code, DC input. Run: `signoff sim signoff/fulcrum_ladder.toml iact --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out /tmp/sheet_data/datasheet/iact`, finished 2026-12-20 19:47 UTC (tt, ss_cold, ss_hot, ff_hot). Netlist: extracted ladder, other blocks schematic.
+Active, full-scale code, DC input. Run: `signoff sim signoff/fulcrum_ladder.toml iact --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/iact`, finished 2026-12-20 20:33 UTC (tt, ss_cold, ss_hot, ff_hot). Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -172,7 +174,7 @@ Active, full-scale code, DC input. Run: `signoff sim signoff/fulcrum_ladder.toml
 | fl_bias | uA | 10.7 | 9.8 | 10.3 | 12.1 |
 | fl_drivers, fl_switches and fl_rail (VDRV) | uA | 0.0052 | 0.0003 | 0.0012 | 0.0800 |
 
-Power-down, averaged from 20 to 25 us after PD rises. Run: `signoff sim signoff/fulcrum_ladder.toml ipd --corner tt,ss_cold,ss_hot -j 3 --out /tmp/sheet_data/datasheet/ipd`, finished 2026-12-20 19:47 UTC (tt, ss_cold, ss_hot), and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC (ff_hot). Netlist: extracted ladder, other blocks schematic.
+Power-down, averaged from 20 to 25 us after PD rises. Run: `signoff sim signoff/fulcrum_ladder.toml ipd --corner tt,ss_cold,ss_hot -j 8 --out build/datasheet/ipd`, finished 2026-12-20 20:33 UTC (tt, ss_cold, ss_hot), and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC (ff_hot). Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -190,10 +192,10 @@ The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its la
 <!-- datasheet bits: written by scripts/datasheet.tcl; do not edit -->
 | corner | worst (bits) | median (bits) | samples | run | netlist |
 |---|---|---|---|---|---|
-| tt | 10.45 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 3 --out /tmp/sheet_data/datasheet/mc`, finished 2026-12-20 19:47 UTC | extracted ladder, other blocks schematic |
-| ss_cold | 10.33 | 10.87 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC | extracted ladder, other blocks schematic |
-| ss_hot | 10.26 | 10.81 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC | extracted ladder, other blocks schematic |
-| ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 3 --out /tmp/sheet_data/datasheet/mc`, finished 2026-12-20 19:47 UTC | extracted ladder, other blocks schematic |
+| tt | 10.45 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 20:33 UTC | extracted ladder, other blocks schematic |
+| ss_cold | 10.33 | 10.87 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC | extracted ladder, other blocks schematic |
+| ss_hot | 10.26 | 10.81 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC | extracted ladder, other blocks schematic |
+| ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 20:33 UTC | extracted ladder, other blocks schematic |
 <!-- end of bits -->
 
 ## Supply rejection
@@ -205,7 +207,7 @@ After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. When PD fal
 The sequencer's clock activity on VDD takes the same path. Stop CLK once the macro is awake, and keep VDD quiet while you transmit.
 
 <!-- datasheet psrr: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -222,7 +224,7 @@ The glitch testbench steps the code pins of the analog core, each through 1 kohm
 A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, and the drivers let the switch that turns on take its leg before the other lets go, so the glitch left is set by how the switches hand each leg over. It is largest at ff_hot. The results table holds the worst impulse and peak of the six steps to 2 nV s and 30 mV at every corner (glitch_impulse and glitch_peak). If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
 
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -247,7 +249,7 @@ Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. N
 The im3 row of the specification drives the model with two tones of 0.2 Vpp each at 0.9 and 1.1 MHz at full-scale code, and takes the larger third-order product (0.7 or 1.3 MHz) against the larger tone over a coherent 10 us record. The twotone testbench runs the same stimulus on transistors at every corner. Both are far below the stretch limit of -60 dBc, but the model's figure is the lower one at every corner, because the model holds only the op-amp's DC transfer curve and one pole and so leaves out distortion that rises with frequency. At tt the thd testbench gives a second harmonic of -66.6 dBc at 1 MHz, which the model does not reproduce. Use the transistor figure where the margin matters.
 
 <!-- datasheet im3: written by scripts/datasheet.tcl; do not edit -->
-Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out /tmp/sheet_data/datasheet/twotone`, finished 2026-12-20 19:39 UTC, extracted ladder, other blocks schematic.
+Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/twotone`, finished 2026-12-20 20:30 UTC, extracted ladder, other blocks schematic.
 
 | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -260,7 +262,7 @@ Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC,
 The op-amp's offset appears at VOUT multiplied by the noise gain of the loop, which moves from about 1 at code 0 to about 2.3 at full scale. Under mismatch the output offset therefore changes with code. The INL of the specification is taken on the swing, where this cancels, but the offset is a DC level at VOUT, and your upconversion mixer turns it into carrier leak. The first table gives the span of the mid level (VOUT at VCM + 0.2 V and at VCM - 0.2 V, averaged) over the 256 codes for every mismatch sample at both ss corners, and the largest single-ended INL, in LSB of the single-ended step.
 
 <!-- datasheet offset: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | corner | samples | smallest (mV) | median (mV) | largest (mV) | largest single-ended INL (LSB) |
 |---|---|---|---|---|---|
@@ -273,7 +275,7 @@ A leak calibration taken once at code 0 removes the offset of that code only. Wh
 Note that off(c) does not grow from zero with code. As soon as one leg is steered to IOUT, the op-amp sees the ladder through it (3R at code 1), so its noise gain steps from 1 to about 1.33, and off(1) is already a quarter of off(255). At the lowest codes the leak is therefore about as large as the signal, and a leak calibration must follow the code to remove it.
 
 <!-- datasheet leak: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 19:22 UTC. Netlist: extracted ladder, other blocks schematic. Samples: 40 at ss_cold, 40 at ss_hot.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic. Samples: 40 at ss_cold, 40 at ss_hot.
 
 | code | ss_cold offset (mV) | ss_cold against full scale (dBc) | ss_cold against the signal (dBc) | ss_hot offset (mV) | ss_hot against full scale (dBc) | ss_hot against the signal (dBc) |
 |---|---|---|---|---|---|---|
@@ -298,74 +300,79 @@ Eight bits resolve the 0.5 dB steps well down to code 34 (k = 35). Below it the 
 The gain error grows towards the deep steps at every corner, because the off legs' current and the load current return through the VCM source and offset the swing by about 0.2 mV, the same term that sets the code-0 feedthrough. In a design run of the db testbench at tt, the error at k = 35 was 0.037 dB with the 10 ohm VCM source of the operating conditions and 0.003 dB with 0.01 ohm (extracted ladder, other blocks schematic). Drive VCM from a lower impedance if you need the deep steps closer to the code's own ratio.
 
 <!-- datasheet db: written by scripts/datasheet.tcl; do not edit -->
-Measured columns: no db bench is configured in signoff/fulcrum_ladder.toml, so none is run.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | k | code | nominal attenuation (dB) | quantisation error (dB) | gain error, tt (dB) | gain error, ss_cold (dB) | gain error, ss_hot (dB) | gain error, ff_hot (dB) |
 |---|---|---|---|---|---|---|---|
-| 0 | 255 | 0.00 | -0.034 | not run | not run | not run | not run |
-| 1 | 242 | 0.50 | +0.013 | not run | not run | not run | not run |
-| 2 | 228 | 1.00 | -0.003 | not run | not run | not run | not run |
-| 3 | 215 | 1.51 | -0.011 | not run | not run | not run | not run |
-| 4 | 203 | 2.01 | -0.008 | not run | not run | not run | not run |
-| 5 | 192 | 2.51 | +0.010 | not run | not run | not run | not run |
-| 6 | 181 | 3.01 | -0.001 | not run | not run | not run | not run |
-| 7 | 171 | 3.51 | +0.007 | not run | not run | not run | not run |
-| 8 | 161 | 4.01 | -0.015 | not run | not run | not run | not run |
-| 9 | 152 | 4.52 | -0.012 | not run | not run | not run | not run |
-| 10 | 144 | 5.02 | +0.020 | not run | not run | not run | not run |
-| 11 | 136 | 5.52 | +0.025 | not run | not run | not run | not run |
-| 12 | 128 | 6.02 | +0.000 | not run | not run | not run | not run |
-| 13 | 121 | 6.52 | +0.013 | not run | not run | not run | not run |
-| 14 | 114 | 7.02 | -0.003 | not run | not run | not run | not run |
-| 15 | 108 | 7.53 | +0.029 | not run | not run | not run | not run |
-| 16 | 102 | 8.03 | +0.035 | not run | not run | not run | not run |
-| 17 | 96 | 8.53 | +0.010 | not run | not run | not run | not run |
-| 18 | 91 | 9.03 | +0.047 | not run | not run | not run | not run |
-| 19 | 85 | 9.53 | -0.044 | not run | not run | not run | not run |
-| 20 | 81 | 10.03 | +0.039 | not run | not run | not run | not run |
-| 21 | 76 | 10.54 | -0.012 | not run | not run | not run | not run |
-| 22 | 72 | 11.04 | +0.020 | not run | not run | not run | not run |
-| 23 | 68 | 11.54 | +0.025 | not run | not run | not run | not run |
-| 24 | 64 | 12.04 | +0.000 | not run | not run | not run | not run |
-| 25 | 60 | 12.54 | -0.059 | not run | not run | not run | not run |
-| 26 | 57 | 13.04 | -0.003 | not run | not run | not run | not run |
-| 27 | 54 | 13.55 | +0.029 | not run | not run | not run | not run |
-| 28 | 51 | 14.05 | +0.035 | not run | not run | not run | not run |
-| 29 | 48 | 14.55 | +0.010 | not run | not run | not run | not run |
-| 30 | 45 | 15.05 | -0.049 | not run | not run | not run | not run |
-| 31 | 43 | 15.55 | +0.058 | not run | not run | not run | not run |
-| 32 | 40 | 16.05 | -0.069 | not run | not run | not run | not run |
-| 33 | 38 | 16.56 | -0.012 | not run | not run | not run | not run |
-| 34 | 36 | 17.06 | +0.020 | not run | not run | not run | not run |
-| 35 | 34 | 17.56 | +0.025 | not run | not run | not run | not run |
-| 36 | 32 | 18.06 | +0.000 | not run | not run | not run | not run |
-| 37 | 30 | 18.56 | -0.059 | not run | not run | not run | not run |
-| 38 | 29 | 19.07 | +0.148 | not run | not run | not run | not run |
-| 39 | 27 | 19.57 | +0.029 | not run | not run | not run | not run |
-| 40 | 25 | 20.07 | -0.137 | not run | not run | not run | not run |
-| 41 | 24 | 20.57 | +0.010 | not run | not run | not run | not run |
-| 42 | 23 | 21.07 | +0.142 | not run | not run | not run | not run |
-| 43 | 21 | 21.57 | -0.147 | not run | not run | not run | not run |
-| 44 | 20 | 22.08 | -0.069 | not run | not run | not run | not run |
-| 45 | 19 | 22.58 | -0.012 | not run | not run | not run | not run |
-| 46 | 18 | 23.08 | +0.020 | not run | not run | not run | not run |
-| 47 | 17 | 23.58 | +0.025 | not run | not run | not run | not run |
-| 48 | 16 | 24.08 | +0.000 | not run | not run | not run | not run |
-| 49 | 15 | 24.58 | -0.059 | not run | not run | not run | not run |
-| 50 | 14 | 25.09 | -0.156 | not run | not run | not run | not run |
-| 51 | 13 | 25.59 | -0.298 | not run | not run | not run | not run |
-| 52 | 13 | 26.09 | +0.203 | not run | not run | not run | not run |
-| 53 | 12 | 26.59 | +0.010 | not run | not run | not run | not run |
-| 54 | 11 | 27.09 | -0.244 | not run | not run | not run | not run |
-| 55 | 11 | 27.59 | +0.257 | not run | not run | not run | not run |
-| 56 | 10 | 28.10 | -0.069 | not run | not run | not run | not run |
-| 57 | 10 | 28.60 | +0.433 | not run | not run | not run | not run |
-| 58 | 9 | 29.10 | +0.020 | not run | not run | not run | not run |
-| 59 | 8 | 29.60 | -0.502 | not run | not run | not run | not run |
-| 60 | 8 | 30.10 | +0.000 | not run | not run | not run | not run |
-| 61 | 8 | 30.60 | +0.502 | not run | not run | not run | not run |
-| 62 | 7 | 31.11 | -0.156 | not run | not run | not run | not run |
-| 63 | 7 | 31.61 | +0.345 | not run | not run | not run | not run |
+| 0 | 255 | 0.00 | -0.034 | +0.000 | +0.000 | +0.000 | +0.000 |
+| 1 | 242 | 0.50 | +0.013 | -0.002 | -0.002 | -0.003 | -0.002 |
+| 2 | 228 | 1.00 | -0.003 | -0.002 | -0.003 | -0.004 | -0.002 |
+| 3 | 215 | 1.51 | -0.011 | -0.004 | -0.005 | -0.006 | -0.005 |
+| 4 | 203 | 2.01 | -0.008 | -0.005 | -0.006 | -0.007 | -0.006 |
+| 5 | 192 | 2.51 | +0.010 | -0.004 | -0.006 | -0.006 | -0.002 |
+| 6 | 181 | 3.01 | -0.001 | -0.007 | -0.008 | -0.008 | -0.007 |
+| 7 | 171 | 3.51 | +0.007 | -0.008 | -0.009 | -0.010 | -0.008 |
+| 8 | 161 | 4.01 | -0.015 | -0.008 | -0.010 | -0.011 | -0.007 |
+| 9 | 152 | 4.52 | -0.012 | -0.008 | -0.011 | -0.011 | -0.007 |
+| 10 | 144 | 5.02 | +0.020 | -0.009 | -0.012 | -0.012 | -0.007 |
+| 11 | 136 | 5.52 | +0.025 | -0.009 | -0.013 | -0.013 | -0.008 |
+| 12 | 128 | 6.02 | +0.000 | -0.009 | -0.013 | -0.013 | -0.006 |
+| 13 | 121 | 6.52 | +0.013 | -0.011 | -0.011 | -0.008 | -0.010 |
+| 14 | 114 | 7.02 | -0.003 | -0.012 | -0.012 | -0.009 | -0.010 |
+| 15 | 108 | 7.53 | +0.029 | -0.013 | -0.013 | -0.010 | -0.011 |
+| 16 | 102 | 8.03 | +0.035 | -0.014 | -0.014 | -0.012 | -0.013 |
+| 17 | 96 | 8.53 | +0.010 | -0.014 | -0.015 | -0.012 | -0.011 |
+| 18 | 91 | 9.03 | +0.047 | -0.016 | -0.016 | -0.013 | -0.015 |
+| 19 | 85 | 9.53 | -0.044 | -0.017 | -0.017 | -0.015 | -0.017 |
+| 20 | 81 | 10.03 | +0.039 | -0.018 | -0.018 | -0.016 | -0.017 |
+| 21 | 76 | 10.54 | -0.012 | -0.018 | -0.019 | -0.016 | -0.017 |
+| 22 | 72 | 11.04 | +0.020 | -0.019 | -0.020 | -0.017 | -0.017 |
+| 23 | 68 | 11.54 | +0.025 | -0.020 | -0.021 | -0.019 | -0.019 |
+| 24 | 64 | 12.04 | +0.000 | -0.021 | -0.023 | -0.020 | -0.018 |
+| 25 | 60 | 12.54 | -0.059 | -0.022 | -0.019 | -0.013 | -0.020 |
+| 26 | 57 | 13.04 | -0.003 | -0.024 | -0.021 | -0.016 | -0.023 |
+| 27 | 54 | 13.55 | +0.029 | -0.025 | -0.022 | -0.016 | -0.024 |
+| 28 | 51 | 14.05 | +0.035 | -0.027 | -0.024 | -0.019 | -0.026 |
+| 29 | 48 | 14.55 | +0.010 | -0.027 | -0.025 | -0.019 | -0.025 |
+| 30 | 45 | 15.05 | -0.049 | -0.030 | -0.026 | -0.021 | -0.029 |
+| 31 | 43 | 15.55 | +0.058 | -0.031 | -0.027 | -0.022 | -0.031 |
+| 32 | 40 | 16.05 | -0.069 | -0.032 | -0.030 | -0.024 | -0.031 |
+| 33 | 38 | 16.56 | -0.012 | -0.034 | -0.031 | -0.025 | -0.034 |
+| 34 | 36 | 17.06 | +0.020 | -0.036 | -0.033 | -0.028 | -0.035 |
+| 35 | 34 | 17.56 | +0.025 | -0.037 | -0.034 | -0.029 | -0.038 |
+| 36 | 32 | 18.06 | +0.000 | -0.039 | -0.037 | -0.032 | -0.037 |
+| 37 | 30 | 18.56 | -0.059 | -0.041 | -0.034 | -0.025 | -0.041 |
+| 38 | 29 | 19.07 | +0.148 | -0.043 | -0.036 | -0.028 | -0.043 |
+| 39 | 27 | 19.57 | +0.029 | -0.045 | -0.038 | -0.030 | -0.047 |
+| 40 | 25 | 20.07 | -0.137 | -0.050 | -0.043 | -0.035 | -0.050 |
+| 41 | 24 | 20.57 | +0.010 | -0.050 | -0.044 | -0.035 | -0.051 |
+| 42 | 23 | 21.07 | +0.142 | -0.053 | -0.046 | -0.037 | -0.054 |
+| 43 | 21 | 21.57 | -0.147 | -0.058 | -0.050 | -0.041 | -0.061 |
+| 44 | 20 | 22.08 | -0.069 | -0.061 | -0.053 | -0.045 | -0.061 |
+| 45 | 19 | 22.58 | -0.012 | -0.063 | -0.055 | -0.046 | -0.067 |
+| 46 | 18 | 23.08 | +0.020 | -0.067 | -0.059 | -0.051 | -0.068 |
+| 47 | 17 | 23.58 | +0.025 | -0.070 | -0.062 | -0.054 | -0.074 |
+| 48 | 16 | 24.08 | +0.000 | -0.074 | -0.067 | -0.059 | -0.075 |
+| 49 | 15 | 24.58 | -0.059 | -0.077 | -0.065 | -0.053 | -0.083 |
+| 50 | 14 | 25.09 | -0.156 | -0.084 | -0.072 | -0.061 | -0.087 |
+| 51 | 13 | 25.59 | -0.298 | -0.090 | -0.077 | -0.065 | -0.096 |
+| 52 | 13 | 26.09 | +0.203 | -0.091 | -0.079 | -0.067 | -0.094 |
+| 53 | 12 | 26.59 | +0.010 | -0.096 | -0.084 | -0.073 | -0.103 |
+| 54 | 11 | 27.09 | -0.244 | -0.107 | -0.093 | -0.081 | -0.111 |
+| 55 | 11 | 27.59 | +0.257 | -0.105 | -0.091 | -0.079 | -0.114 |
+| 56 | 10 | 28.10 | -0.069 | -0.117 | -0.103 | -0.091 | -0.122 |
+| 57 | 10 | 28.60 | +0.433 | -0.116 | -0.101 | -0.090 | -0.124 |
+| 58 | 9 | 29.10 | +0.020 | -0.130 | -0.115 | -0.103 | -0.136 |
+| 59 | 8 | 29.60 | -0.502 | -0.143 | -0.128 | -0.116 | -0.154 |
+| 60 | 8 | 30.10 | +0.000 | -0.144 | -0.130 | -0.117 | -0.152 |
+| 61 | 8 | 30.60 | +0.502 | -0.143 | -0.128 | -0.116 | -0.154 |
+| 62 | 7 | 31.11 | -0.156 | -0.165 | -0.145 | -0.129 | -0.174 |
+| 63 | 7 | 31.61 | +0.345 | -0.163 | -0.143 | -0.127 | -0.177 |
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| largest absolute gain error, k 0 to 35 (dB) | 0.037 | 0.034 | 0.029 | 0.038 |
+| steps that raise the gain, k 0 to 63 | 0 | 0 | 0 | 0 |
 <!-- end of db -->
 
 ## Area
@@ -375,7 +382,7 @@ The ladder core is drawn, and its area is that of its layout. The other blocks a
 <!-- datasheet area: written by scripts/datasheet.tcl; do not edit -->
 | block | area (um2) | from |
 |---|---|---|
-| fl_ladder | 25660.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 19:13 UTC |
+| fl_ladder | 25660.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 20:15 UTC |
 | fl_switches | 158.4 | estimate from the schematic (ip/fl_switches.sp), not a layout |
 | fl_drivers | 2.3 | estimate from the schematic (ip/fl_drivers.sp), not a layout |
 | fl_opamp | 1544.3 | estimate from the schematic (ip/fl_opamp.sp), not a layout |
@@ -507,6 +514,6 @@ The sequencer is checked in three ways, each a row of the results table:
 - seq_reset starts the sequencer with unknown inputs and counts every output bit that is still unknown once PD is high.
 - seq_setup_slack, seq_hold_slack and seq_route_violations come from the stock OpenROAD flow for ihp-sg13g2 (`make flow`). The routed block is timed at the slow Liberty corner (1.08 V, 125 C) for setup and the fast corner (1.32 V, -40 C) for hold, with a 5% derate on cells and wires and parasitics extracted from the routed layout. The die is 105 um x 105 um with a core of 70 um x 70 um, mapped with the area script of ABC because the decoder more than tripled the cell area.
 
-The flow also prints, for each bit and at both Liberty corners, the latest arrival of DN against D for a change of CODE (D rising with DN falling, and the reverse), and the largest difference as d_dn_skew_ps. The charge dummies of the switches cancel best when D and DN reach the drivers together, so this difference is the one to keep small when you place the sequencer. It is printed, and no row holds it.
+The flow also prints, for each bit and at both Liberty corners, the latest arrival of DN against D for a change of CODE (D rising with DN falling, and the reverse), and the largest difference as d_dn_skew_ps. The charge dummies of the switches cancel best when D and DN reach the drivers together, so this difference is the one to keep small when you place the sequencer. It is printed, and no row holds it. In the sign-off run it is 49.0 ps at the slow corner (bit 7, D falling) and 20.7 ps at the fast corner, taken from the routed layout at the sequencer's pins.
 
 PD is timed as a bound of 20 ns on its reach in place of recovery and removal checks, because its fall may come at any phase of CLK and the synchroniser absorbs it. Paths from CODE to D and every output are bounded at 20 ns, because no clock samples them and the analog side takes about 100 ns to settle after a code change (see Code-change glitch).
