@@ -284,7 +284,7 @@ unless a row names another run.
        The datasheet gives the leak over the 40 mismatch samples at each ss corner against code,
        off(c) = mid(c) - mid(0). At worst it is -33.7 dBc against a full-scale tone (ss_hot, code
        235) and +0.5 dBc against the signal at code 1, because the noise gain already steps from 1
-       to 1.33 at code 1 (sign-off run of commit c18336c, extracted ladder, op-amp schematic).
+       to 1.33 at code 1 (sign-off run of commit 64f2ccc, extracted ladder, op-amp schematic).
      - offset_span at every corner, mc's offset_span_mv, and the datasheet's carrier-leak table
        from mc's code sweeps (``make datasheet``), whose reader is checked by
        tests/test_datasheet.tcl
