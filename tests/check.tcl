@@ -1,4 +1,4 @@
-# Pass and fail counting for the own tests
+# Counting and file helpers of the own tests
 
 set passed 0
 set failed 0
@@ -19,4 +19,20 @@ proc finish {} {
     global passed failed
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
+}
+
+# Write a file, making its folder
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Read a whole file
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }

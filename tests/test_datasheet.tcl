@@ -10,20 +10,6 @@ file delete -force $work
 file mkdir $work
 cd $root
 
-proc write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Run Tcl lines with the generator's procedures loaded, in a process of their own
 proc run {body} {
     global script work

@@ -4,13 +4,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests check.tcl]
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # the ports of the module's declaration, in order
 proc module_ports {text} {
     if {![regexp {module\s+fl_model\s*\(([^)]*)\)} $text -> list]} {

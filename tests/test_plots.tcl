@@ -10,13 +10,6 @@ file mkdir $work
 cd $root
 unset -nocomplain env(SIGNOFF_DIR)
 
-proc write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Run Tcl lines with the plot procedures loaded, in a process of their own
 proc run {body} {
     global script work

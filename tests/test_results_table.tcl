@@ -7,20 +7,6 @@ set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] r
 source [file join [file dirname [info script]] check.tcl]
 cd $root
 
-proc write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # write a macro run, a ladder run and a README with the markers
 proc runs {name macro_values ladder_values} {
     global work

@@ -8,13 +8,6 @@ source [file join [file dirname [info script]] check.tcl]
 file delete -force $work
 cd $root
 
-proc write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 set ratio [expr {20 / 20.2}]
 set pi [expr {acos(-1)}]
 set t_pd 1.05125e-6

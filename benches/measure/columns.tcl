@@ -110,21 +110,28 @@ proc read_columns {file} {
     return $table
 }
 
-# Read a code sweep into a dict of code and its two levels, {vout_hi vout_lo}
-# Codes must be whole numbers from 0 to 255, each given once, with both ends present.
-proc read_sweep {file} {
+# Read two output levels for each whole number of a scale column, {vout_hi vout_lo}
+# Every value must lie from 0 to last and be given once.
+proc read_level_pairs {file scale last} {
     set table [read_columns $file]
-    set sweep [dict create]
-    foreach code [column $table code] hi [column $table vout_hi] lo [column $table vout_lo] {
-        set k [expr {round($code)}]
-        if {abs($code - $k) > 1e-6 || $k < 0 || $k > 255} {
-            fail "code $code is not a whole number from 0 to 255"
+    set levels [dict create]
+    foreach value [column $table $scale] hi [column $table vout_hi] lo [column $table vout_lo] {
+        set k [expr {round($value)}]
+        if {abs($value - $k) > 1e-6 || $k < 0 || $k > $last} {
+            fail "$scale $value is not a whole number from 0 to $last"
         }
-        if {[dict exists $sweep $k]} {
-            fail "code $k appears twice"
+        if {[dict exists $levels $k]} {
+            fail "$scale $k appears twice"
         }
-        dict set sweep $k [list $hi $lo]
+        dict set levels $k [list $hi $lo]
     }
+    return $levels
+}
+
+# Read a code sweep into a dict of code and its two levels, {vout_hi vout_lo}
+# Both ends of the code range must be present.
+proc read_sweep {file} {
+    set sweep [read_level_pairs $file code 255]
     if {![dict exists $sweep 0] || ![dict exists $sweep 255]} {
         fail "the sweep must hold codes 0 and 255"
     }

@@ -8,18 +8,10 @@ proc decoded_code {k} {
 }
 
 # Read the 64 steps into a dict of k and its output swing
-# Steps must be whole numbers from 0 to 63, each given once.
 proc read_steps {file} {
-    set table [read_columns $file]
     set swings [dict create]
-    foreach step [column $table step] hi [column $table vout_hi] lo [column $table vout_lo] {
-        set k [expr {round($step)}]
-        if {abs($step - $k) > 1e-6 || $k < 0 || $k > 63} {
-            fail "step $step is not a whole number from 0 to 63"
-        }
-        if {[dict exists $swings $k]} {
-            fail "step $k appears twice"
-        }
+    dict for {k levels} [read_level_pairs $file step 63] {
+        lassign $levels hi lo
         dict set swings $k [expr {abs($hi - $lo)}]
     }
     if {[dict size $swings] != 64} {
