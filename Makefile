@@ -109,8 +109,8 @@ seq:
 flow:
 	tclsh flow/run.tcl
 
-# datasheet: its own benches, the mismatch runs at tt and ff_hot, supply current at the corners
-# that the sign-off run leaves out, plots and tables
+# datasheet: its own benches, the mismatch runs at tt and ff_hot, supply current and the code ramp
+# at the corners that the sign-off run leaves out, plots and tables
 # It reads the folders of a whole sign-off run (make signoff), and each of its own runs keeps its
 # command in command.txt for the tables and plot titles.
 DATASHEET := build/datasheet
@@ -118,7 +118,9 @@ DATASHEET_JOBS ?= 3
 DATASHEET_RUNS := "twotone twotone --corner tt,ss_cold,ss_hot,ff_hot" \
 	"mc mc --corner tt,ff_hot --samples $(SAMPLES)" \
 	"iact iact --corner tt,ss_cold,ss_hot,ff_hot" \
-	"ipd ipd --corner tt,ss_cold,ss_hot"
+	"ipd ipd --corner tt,ss_cold,ss_hot" \
+	"code_ramp code_ramp --corner tt,ss_hot" \
+	"code_charge code_charge --corner tt,ss_cold,ss_hot,ff_hot"
 SIGNOFF_RUN := build/signoff/fulcrum_ladder
 LADDER_RUN := build/signoff/fl_ladder
 
@@ -139,4 +141,5 @@ datasheet: rtl layout
 	tclsh scripts/plots.tcl --mc $(SIGNOFF_RUN) --thd $(SIGNOFF_RUN) --wake $(SIGNOFF_RUN) --out doc --work $(DATASHEET)/plots
 	tclsh scripts/datasheet.tcl --macro $(SIGNOFF_RUN) --ladder $(LADDER_RUN) --mc $(DATASHEET)/mc \
 		--iact $(DATASHEET)/iact --ipd $(DATASHEET)/ipd --ipd $(SIGNOFF_RUN) \
-		--psrr $(SIGNOFF_RUN) --glitch $(SIGNOFF_RUN) --twotone $(DATASHEET)/twotone --doc doc/datasheet.md
+		--psrr $(SIGNOFF_RUN) --glitch $(SIGNOFF_RUN) --twotone $(DATASHEET)/twotone \
+		--ramp $(SIGNOFF_RUN) --ramp $(DATASHEET)/code_ramp --charge $(DATASHEET)/code_charge --doc doc/datasheet.md

@@ -245,8 +245,8 @@ unless a row names another run.
    * - L2
      - Supply ripple reaches VOUT at -21 dB at 1 MHz at code 255, all through the drivers' supply.
      - serious
-     - fl_rail: 230 kohm of rppd and 35 to 45 pF of PMOS gate in accumulation, a corner of 16.7 to
-       19.1 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 to -59.1 dB.
+     - fl_rail: 104 to 127 kohm of rppd and 72 to 91 pF of PMOS gate in accumulation, a corner of
+       16.8 to 18.2 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 to -59.0 dB.
      - supply_rejection at every corner, the skew bench's rail figures
      - met
    * - L3
@@ -363,10 +363,13 @@ unless a row names another run.
    * - P4
      - fl_rail's capacitor was sized from the wrong side: 255 to 0 draws about 1.6 pC.
      - serious
-     - 35 to 45 pF. A PMOS gate in inversion tunnelled 0.33 uA at ff_hot and dropped VDRV by
-       157 mV, so the gate sits in accumulation: 6.8 nA at ff_hot. The droop on a change from 255
-       to 0 is 15.7 to 20.5 mV (skew bench, schematic).
-     - rail_tunnelling at ff_hot, pd_current
+     - 72 to 91 pF. A PMOS gate in inversion tunnelled 0.33 uA at ff_hot and dropped VDRV by
+       157 mV, so the gate sits in accumulation: 14.0 nA at ff_hot. A change from 255 to 0 draws
+       0.57 to 0.96 pC (code_charge bench) and droops VDRV by 8.0 to 10.5 mV (skew bench,
+       schematic). The first 35 to
+       45 pF behind 230 kohm drooped 198 mV under a gain ramp at one code every 100 ns and missed
+       the static output by 0.76 LSB at ss_cold, so R halved and C doubled: 115 mV and 0.29 LSB.
+     - rail_tunnelling at ff_hot, pd_current, code_ramp_error at ss_cold and ff_hot
      - met
    * - P5
      - Two inverters in a chain put S about 1 ns after SB.

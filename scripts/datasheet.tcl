@@ -571,6 +571,63 @@ proc current_section {iact ipd} {
     return $lines
 }
 
+# Code rate
+
+# Refuse a run that printed a bench's failing figure, given as pairs of name and failing value
+proc check_failing {found bench failing} {
+    dict for {corner entry} $found {
+        foreach {name value} $failing {
+            if {[figure [dict get $entry figures] $name "$bench at $corner"] >= $value} {
+                fail "$bench at $corner printed its failing figure for $name"
+            }
+        }
+    }
+}
+
+# charge of the full-scale changes, the ramp's droop and error, and the rate derived from both
+# Full-scale changes at a rate f draw (q_fall + q_rise) / 2 x f through the rail's resistance, and each
+# change steps VDRV down once more, so the rate at which the mean droop plus the larger step equals the
+# ramp's droop keeps VDRV at or above the ramp's lowest level.
+proc code_rate_section {ramp charge} {
+    set charges [merged_figures $charge code_charge]
+    set ramps [merged_figures $ramp code_ramp]
+    check_failing $charges code_charge {q_fall_pc 999 q_rise_pc 999 step_fall_mv 999 step_rise_mv 999}
+    check_failing $ramps code_ramp {error_lsb 99 vdrv_droop_mv 999}
+
+    set lines [list "Full-scale code changes, VIN at VCM - 0.2 V. [merged_label $charges code_charge]" ""]
+    lappend lines {*}[merged_rows $charges code_charge {
+        q_fall_pc "charge drawn from VDRV, 255 to 0" pC 1 %.3f
+        q_rise_pc "charge drawn from VDRV, 0 to 255" pC 1 %.3f
+        step_fall_mv "step of VDRV, 255 to 0" mV 1 %.1f
+        step_rise_mv "step of VDRV, 0 to 255" mV 1 %.1f
+        rail_kohm "fl_rail's resistance" kohm 1 %.1f
+    }]
+    lappend lines "" "Gain ramp from 0 to 255, one code every 100 ns, VIN at VCM - 0.2 V. [merged_label $ramps code_ramp]" ""
+    lappend lines {*}[merged_rows $ramps code_ramp {
+        vdrv_droop_mv "largest droop of VDRV" mV 1 %.1f
+        error_lsb "largest error at a step's end" LSB 1 %.3f
+        error_code "code of the largest error" "" 1 %.0f
+        lsb_mv "LSB" mV 1 %.4f
+    }]
+
+    set line "| sustained rate of full-scale changes | MHz |"
+    foreach corner $::corners {
+        set found [dict get $charges $corner figures]
+        set where "code_charge at $corner"
+        set charge_pc [expr {([figure $found q_fall_pc $where] + [figure $found q_rise_pc $where]) / 2}]
+        set step_mv [expr {max([figure $found step_fall_mv $where], [figure $found step_rise_mv $where])}]
+        set resistance [figure $found rail_kohm $where]
+        set droop_mv [figure [dict get $ramps $corner figures] vdrv_droop_mv "code_ramp at $corner"]
+        if {$charge_pc <= 0 || $resistance <= 0 || $droop_mv <= $step_mv} {
+            fail "no rate at $corner: charge $charge_pc pC, resistance $resistance kohm, droop $droop_mv mV against a step of $step_mv mV"
+        }
+        append line [format " %.2f |" [expr {($droop_mv - $step_mv) / ($charge_pc * $resistance)}]]
+    }
+    lappend lines "" "Derived from both tables, the rate at which full-scale changes droop VDRV as far as the ramp does:" "" \
+        "| figure | unit | [join $::corners { | }] |" "|---|---|[string repeat ---| [llength $::corners]]" $line
+    return $lines
+}
+
 # Carrier leak
 
 set leak_codes {1 2 4 8 16 32 64 128 255}
@@ -785,15 +842,15 @@ proc db_section {folder config} {
 }
 
 proc main {argv} {
-    set options [dict create macro build/signoff/fulcrum_ladder ladder build/signoff/fl_ladder mc {} iact {} ipd {} \
+    set options [dict create macro build/signoff/fulcrum_ladder ladder build/signoff/fl_ladder mc {} iact {} ipd {} ramp {} charge {} \
         psrr build/signoff/fulcrum_ladder glitch build/signoff/fulcrum_ladder twotone build/datasheet/twotone \
         config signoff/fulcrum_ladder.toml limits signoff/fulcrum_ladder.limits.toml doc doc/datasheet.md]
-    set lists {mc iact ipd}
+    set lists {mc iact ipd ramp charge}
     while {[llength $argv] > 0} {
         set argv [lassign $argv word value]
         set name [string range $word 2 end]
         if {![string match --* $word] || ![dict exists $options $name] || $value eq ""} {
-            fail "usage: datasheet.tcl \[--macro RUN\] \[--ladder RUN\] --mc RUN ... --iact RUN ... --ipd RUN ... \[--psrr RUN\] \[--glitch RUN\] \[--twotone RUN\] \[--config TOML\] \[--limits TOML\] \[--doc FILE\]"
+            fail "usage: datasheet.tcl \[--macro RUN\] \[--ladder RUN\] --mc RUN ... --iact RUN ... --ipd RUN ... --ramp RUN ... --charge RUN ... \[--psrr RUN\] \[--glitch RUN\] \[--twotone RUN\] \[--config TOML\] \[--limits TOML\] \[--doc FILE\]"
         }
         if {$name in $lists} {
             dict lappend options $name $value
@@ -807,7 +864,7 @@ proc main {argv} {
             fail "no --$name run given"
         }
     }
-    foreach folder [list $macro $ladder $psrr $glitch $twotone {*}$mc {*}$iact {*}$ipd] {
+    foreach folder [list $macro $ladder $psrr $glitch $twotone {*}$mc {*}$iact {*}$ipd {*}$ramp {*}$charge] {
         if {![file isdirectory $folder]} {
             fail "no run folder $folder"
         }
@@ -848,6 +905,8 @@ proc main {argv} {
         step_carry_low_fall_mv "settled step, 128 to 127, VIN at VCM - 0.2 V" mV %.3f
         step_carry_low_rise_mv "settled step, 127 to 128, VIN at VCM - 0.2 V" mV %.3f
     } $::corners]]
+    puts "code rate from $charge and $ramp"
+    set text [replace_section $text rate [code_rate_section $ramp $charge]]
     puts "intermodulation from $macro and $twotone"
     set text [replace_section $text im3 [im3_section $macro $twotone]]
     puts "offset spread from $macro"

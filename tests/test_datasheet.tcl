@@ -130,6 +130,21 @@ proc runs {base} {
         }
         run_folder $base/glitch/spec/glitch/$corner "bias_ua = 10\n" $post
     }
+    # charge and ramp: the sign-off run holds the ramp at ss_cold and ff_hot
+    write $base/code_charge/command.txt "signoff sim signoff/fulcrum_ladder.toml code_charge --corner tt,ss_cold,ss_hot,ff_hot\n"
+    foreach {corner fall rise step_fall step_rise resistance} {
+        tt 0.8 0.4 10.0 6.0 100  ss_cold 0.6 0.5 8.0 9.0 110
+        ss_hot 0.7 0.3 9.0 5.0 120  ff_hot 1.0 0.6 12.0 7.0 90
+    } {
+        run_folder $base/code_charge/spec/code_charge/$corner "bias_ua = 10\ngain_err_db = 0.01\nrail_kohm = $resistance\nq_fall_pc = $fall\nq_rise_pc = $rise\nstep_fall_mv = $step_fall\nstep_rise_mv = $step_rise\n"
+    }
+    write $base/code_ramp/command.txt "signoff sim signoff/fulcrum_ladder.toml code_ramp --corner tt,ss_hot\n"
+    foreach {folder corner droop error code} {
+        code_ramp tt 130 0.2 240  macro ss_cold 115 0.29 245  code_ramp ss_hot 110 0.25 250  macro ff_hot 160 0.14 127
+    } {
+        run_folder $base/$folder/spec/code_ramp/$corner "bias_ua = 10\n" \
+            "error_lsb = $error\nerror_signed_lsb = -$error\nerror_code = $code\nvdrv_droop_mv = $droop\ndroop_code = 224\nlsb_mv = 1.55\ngain_fs_db = -0.1\n"
+    }
     foreach {corner value} {tt -108.3 ss_cold -111.6 ss_hot -104.0 ff_hot -109.9} {
         write $base/macro/spec/im3/$corner/command.log "running legs\n  r_arm      20000\ntone_v = 0.098\nim3_dbc = $value\n"
         write $base/macro/spec/im3/$corner/cells.spice "* The cells\n* fl_ladder, extracted by Magic\n"
@@ -145,7 +160,8 @@ proc generate {base} {
     global script
     set status [catch {exec tclsh $script --macro $base/macro --ladder $base/ladder --mc $base/mc \
         --iact $base/iact --ipd $base/ipd --ipd $base/macro --limits $base/limits.toml \
-        --psrr $base/psrr --glitch $base/glitch --twotone $base/twotone --config $base/config.toml --doc $base/datasheet.md 2>@1} output]
+        --psrr $base/psrr --glitch $base/glitch --twotone $base/twotone --config $base/config.toml \
+        --ramp $base/macro --ramp $base/code_ramp --charge $base/code_charge --doc $base/datasheet.md 2>@1} output]
     return [list $status $output [slurp $base/datasheet.md]]
 }
 
@@ -224,6 +240,19 @@ check "power-down shares" [expr {[lrange [cells $down fl_opamp] 2 end] eq {4.00 
     && [lrange [cells $down fl_bias] 2 end] eq {1.00 0.50 5.00 20.00}
     && [lrange [cells $down "of which fl_rail's capacitor"] 2 end] eq {0.20 0.01 1.10 6.80}}]
 check "power-down names both runs with their corners" [expr {[string match "*ipd --corner tt,ss_cold,ss_hot`, finished * (tt, ss_cold, ss_hot), and `signoff run signoff/fulcrum_ladder.toml`, finished * (ff_hot)*" $down]}]
+
+puts "checking the code rate"
+set rate [section $text rate]
+check "charge of both changes at every corner in order" [expr {[lrange [cells $rate "charge drawn from VDRV, 255 to 0"] 1 end] eq {pC 0.800 0.600 0.700 1.000}
+    && [lrange [cells $rate "charge drawn from VDRV, 0 to 255"] 2 end] eq {0.400 0.500 0.300 0.600}}]
+check "rail resistance" [expr {[lrange [cells $rate "fl_rail's resistance"] 2 end] eq {100.0 110.0 120.0 90.0}}]
+check "ramp droop and error merged from both runs" [expr {[lrange [cells $rate "largest droop of VDRV"] 2 end] eq {130.0 115.0 110.0 160.0}
+    && [lrange [cells $rate "largest error at a step's end"] 2 end] eq {0.200 0.290 0.250 0.140}
+    && [lrange [cells $rate "code of the largest error"] 2 end] eq {240 245 250 127}}]
+check "ramp names both runs with their corners" [string match "*code_ramp --corner tt,ss_hot`, finished * (tt, ss_hot), and `signoff run signoff/fulcrum_ladder.toml`, finished * (ss_cold, ff_hot)*" $rate]
+# (130 - 10) / (0.6 x 100), (115 - 9) / (0.55 x 110) with the larger step on the rise, (110 - 9) / (0.5 x 120), (160 - 12) / (0.8 x 90)
+check "sustained rate from the mean charge, the larger step and the resistance" \
+    [expr {[lrange [cells $rate "sustained rate of full-scale changes"] 1 end] eq {MHz 2.00 1.75 1.68 2.06}}]
 
 puts "checking the carrier leak"
 set leak [section $text leak]
@@ -374,6 +403,27 @@ set base [db_runs $work/dbcount]
 write $base/macro/spec/db/ss_cold/post.log [string map {"db_rising_steps = 1" "db_rising_steps = 1.5"} [slurp $cases/db/ss_cold.log]]
 lassign [generate $base] status output text
 check "a rising-step count that is no count fails" [expr {$status != 0 && [string match "*not a count*" $output]}]
+
+set base [runs $work/noramp]
+file delete -force $base/code_ramp/spec/code_ramp/ss_hot
+lassign [generate $base] status output text
+check "a ramp missing a corner fails" [expr {$status != 0 && [string match "*no run of code_ramp at ss_hot*" $output]}]
+set base [runs $work/deadramp]
+write $base/macro/spec/code_ramp/ss_cold/post.log "error_lsb = 99\nerror_code = -1\nvdrv_droop_mv = 999\ndroop_code = -1\n"
+lassign [generate $base] status output text
+check "a ramp's failing figures fail" [expr {$status != 0 && [string match "*code_ramp at ss_cold printed its failing figure*" $output]}]
+set base [runs $work/deadcharge]
+write $base/code_charge/spec/code_charge/tt/run.log "note: macro not alive (bias window or full-scale gain)\nq_fall_pc = 999\nq_rise_pc = 999\n"
+lassign [generate $base] status output text
+check "a dead charge run is refused" [expr {$status != 0 && [string match "*not alive*" $output]}]
+set base [runs $work/shallowramp]
+write $base/code_ramp/spec/code_ramp/tt/post.log "error_lsb = 0.1\nerror_code = 3\nvdrv_droop_mv = 9\nlsb_mv = 1.55\n"
+lassign [generate $base] status output text
+check "a ramp droop below one change's step fails" [expr {$status != 0 && [string match "*no rate at tt*" $output]}]
+set base [runs $work/garbledcharge]
+write $base/code_charge/spec/code_charge/ff_hot/run.log "rail_kohm = 90\nq_fall_pc = lots\nq_rise_pc = 0.6\nstep_fall_mv = 12\nstep_rise_mv = 7\n"
+lassign [generate $base] status output text
+check "a garbled charge fails" [expr {$status != 0 && [string match "*no figure q_fall_pc*" $output]}]
 
 set base [runs $work/novalues]
 file delete $base/macro/spec/values.csv

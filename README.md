@@ -19,7 +19,7 @@ Its main figure is linearity at low supply: at least 38 of 40 mismatch samples k
 
 ## Results
 
-Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on. model_agreement compares the Verilog-A model with the transistors, im3_two_tone runs the model alone, and the seq rows come from the sequencer's RTL and its routed layout. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds the operating conditions, the supply current of each block at every corner, supply rejection, the code-change glitch, the output offset and carrier leak over mismatch, the gain of every dB-linear step, relative bits and area.
+Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on. model_agreement compares the Verilog-A model with the transistors, im3_two_tone runs the model alone, and the seq rows come from the sequencer's RTL and its routed layout. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds the operating conditions, the supply current of each block at every corner, supply rejection, the code-change glitch, the code rate that the drivers' supply sustains, the output offset and carrier leak over mismatch, the gain of every dB-linear step, relative bits and area.
 
 <!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->
 Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC.
@@ -93,7 +93,7 @@ Both ends of every 2R leg sit at 0.35 V: one end on the op-amp's virtual ground,
 
 A switch that turns on draws channel and overlap charge from the virtual ground, and Cf integrates it before the loop can answer. Beside every bit's IOUT switch a charge dummy of half its width, with drain and source on IOUT and its gate on SB, gives that charge back. The sequencer drives D and DN, and each driver bit is one inverter from each phase. The inverters are sized so that the gate that turns on leads the one that turns off: the switches turn near VCM + VTH, well above VDRV/2, and the IOUT switch must take the leg before the VCM switch lets go. With Cf at 0.65 pF the worst of six code steps (0 to 255 and back at VIN = VCM, 127 to 128 and back at VCM and VCM - 0.2 V) is 0.81 nV s and 27.1 mV at ff_hot, against 6 nV s and 205 mV without dummies.
 
-The gate capacitance of every switch that is on couples its driver's supply into the virtual ground. The drivers and the terminator's gate therefore run from VDRV, made by fl_rail from VDD through 230 kohm of rppd with 35 to 45 pF of PMOS gate in accumulation, a corner of 17 to 19 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 dB at worst (ss_hot). After the supply comes up, keep PD high for 40 us so that VDRV settles.
+The gate capacitance of every switch that is on couples its driver's supply into the virtual ground. The drivers and the terminator's gate therefore run from VDRV, made by fl_rail from VDD through 104 to 127 kohm of rppd with 72 to 91 pF of PMOS gate in accumulation, a corner of 17 to 18 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 dB at worst (ss_hot). After the supply comes up, keep PD high for 40 us so that VDRV settles. Code changes draw their gate charge from VDRV faster than the resistor refills it: a gain ramp from 0 to 255 at one code every 100 ns droops VDRV by 115 to 157 mV, and the output at the end of each step stays within 0.29 LSB of its static value (code_ramp, ss_cold). The datasheet gives the charge per change and the rate of full-scale changes that the rail sustains.
 
 While the sequencer counts the wake-up, CLAMP holds the op-amp's stage1 and both output devices off and parks its Miller capacitor on VCM, so VOUT stays within 1.4 mV of VCM until release. The op-amp then starts and settles within the 2 us at the top legal WAKE of 15.
 
@@ -161,7 +161,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus 
 - `make layout` writes build/gds/fl_ladder.gds and prints the leg wiring and the metal cover of every unit. `make drc` and `make lvs` run signoff's checks of it, `make pex` writes its extracted netlist with `signoff extract`, and `make layout-png` redraws doc/fl_ladder.png.
 - `make model CORNER=ss_cold` runs the model's two command benches at one corner. Each simulates the ladder core with its switches, the op-amp's open-loop bench and the whole macro's wake-up, fits the model's parameters, compiles model/fl_model.va with OpenVAF and then runs it. model compares its DC output with the transistors' over all 256 codes, and im3 drives it with two tones. The model and its parameters are described in the datasheet.
 - `make seq` runs the sequencer's self-checking testbench and its reset test in Icarus. `make flow` takes rtl/fl_seq.sv through the stock OpenROAD flow for ihp-sg13g2 into build/flow and times the routed block at the slow and fast Liberty corners with a 5% derate.
-- `make datasheet`, after `make test` or `make signoff`, runs the twotone and iact benches at every corner, ipd at tt, ss_cold and ss_hot, and 40 mismatch samples at tt and ff_hot with signoff sim into build/datasheet/, DATASHEET_JOBS (3) at a time. It then draws doc/*.png with gnuplot (the Debian package gnuplot-nox, which CI does not need) and writes the generated sections of doc/datasheet.md from those runs and the sign-off runs.
+- `make datasheet`, after `make test` or `make signoff`, runs the twotone, iact and code_charge benches at every corner, ipd at tt, ss_cold and ss_hot, code_ramp at tt and ss_hot, and 40 mismatch samples at tt and ff_hot with signoff sim into build/datasheet/, DATASHEET_JOBS (3) at a time. It then draws doc/*.png with gnuplot (the Debian package gnuplot-nox, which CI does not need) and writes the generated sections of doc/datasheet.md from those runs and the sign-off runs.
 - `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit. Every row of the specification holds there; the misses are the project rows that stand in signoff/pending (the first stage's saturation, the systematic offset, the gain and skew budgets) and the glitch peak at ff, 1.32 V, -40 C (33.4 mV).
 
 ### Run times

@@ -200,9 +200,9 @@ The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its la
 
 ## Supply rejection
 
-The psrr testbench applies a small signal to VDD (to the supplies of all blocks together) with the code static, PD low, the clamp off and VIN at VCM through 200 ohm. The table gives the gain from VDD to VOUT. Ripple on the switch gates reaches VOUT through the gate capacitance of every switch that is on, which couples it into the op-amp's virtual ground, where the feedback resistor turns that current into output. The switch drivers therefore run from VDRV, a copy of VDD filtered by an RC low-pass with its corner at 17 to 20 kHz, so the gates see VDD ripple at 1 MHz about 35 dB down.
+The psrr testbench applies a small signal to VDD (to the supplies of all blocks together) with the code static, PD low, the clamp off and VIN at VCM through 200 ohm. The table gives the gain from VDD to VOUT. Ripple on the switch gates reaches VOUT through the gate capacitance of every switch that is on, which couples it into the op-amp's virtual ground, where the feedback resistor turns that current into output. The switch drivers therefore run from VDRV, a copy of VDD filtered by an RC low-pass with its corner at 17 to 18 kHz, so the gates see VDD ripple at 1 MHz about 35 dB down.
 
-After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. When PD falls 40 us after a 10 us ramp, VDRV lies 2.5 to 23 mV below VDD in the ramp testbench, up to 18 mV of it (at ff_hot) the steady drop under the leakage of the drivers and switch gates, and the wake-up still meets 2 us.
+After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. When PD falls 40 us after a 10 us ramp, VDRV lies 2.3 to 15 mV below VDD in the ramp testbench, up to 14 mV of it (at ff_hot) the steady drop under the leakage of the drivers and switch gates, and the wake-up still meets 2 us.
 
 The sequencer's clock activity on VDD takes the same path. Stop CLK once the macro is awake, and keep VDD quiet while you transmit.
 
@@ -243,6 +243,45 @@ Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. N
 | settled step, 128 to 127, VIN at VCM - 0.2 V | mV | -0.680 | -0.655 | -0.482 | -0.288 |
 | settled step, 127 to 128, VIN at VCM - 0.2 V | mV | 0.652 | 0.614 | 0.443 | 0.353 |
 <!-- end of glitch -->
+
+## Code rate
+
+Every code change charges the gates of the switches that turn on, and the charge comes from VDRV, the drivers' supply inside the macro. fl_rail refills VDRV through its resistor with a time constant of about 9 us, so changes that come faster than that add up. At a sustained rate f, VDRV sags on average by the mean charge per change times f times the rail's resistance, and each change steps it down once more. A lower VDRV leaves the switches less overdrive, which raises their on-resistance and lowers the gain. The effect is largest at ss_cold, where the overdrive is smallest.
+
+The code_charge testbench holds VDRV at its settled value and integrates the current that the analog core draws from it for 95 ns after every bit changes at once, from 255 to 0 and back, with VIN at VCM - 0.2 V and DN 49 ps after D. The same changes on the unheld rail give VDRV's step, and a second fl_rail with its output held 0.2 V below VDD gives the rail's resistance.
+
+The code_ramp testbench steps the code from 0 to 255, one code every 100 ns (the sequencer's clock period), with the sequencer's 0.2 ns edges and DN 49 ps late, and VIN at VCM - 0.2 V. It compares VOUT at the end of each step with the static VOUT at the same code, taken from a DC sweep of the same deck with VDRV settled. The error is given in LSB of the swing between VIN = VCM + 0.2 V and VCM - 0.2 V, |swing(255) - swing(0)| / 255, about 1.55 mV, as the linearity rows take it. The results table holds this error within 0.5 LSB at ss_cold and ff_hot (code_ramp_error).
+
+The last table is derived, not simulated. It gives the rate of full-scale changes (255 to 0 and back, over and over) at which the mean droop plus one step reaches the ramp's own droop, (droop - step) / (mean charge x resistance). Below that rate VDRV stays above the lowest level it reached in the ramp, where the output kept within the ramp's error, which is below 0.5 LSB at every corner. A ramp of one code per clock period keeps within the error in the table. Note that a step across a carry, such as 127 to 128, changes every bit as a full-scale change does, so count steps back and forth across it as full-scale changes. If you change the code by such steps more often than the derived rate, the output can stray by more than the ramp's error until VDRV recovers, which takes about 50 us.
+
+The derived rate holds VDRV to the ramp's droop at the clock rate, which leaves margin. At ss_cold the ramp was also run at one code every 70 ns and every 50 ns (`signoff sim signoff/fulcrum_ladder.toml code_ramp --corner ss_cold --at period=70n,50n`, extracted ladder, other blocks schematic). It drooped VDRV by 147 mV with a largest error of 0.49 LSB, and by 180 mV with 0.83 LSB, where the shorter steps also leave less time to settle. At ss_cold the output therefore stays within 0.5 LSB for a droop of up to about 147 mV, which a ramp reaches at about 14 million codes per second, and which full-scale changes reach at about 2.4 MHz.
+
+<!-- datasheet rate: written by scripts/datasheet.tcl; do not edit -->
+Full-scale code changes, VIN at VCM - 0.2 V. Run: `signoff sim signoff/fulcrum_ladder.toml code_charge --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/datasheet/code_charge`, finished 2026-12-20 21:37 UTC (tt, ss_cold, ss_hot, ff_hot). Netlist: extracted ladder, other blocks schematic.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| charge drawn from VDRV, 255 to 0 | pC | 0.757 | 0.568 | 0.597 | 0.957 |
+| charge drawn from VDRV, 0 to 255 | pC | 0.496 | 0.371 | 0.390 | 0.625 |
+| step of VDRV, 255 to 0 | mV | 9.1 | 7.9 | 8.1 | 10.5 |
+| step of VDRV, 0 to 255 | mV | 6.1 | 5.3 | 5.5 | 7.0 |
+| fl_rail's resistance | kohm | 114.3 | 124.5 | 127.1 | 104.5 |
+
+Gain ramp from 0 to 255, one code every 100 ns, VIN at VCM - 0.2 V. Run: `signoff sim signoff/fulcrum_ladder.toml code_ramp --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/datasheet/code_ramp`, finished 2026-12-20 21:36 UTC (tt, ss_cold, ss_hot, ff_hot). Netlist: extracted ladder, other blocks schematic.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| largest droop of VDRV | mV | 140.2 | 115.5 | 122.8 | 157.2 |
+| largest error at a step's end | LSB | 0.164 | 0.290 | 0.279 | 0.141 |
+| code of the largest error |  | 252 | 245 | 245 | 127 |
+| LSB | mV | 1.5495 | 1.5507 | 1.5492 | 1.5464 |
+
+Derived from both tables, the rate at which full-scale changes droop VDRV as far as the ramp does:
+
+| figure | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| sustained rate of full-scale changes | MHz | 1.83 | 1.84 | 1.83 | 1.77 |
+<!-- end of rate -->
 
 ## Two-tone intermodulation
 

@@ -19,6 +19,9 @@ old
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
 <!-- end of glitch -->
 
+<!-- datasheet rate: written by scripts/datasheet.tcl; do not edit -->
+<!-- end of rate -->
+
 <!-- datasheet im3: written by scripts/datasheet.tcl; do not edit -->
 <!-- end of im3 -->
 
