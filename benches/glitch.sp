@@ -1,7 +1,8 @@
-fulcrum-ladder glitch: full-scale steps and the major carry, VIN at VCM and at VCM - 0.2 V
+fulcrum-ladder glitch: full-scale steps and the major carry, VIN at VCM and at VCM - 0.2 V, DN aligned, late and early
 
 .include $ROOT/ip/fl_analog.sp
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/dn_skew.inc
 Rpd pd 0 1k
 Rclamp clamp 0 1k
 
@@ -15,7 +16,10 @@ Rclamp clamp 0 1k
 .param t_vin=2.55u vin_low=0.15 vin_mid=0.35 vin_start=0.15
 
 * D and DN through 1 kohm with the sequencer's 0.2 ns edges
+* Pass 0 drives DN aligned with D, pass 1 drives it late by dn_skew and pass 2 early by dn_skew.
 .param edge=0.2n
+.param pass=0
+.param dn_shift={dn_skew*((pass == 1) - (pass == 2))}
 .func bitv(c, k) = vdd*(floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1)))
 Vin vin_src 0 pwl(0 {vin_start} {t_vin} {vin_low} {t_vin + 100n} {vin_mid})
 Vd0 ds0 0 pwl(0 {bitv(c0, 0)}
@@ -91,69 +95,69 @@ Rd5 ds5 d5 1k
 Rd6 ds6 d6 1k
 Rd7 ds7 d7 1k
 Vdn0 dns0 0 pwl(0 {vdd - bitv(c0, 0)}
-+ {t1} {vdd - bitv(c0, 0)} {t1 + edge} {vdd - bitv(c1, 0)}
-+ {t2} {vdd - bitv(c1, 0)} {t2 + edge} {vdd - bitv(c2, 0)}
-+ {t3} {vdd - bitv(c2, 0)} {t3 + edge} {vdd - bitv(c3, 0)}
-+ {t4} {vdd - bitv(c3, 0)} {t4 + edge} {vdd - bitv(c4, 0)}
-+ {t5} {vdd - bitv(c4, 0)} {t5 + edge} {vdd - bitv(c5, 0)}
-+ {t6} {vdd - bitv(c5, 0)} {t6 + edge} {vdd - bitv(c6, 0)}
-+ {t7} {vdd - bitv(c6, 0)} {t7 + edge} {vdd - bitv(c7, 0)})
++ {t1 + dn_shift} {vdd - bitv(c0, 0)} {t1 + dn_shift + edge} {vdd - bitv(c1, 0)}
++ {t2 + dn_shift} {vdd - bitv(c1, 0)} {t2 + dn_shift + edge} {vdd - bitv(c2, 0)}
++ {t3 + dn_shift} {vdd - bitv(c2, 0)} {t3 + dn_shift + edge} {vdd - bitv(c3, 0)}
++ {t4 + dn_shift} {vdd - bitv(c3, 0)} {t4 + dn_shift + edge} {vdd - bitv(c4, 0)}
++ {t5 + dn_shift} {vdd - bitv(c4, 0)} {t5 + dn_shift + edge} {vdd - bitv(c5, 0)}
++ {t6 + dn_shift} {vdd - bitv(c5, 0)} {t6 + dn_shift + edge} {vdd - bitv(c6, 0)}
++ {t7 + dn_shift} {vdd - bitv(c6, 0)} {t7 + dn_shift + edge} {vdd - bitv(c7, 0)})
 Vdn1 dns1 0 pwl(0 {vdd - bitv(c0, 1)}
-+ {t1} {vdd - bitv(c0, 1)} {t1 + edge} {vdd - bitv(c1, 1)}
-+ {t2} {vdd - bitv(c1, 1)} {t2 + edge} {vdd - bitv(c2, 1)}
-+ {t3} {vdd - bitv(c2, 1)} {t3 + edge} {vdd - bitv(c3, 1)}
-+ {t4} {vdd - bitv(c3, 1)} {t4 + edge} {vdd - bitv(c4, 1)}
-+ {t5} {vdd - bitv(c4, 1)} {t5 + edge} {vdd - bitv(c5, 1)}
-+ {t6} {vdd - bitv(c5, 1)} {t6 + edge} {vdd - bitv(c6, 1)}
-+ {t7} {vdd - bitv(c6, 1)} {t7 + edge} {vdd - bitv(c7, 1)})
++ {t1 + dn_shift} {vdd - bitv(c0, 1)} {t1 + dn_shift + edge} {vdd - bitv(c1, 1)}
++ {t2 + dn_shift} {vdd - bitv(c1, 1)} {t2 + dn_shift + edge} {vdd - bitv(c2, 1)}
++ {t3 + dn_shift} {vdd - bitv(c2, 1)} {t3 + dn_shift + edge} {vdd - bitv(c3, 1)}
++ {t4 + dn_shift} {vdd - bitv(c3, 1)} {t4 + dn_shift + edge} {vdd - bitv(c4, 1)}
++ {t5 + dn_shift} {vdd - bitv(c4, 1)} {t5 + dn_shift + edge} {vdd - bitv(c5, 1)}
++ {t6 + dn_shift} {vdd - bitv(c5, 1)} {t6 + dn_shift + edge} {vdd - bitv(c6, 1)}
++ {t7 + dn_shift} {vdd - bitv(c6, 1)} {t7 + dn_shift + edge} {vdd - bitv(c7, 1)})
 Vdn2 dns2 0 pwl(0 {vdd - bitv(c0, 2)}
-+ {t1} {vdd - bitv(c0, 2)} {t1 + edge} {vdd - bitv(c1, 2)}
-+ {t2} {vdd - bitv(c1, 2)} {t2 + edge} {vdd - bitv(c2, 2)}
-+ {t3} {vdd - bitv(c2, 2)} {t3 + edge} {vdd - bitv(c3, 2)}
-+ {t4} {vdd - bitv(c3, 2)} {t4 + edge} {vdd - bitv(c4, 2)}
-+ {t5} {vdd - bitv(c4, 2)} {t5 + edge} {vdd - bitv(c5, 2)}
-+ {t6} {vdd - bitv(c5, 2)} {t6 + edge} {vdd - bitv(c6, 2)}
-+ {t7} {vdd - bitv(c6, 2)} {t7 + edge} {vdd - bitv(c7, 2)})
++ {t1 + dn_shift} {vdd - bitv(c0, 2)} {t1 + dn_shift + edge} {vdd - bitv(c1, 2)}
++ {t2 + dn_shift} {vdd - bitv(c1, 2)} {t2 + dn_shift + edge} {vdd - bitv(c2, 2)}
++ {t3 + dn_shift} {vdd - bitv(c2, 2)} {t3 + dn_shift + edge} {vdd - bitv(c3, 2)}
++ {t4 + dn_shift} {vdd - bitv(c3, 2)} {t4 + dn_shift + edge} {vdd - bitv(c4, 2)}
++ {t5 + dn_shift} {vdd - bitv(c4, 2)} {t5 + dn_shift + edge} {vdd - bitv(c5, 2)}
++ {t6 + dn_shift} {vdd - bitv(c5, 2)} {t6 + dn_shift + edge} {vdd - bitv(c6, 2)}
++ {t7 + dn_shift} {vdd - bitv(c6, 2)} {t7 + dn_shift + edge} {vdd - bitv(c7, 2)})
 Vdn3 dns3 0 pwl(0 {vdd - bitv(c0, 3)}
-+ {t1} {vdd - bitv(c0, 3)} {t1 + edge} {vdd - bitv(c1, 3)}
-+ {t2} {vdd - bitv(c1, 3)} {t2 + edge} {vdd - bitv(c2, 3)}
-+ {t3} {vdd - bitv(c2, 3)} {t3 + edge} {vdd - bitv(c3, 3)}
-+ {t4} {vdd - bitv(c3, 3)} {t4 + edge} {vdd - bitv(c4, 3)}
-+ {t5} {vdd - bitv(c4, 3)} {t5 + edge} {vdd - bitv(c5, 3)}
-+ {t6} {vdd - bitv(c5, 3)} {t6 + edge} {vdd - bitv(c6, 3)}
-+ {t7} {vdd - bitv(c6, 3)} {t7 + edge} {vdd - bitv(c7, 3)})
++ {t1 + dn_shift} {vdd - bitv(c0, 3)} {t1 + dn_shift + edge} {vdd - bitv(c1, 3)}
++ {t2 + dn_shift} {vdd - bitv(c1, 3)} {t2 + dn_shift + edge} {vdd - bitv(c2, 3)}
++ {t3 + dn_shift} {vdd - bitv(c2, 3)} {t3 + dn_shift + edge} {vdd - bitv(c3, 3)}
++ {t4 + dn_shift} {vdd - bitv(c3, 3)} {t4 + dn_shift + edge} {vdd - bitv(c4, 3)}
++ {t5 + dn_shift} {vdd - bitv(c4, 3)} {t5 + dn_shift + edge} {vdd - bitv(c5, 3)}
++ {t6 + dn_shift} {vdd - bitv(c5, 3)} {t6 + dn_shift + edge} {vdd - bitv(c6, 3)}
++ {t7 + dn_shift} {vdd - bitv(c6, 3)} {t7 + dn_shift + edge} {vdd - bitv(c7, 3)})
 Vdn4 dns4 0 pwl(0 {vdd - bitv(c0, 4)}
-+ {t1} {vdd - bitv(c0, 4)} {t1 + edge} {vdd - bitv(c1, 4)}
-+ {t2} {vdd - bitv(c1, 4)} {t2 + edge} {vdd - bitv(c2, 4)}
-+ {t3} {vdd - bitv(c2, 4)} {t3 + edge} {vdd - bitv(c3, 4)}
-+ {t4} {vdd - bitv(c3, 4)} {t4 + edge} {vdd - bitv(c4, 4)}
-+ {t5} {vdd - bitv(c4, 4)} {t5 + edge} {vdd - bitv(c5, 4)}
-+ {t6} {vdd - bitv(c5, 4)} {t6 + edge} {vdd - bitv(c6, 4)}
-+ {t7} {vdd - bitv(c6, 4)} {t7 + edge} {vdd - bitv(c7, 4)})
++ {t1 + dn_shift} {vdd - bitv(c0, 4)} {t1 + dn_shift + edge} {vdd - bitv(c1, 4)}
++ {t2 + dn_shift} {vdd - bitv(c1, 4)} {t2 + dn_shift + edge} {vdd - bitv(c2, 4)}
++ {t3 + dn_shift} {vdd - bitv(c2, 4)} {t3 + dn_shift + edge} {vdd - bitv(c3, 4)}
++ {t4 + dn_shift} {vdd - bitv(c3, 4)} {t4 + dn_shift + edge} {vdd - bitv(c4, 4)}
++ {t5 + dn_shift} {vdd - bitv(c4, 4)} {t5 + dn_shift + edge} {vdd - bitv(c5, 4)}
++ {t6 + dn_shift} {vdd - bitv(c5, 4)} {t6 + dn_shift + edge} {vdd - bitv(c6, 4)}
++ {t7 + dn_shift} {vdd - bitv(c6, 4)} {t7 + dn_shift + edge} {vdd - bitv(c7, 4)})
 Vdn5 dns5 0 pwl(0 {vdd - bitv(c0, 5)}
-+ {t1} {vdd - bitv(c0, 5)} {t1 + edge} {vdd - bitv(c1, 5)}
-+ {t2} {vdd - bitv(c1, 5)} {t2 + edge} {vdd - bitv(c2, 5)}
-+ {t3} {vdd - bitv(c2, 5)} {t3 + edge} {vdd - bitv(c3, 5)}
-+ {t4} {vdd - bitv(c3, 5)} {t4 + edge} {vdd - bitv(c4, 5)}
-+ {t5} {vdd - bitv(c4, 5)} {t5 + edge} {vdd - bitv(c5, 5)}
-+ {t6} {vdd - bitv(c5, 5)} {t6 + edge} {vdd - bitv(c6, 5)}
-+ {t7} {vdd - bitv(c6, 5)} {t7 + edge} {vdd - bitv(c7, 5)})
++ {t1 + dn_shift} {vdd - bitv(c0, 5)} {t1 + dn_shift + edge} {vdd - bitv(c1, 5)}
++ {t2 + dn_shift} {vdd - bitv(c1, 5)} {t2 + dn_shift + edge} {vdd - bitv(c2, 5)}
++ {t3 + dn_shift} {vdd - bitv(c2, 5)} {t3 + dn_shift + edge} {vdd - bitv(c3, 5)}
++ {t4 + dn_shift} {vdd - bitv(c3, 5)} {t4 + dn_shift + edge} {vdd - bitv(c4, 5)}
++ {t5 + dn_shift} {vdd - bitv(c4, 5)} {t5 + dn_shift + edge} {vdd - bitv(c5, 5)}
++ {t6 + dn_shift} {vdd - bitv(c5, 5)} {t6 + dn_shift + edge} {vdd - bitv(c6, 5)}
++ {t7 + dn_shift} {vdd - bitv(c6, 5)} {t7 + dn_shift + edge} {vdd - bitv(c7, 5)})
 Vdn6 dns6 0 pwl(0 {vdd - bitv(c0, 6)}
-+ {t1} {vdd - bitv(c0, 6)} {t1 + edge} {vdd - bitv(c1, 6)}
-+ {t2} {vdd - bitv(c1, 6)} {t2 + edge} {vdd - bitv(c2, 6)}
-+ {t3} {vdd - bitv(c2, 6)} {t3 + edge} {vdd - bitv(c3, 6)}
-+ {t4} {vdd - bitv(c3, 6)} {t4 + edge} {vdd - bitv(c4, 6)}
-+ {t5} {vdd - bitv(c4, 6)} {t5 + edge} {vdd - bitv(c5, 6)}
-+ {t6} {vdd - bitv(c5, 6)} {t6 + edge} {vdd - bitv(c6, 6)}
-+ {t7} {vdd - bitv(c6, 6)} {t7 + edge} {vdd - bitv(c7, 6)})
++ {t1 + dn_shift} {vdd - bitv(c0, 6)} {t1 + dn_shift + edge} {vdd - bitv(c1, 6)}
++ {t2 + dn_shift} {vdd - bitv(c1, 6)} {t2 + dn_shift + edge} {vdd - bitv(c2, 6)}
++ {t3 + dn_shift} {vdd - bitv(c2, 6)} {t3 + dn_shift + edge} {vdd - bitv(c3, 6)}
++ {t4 + dn_shift} {vdd - bitv(c3, 6)} {t4 + dn_shift + edge} {vdd - bitv(c4, 6)}
++ {t5 + dn_shift} {vdd - bitv(c4, 6)} {t5 + dn_shift + edge} {vdd - bitv(c5, 6)}
++ {t6 + dn_shift} {vdd - bitv(c5, 6)} {t6 + dn_shift + edge} {vdd - bitv(c6, 6)}
++ {t7 + dn_shift} {vdd - bitv(c6, 6)} {t7 + dn_shift + edge} {vdd - bitv(c7, 6)})
 Vdn7 dns7 0 pwl(0 {vdd - bitv(c0, 7)}
-+ {t1} {vdd - bitv(c0, 7)} {t1 + edge} {vdd - bitv(c1, 7)}
-+ {t2} {vdd - bitv(c1, 7)} {t2 + edge} {vdd - bitv(c2, 7)}
-+ {t3} {vdd - bitv(c2, 7)} {t3 + edge} {vdd - bitv(c3, 7)}
-+ {t4} {vdd - bitv(c3, 7)} {t4 + edge} {vdd - bitv(c4, 7)}
-+ {t5} {vdd - bitv(c4, 7)} {t5 + edge} {vdd - bitv(c5, 7)}
-+ {t6} {vdd - bitv(c5, 7)} {t6 + edge} {vdd - bitv(c6, 7)}
-+ {t7} {vdd - bitv(c6, 7)} {t7 + edge} {vdd - bitv(c7, 7)})
++ {t1 + dn_shift} {vdd - bitv(c0, 7)} {t1 + dn_shift + edge} {vdd - bitv(c1, 7)}
++ {t2 + dn_shift} {vdd - bitv(c1, 7)} {t2 + dn_shift + edge} {vdd - bitv(c2, 7)}
++ {t3 + dn_shift} {vdd - bitv(c2, 7)} {t3 + dn_shift + edge} {vdd - bitv(c3, 7)}
++ {t4 + dn_shift} {vdd - bitv(c3, 7)} {t4 + dn_shift + edge} {vdd - bitv(c4, 7)}
++ {t5 + dn_shift} {vdd - bitv(c4, 7)} {t5 + dn_shift + edge} {vdd - bitv(c5, 7)}
++ {t6 + dn_shift} {vdd - bitv(c5, 7)} {t6 + dn_shift + edge} {vdd - bitv(c6, 7)}
++ {t7 + dn_shift} {vdd - bitv(c6, 7)} {t7 + dn_shift + edge} {vdd - bitv(c7, 7)})
 Rdn0 dns0 dn0 1k
 Rdn1 dns1 dn1 1k
 Rdn2 dns2 dn2 1k
@@ -178,32 +182,34 @@ reset
 op
 set low_op = $curplot
 
-* all six steps in one transient
-* Plots are named from $curplot because reset shifts ngspice's plot numbers.
-alterparam c0=127
-reset
-tran 0.1n 7.6u 0 0.5n
-
 let bias_ua = -1e6*{$low_op}.i(vdd_bias)
 let gain_err_db = 20*log10(abs({$high_op}.v(vout) - {$low_op}.v(vout))/0.4) - 20*log10(255/256*20/20.2)
 print bias_ua
 print gain_err_db
 let alive = (bias_ua ge bias_min_ua) & (bias_ua le bias_max_ua) & (abs(gain_err_db) le 0.1)
 
-* uniform record from 0.4 us, 0.1 ns apart
-* A dead macro writes no record, so the post script prints its failing figures.
+* all six steps in one transient a pass
+* Plots are named from $curplot because reset shifts ngspice's plot numbers. Each pass writes a
+* uniform record from 0.4 us, 0.1 ns apart. A dead macro writes no record, so the post script
+* prints its failing figures.
 if alive
-  linearize v(vout) v(d7) v(d0)
-  set uniform = $curplot
-  setplot new
-  let time = {$uniform}.time[4000,76000]
-  let vout = {$uniform}.v(vout)[4000,76000]
-  let d7 = {$uniform}.v(d7)[4000,76000]
-  let d0 = {$uniform}.v(d0)[4000,76000]
-  setscale time
-  set wr_singlescale
-  set wr_vecnames
-  wrdata glitch.dat vout d7 d0
+  alterparam c0=127
+  foreach pass 0 1 2
+    alterparam pass=$pass
+    reset
+    tran 0.1n 7.6u 0 0.5n
+    linearize v(vout) v(d7) v(d0)
+    set uniform = $curplot
+    setplot new
+    let time = {$uniform}.time[4000,76000]
+    let vout = {$uniform}.v(vout)[4000,76000]
+    let d7 = {$uniform}.v(d7)[4000,76000]
+    let d0 = {$uniform}.v(d0)[4000,76000]
+    setscale time
+    set wr_singlescale
+    set wr_vecnames
+    wrdata glitch_pass$pass.dat vout d7 d0
+  end
 else
   echo "note: macro not alive (bias window or full-scale gain)"
 end

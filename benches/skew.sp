@@ -1,4 +1,4 @@
-fulcrum-ladder skew: S against SB at every driver bit, drivers' leakage and the rail
+fulcrum-ladder skew: lead of S against SB at every driver bit, drivers' leakage and the rail
 
 * Drivers on the rail, loaded by the switches
 * Each driver output reaches its gate through a 0 V source, so that the gate current can be told
@@ -79,21 +79,30 @@ let half_up = vdrv_before_up/2
 let half_down = vdrv_before_down/2
 
 * Time every bit's S and SB at VDRV/2, both edges
-* Each bit has its own measure names, so a crossing that is missing voids the run instead of
-* reusing the previous bit's value.
-let skew_ps = 0
+* The lead is the time by which the gate that turns on crosses before the gate that turns off: S
+* rising ahead of SB falling when D rises, SB rising ahead of S falling when D falls. Each bit has
+* its own measure names, so a crossing that is missing voids the run instead of reusing the
+* previous bit's value.
+let lead_ps = 1e6
+let lead_max_ps = -1e6
 foreach k 0 1 2 3 4 5 6 7
   meas tran s_rise_$k when v(s$k)=$&half_up rise=1
   meas tran sb_fall_$k when v(sb$k)=$&half_up fall=1
   meas tran s_fall_$k when v(s$k)=$&half_down fall=1
   meas tran sb_rise_$k when v(sb$k)=$&half_down rise=1
-  let skew_up = 1e12*abs(s_rise_$k - sb_fall_$k)
-  let skew_down = 1e12*abs(s_fall_$k - sb_rise_$k)
-  if skew_up > skew_ps
-    let skew_ps = skew_up
+  let lead_up = 1e12*(sb_fall_$k - s_rise_$k)
+  let lead_down = 1e12*(s_fall_$k - sb_rise_$k)
+  if lead_up < lead_ps
+    let lead_ps = lead_up
   end
-  if skew_down > skew_ps
-    let skew_ps = skew_down
+  if lead_down < lead_ps
+    let lead_ps = lead_down
+  end
+  if lead_up > lead_max_ps
+    let lead_max_ps = lead_up
+  end
+  if lead_down > lead_max_ps
+    let lead_max_ps = lead_down
   end
 end
 
@@ -116,7 +125,7 @@ let edges[1] = 1e12*(sb_fall_end - sb_fall_start)
 let edges[2] = 1e12*(s_fall_end - s_fall_start)
 let edges[3] = 1e12*(sb_rise_end - sb_rise_start)
 let edge_ps = vecmax(edges)
-print skew_ps
+print lead_ps lead_max_ps
 print edge_ps
 
 * Take the rail's droop on the change from 255 to 0

@@ -9,9 +9,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# Time wake against the clock
-set_input_delay -clock clk -max 20 [get_ports {wake[*]}]
-set_input_delay -clock clk -min 0 [get_ports {wake[*]}]
+# Time wake, code and db against the clock
+set_input_delay -clock clk -max 20 [get_ports {wake[*] code[*] db}]
+set_input_delay -clock clk -min 0 [get_ports {wake[*] code[*] db}]
 
 # Bound pd, which is asynchronous
 # Its fall can come at any phase of the clock. The second synchroniser stage
@@ -22,8 +22,7 @@ set_max_delay 20 -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]
 
 # Bound the outputs, which no clock samples
-# code reaches d through gates alone and changes with no clock, and the analog
-# side settles for about 130 ns after a code change, so 20 ns from any source
-# is a small part of that.
+# The analog side settles for about 130 ns after a code change, so 20 ns from
+# any source is a small part of that.
 set_max_delay 20 -to [all_outputs]
 set_false_path -hold -to [all_outputs]

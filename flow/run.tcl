@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # fl_seq through the stock flow
 
-set failing {setup_slack_ns -999 hold_slack_ns -999 drc_violations 999 d_dn_skew_ps 999}
+set failing {setup_slack_ns -999 hold_slack_ns -999 drc_violations 999 d_dn_skew_ps 999 dn_skew_cover_ps -999}
 
 # Print failing figures and stop
 proc fail {message} {
@@ -101,6 +101,41 @@ proc print_differences {corner differences} {
     }
 }
 
+# Read the DN shift that the glitch bench applies, in ps
+# Exactly one .param line must set dn_skew, to a plain number or one with a
+# p or n suffix.
+proc deck_skew {path} {
+    set found [regexp -all -inline -line {^\s*\.param\s+dn_skew\s*=\s*(\S+)\s*$} [read_text $path]]
+    if {[llength $found] != 2} {
+        error "expected one dn_skew line in $path, found [expr {[llength $found] / 2}]"
+    }
+    set value [lindex $found 1]
+    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(p|n)?$} $value -> number suffix]} {
+        error "dn_skew reads '$value' in $path"
+    }
+    set scale [dict get {"" 1e12 p 1 n 1e3} [string tolower $suffix]]
+    return [expr {$number * $scale}]
+}
+
+# Check that every driver without parasitics drives no net
+# The clock tree's dummy loads leave an output unconnected, which has no
+# parasitics to annotate.
+proc unannotated_drivers {text} {
+    if {![regexp -line {^Found (\d+) unannotated drivers\.\s*$} $text -> count]} {
+        error "no count of unannotated drivers"
+    }
+    set lines [split $text \n]
+    set first [lsearch -regexp $lines {^Found \d+ unannotated drivers\.}]
+    set drivers [lmap line [lrange $lines $first+1 $first+$count] {string trim $line}]
+    set unconnected [lmap {-> pin} [regexp -all -inline -line {^unconnected_output (\S+)\s*$} $text] {set pin}]
+    foreach driver $drivers {
+        if {$driver eq "" || $driver ni $unconnected} {
+            error "driver '$driver' has no routed parasitics"
+        }
+    }
+    return $count
+}
+
 # Count the detailed router's remaining violations
 # The report is written empty when none remain, so its count must agree with
 # the router's own last summary line in the log.
@@ -144,8 +179,8 @@ proc time_corner {results liberty check log} {
     if {[regexp -line {^(Error|\[ERROR)} $text line]} {
         error "sta ($check): $line"
     }
-    if {![regexp -line {^Found 0 unannotated drivers\.} $text]} {
-        error "sta ($check): nets without routed parasitics, see $log"
+    if {[catch {unannotated_drivers $text} message]} {
+        error "sta ($check): $message, see $log"
     }
     return [list [worst_slack $text [expr {$check eq "setup" ? "max" : "min"}]] [d_dn_differences $text]]
 }
@@ -202,6 +237,7 @@ proc main {} {
         puts "flow: hold timed at the fast corner"
         print_differences fast $fast_differences
         set skew [largest_skew $slow_differences $fast_differences]
+        set applied [deck_skew [file join $root benches dn_skew.inc]]
         set reports [file join $work reports ihp-sg13g2 fl_seq base]
         set logs [file join $work logs ihp-sg13g2 fl_seq base]
         set violations [route_violations [file join $reports 5_route_drc.rpt] [file join $logs 5_2_route.log]]
@@ -214,6 +250,7 @@ proc main {} {
     puts "hold_slack_ns = $hold"
     puts "drc_violations = $violations"
     puts [format "d_dn_skew_ps = %.1f" $skew]
+    puts [format "dn_skew_cover_ps = %.1f" [expr {$applied - $skew}]]
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]

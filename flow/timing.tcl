@@ -13,7 +13,14 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 read_spef $::env(FL_RESULTS)/6_final.spef
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
+
+# List the outputs that drive no net
+foreach pin [get_pins -of_objects [get_cells *]] {
+  if {[get_property $pin direction] eq "output" && [get_nets -quiet -of_objects $pin] eq "NULL"} {
+    puts "unconnected_output [get_full_name $pin]"
+  }
+}
 
 # Report the worst paths and the figure
 if {$::env(FL_CHECK) eq "setup"} {
@@ -24,12 +31,18 @@ if {$::env(FL_CHECK) eq "setup"} {
   report_worst_slack -min -digits 4
 }
 
-# Report the arrivals of d and dn from code
-# Each bit gets the latest arrival from any code bit of d rising and of dn
-# falling, then of d falling and of dn rising. No hold check reaches the
-# outputs, so the late arrival is taken at the fast corner as well.
-proc latest_arrival {port edge} {
-  set ends [find_timing_paths -from [get_ports {code[*]}] -${edge}_to [get_ports $port] -path_delay max]
+# Report the arrivals of d and dn from their flops
+# Each bit gets the latest arrival from its own held and held_n flops of d
+# rising and of dn falling, then of d falling and of dn rising. The gating by
+# the synchroniser is left out, because it settles clocks before release. No
+# hold check reaches the outputs, so the late arrival is taken at the fast
+# corner as well.
+proc latest_arrival {bit port edge} {
+  set flops [get_cells -quiet "held*\\\[$bit\\\]*"]
+  if {[llength $flops] != 2} {
+    return none
+  }
+  set ends [find_timing_paths -from $flops -${edge}_to [get_ports "$port\[$bit\]"] -path_delay max]
   if {[llength $ends] != 1} {
     return none
   }
@@ -39,8 +52,8 @@ proc latest_arrival {port edge} {
 
 for {set bit 0} {$bit < 8} {incr bit} {
   foreach {d_edge dn_edge} {rise fall fall rise} {
-    set d_arrival [latest_arrival "d\[$bit\]" $d_edge]
-    set dn_arrival [latest_arrival "dn\[$bit\]" $dn_edge]
+    set d_arrival [latest_arrival $bit d $d_edge]
+    set dn_arrival [latest_arrival $bit dn $dn_edge]
     puts "d_dn_arrival bit $bit d $d_edge $d_arrival ps dn $dn_edge $dn_arrival ps"
   }
 }

@@ -15,6 +15,8 @@ module fl_seq (
 
   logic [1:0]  sync;
   logic [3:0]  count;
+  logic [3:0]  count_next;
+  logic        release_next;
   logic        awake;
   logic [5:0]  step;
   logic [2:0]  segment;
@@ -23,6 +25,8 @@ module fl_seq (
   logic [8:0]  rounded;
   logic [7:0]  decoded;
   logic [7:0]  level;
+  (* keep *) logic [7:0] held;
+  (* keep *) logic [7:0] held_n;
 
   // Synchronise the fall of pd
   always_ff @(posedge clk or posedge pd)
@@ -32,10 +36,14 @@ module fl_seq (
   // Load wake, then count down to zero
   // The count is loaded on every clock until the synchroniser releases,
   // so a change of wake after that point cannot restart or stretch it.
+  always_comb
+    if (!sync[1])           count_next = wake;
+    else if (count != 4'd0) count_next = count - 4'd1;
+    else                    count_next = 4'd0;
+
   always_ff @(posedge clk or posedge pd)
-    if (pd)                 count <= 4'd0;
-    else if (!sync[1])      count <= wake;
-    else if (count != 4'd0) count <= count - 4'd1;
+    if (pd) count <= 4'd0;
+    else    count <= count_next;
 
   // Split the attenuation step into segment and position
   assign step     = code[5:0];
@@ -74,11 +82,33 @@ module fl_seq (
   // Release the outputs
   // Release comes wake + 1 to wake + 2 clock periods after pd falls, by the
   // phase of the fall against the clock.
-  assign awake = sync[1] & (count == 4'd0);
-  assign clamp = ~awake;
-  assign d     = awake ? level : 8'd0;
+  assign release_next = sync[0] & (count_next == 4'd0);
 
-  // Drive the complement of d
-  assign dn    = ~(awake ? level : 8'd0);
+  always_ff @(posedge clk or posedge pd)
+    if (pd) awake <= 1'b0;
+    else    awake <= release_next;
+
+  assign clamp = ~awake;
+
+  // Load d and its complement into flops of their own
+  // code and db are taken at each rising edge of clk, so a code change
+  // reaches d one clock edge later.
+  always_ff @(posedge clk or posedge pd)
+    if (pd) begin
+      held   <= 8'd0;
+      held_n <= 8'd0;
+    end else begin
+      held   <= release_next ? level : 8'd0;
+      held_n <= ~(release_next ? level : 8'd0);
+    end
+
+  // Gate the flops onto d and dn
+  // Every clocked edge of d and dn, release included, leaves a flop of the
+  // same clock and passes one two-input gate of two stages, so the two arrive
+  // together. Gates from code would give dn one inversion more than d. The
+  // second synchroniser stage holds d low and dn high from pd until the flops
+  // have loaded, so their reset values never reach the outputs.
+  assign d  = held & {8{sync[1]}};
+  assign dn = held_n | {8{~sync[1]}};
 
 endmodule

@@ -121,6 +121,45 @@ foreach {label steps} [list "tall first" $order "tall last" $reversed] {
     check "$label: worst peak is the tall glitch, 300 mV" [near $figures glitch_peak_mv 300 1.5]
 }
 
+# three passes of the bench's steps, named records, the worst in either order
+puts "measuring three named passes"
+proc scaled {factor} {
+    return [lmap entry $::schedule {lset entry 3 [expr {[lindex $entry 3] * $factor}]}]
+}
+set aligned [record aligned.dat]
+set late [record late.dat steps [scaled 1.5]]
+set early [record early.dat steps [scaled 0.5]]
+set passes aligned:$aligned,late:$late,early:$early
+lassign [measure $passes --steps $bench_steps] status figures output
+check "three records exit zero" [expr {$status == 0}]
+check "aligned pass keeps its own impulse, 5 nV s" [near $figures glitch_carry_low_fall_aligned_nvs 5.0 0.05]
+check "late pass has 1.5 times the peak, 300 mV" [near $figures peak_carry_low_fall_late_mv 300 1.5]
+check "early pass has half the impulse, 0.9 nV s" [near $figures glitch_full_rise_early_nvs 0.9 0.009]
+check "settled step keeps its sign in the early pass, -25.5 mV" [near $figures step_full_fall_early_mv -25.5 0.05]
+check "no unnamed step figure with named records" [expr {![dict exists $figures glitch_carry_low_fall_nvs]}]
+check "worst impulse over the passes is the late one, 7.5 nV s" [near $figures glitch_nvs 7.5 0.075]
+check "worst peak over the passes is the late one, 300 mV" [near $figures glitch_peak_mv 300 1.5]
+lassign [measure late:$late,aligned:$aligned,early:$early --steps $bench_steps] status figures output
+check "late record first: worst impulse 7.5 nV s" [near $figures glitch_nvs 7.5 0.075]
+lassign [measure aligned:$aligned,early:$early,late:$late --steps $bench_steps] status figures output
+check "late record last: worst peak 300 mV" [near $figures glitch_peak_mv 300 1.5]
+lassign [measure aligned:$aligned,early:$early --steps $bench_steps] status figures output
+check "two passes without the late one: worst impulse 5 nV s" [near $figures glitch_nvs 5.0 0.05]
+
+# faulty records among the passes
+puts "feeding faulty passes"
+lassign [measure aligned:$aligned,late:[file join $work missing.dat],early:$early --steps $bench_steps] status figures output
+check "a missing pass fails with failing figures" [expr {[failed $status $figures glitch_nvs]
+    && [near $figures peak_full_fall_late_mv 999 0] && [near $figures glitch_carry_rise_aligned_nvs 999 0]}]
+foreach {label records} [list \
+    "a record without its run name" aligned:$aligned,$late \
+    "a run without its file" aligned:$aligned,late: \
+    "a run given twice" aligned:$aligned,aligned:$late \
+    "a run name in capitals" Late:$late] {
+    lassign [measure $records --steps $bench_steps] status figures output
+    check "$label fails" [expr {$status != 0 && [near $figures glitch_nvs 999 0]}]
+}
+
 # a shorter window still holds a fast glitch
 lassign [measure $known --steps $bench_steps --window 0.5e-6] status figures output
 check "a 0.5 us window gives the same impulse" [near $figures glitch_carry_low_fall_nvs 5.0 0.05]

@@ -151,6 +151,21 @@ expect_near "largest of fast and slow" {skew sta_arrivals_fast.log sta_arrivals_
 expect_near "negative largest first" {skew sta_arrivals_negative.log sta_arrivals_slow.log} 60.0 0.001
 expect_near "negative largest last" {skew sta_arrivals_slow.log sta_arrivals_negative.log} 60.0 0.001
 
+# Read the DN shift of the glitch bench
+expect "shift in ps" flow [list deck_skew [file join $cases dn_skew_ps.inc]] 49
+expect_near "shift in seconds" {flow eval [list deck_skew [file join $cases dn_skew_seconds.inc]]} 35.0 1e-9
+expect_near "shift in ns" {flow eval [list deck_skew [file join $cases dn_skew_ns.inc]]} 35.0 1e-9
+refuse "include missing" flow [list deck_skew [file join $cases absent.inc]]
+refuse "include without the shift" flow [list deck_skew [file join $cases dn_skew_none.inc]]
+refuse "shift set twice" flow [list deck_skew [file join $cases dn_skew_twice.inc]]
+refuse "shift garbled" flow [list deck_skew [file join $cases dn_skew_garbled.inc]]
+
+# Accept only unconnected outputs without parasitics
+expect "every driver annotated" flow [list unannotated_drivers [case_text sta_annotated.log]] 0
+expect "dummy load of the clock tree" flow [list unannotated_drivers [case_text sta_dummy_load.log]] 1
+refuse "routed net without parasitics" flow [list unannotated_drivers [case_text sta_unrouted.log]]
+refuse "no annotation report" flow [list unannotated_drivers [case_text sta_setup_no_count.log]]
+
 # Count the router's violations
 expect "three violations" flow [list route_violations [file join $cases drc_three.rpt] [file join $cases route_three.log]] 3
 expect "none left after an iteration" flow [list route_violations [file join $cases drc_empty.rpt] [file join $cases route_clean.log]] 0
@@ -227,7 +242,7 @@ set problems {}
 if {![dict get $result status]} {
     lappend problems "exit status 0"
 }
-if {[dict get $result figures] ne {setup_slack_ns -999 hold_slack_ns -999 drc_violations 999 d_dn_skew_ps 999}} {
+if {[dict get $result figures] ne {setup_slack_ns -999 hold_slack_ns -999 drc_violations 999 d_dn_skew_ps 999 dn_skew_cover_ps -999}} {
     lappend problems "figures [dict get $result figures]"
 }
 report "flow that cannot run fails" $problems

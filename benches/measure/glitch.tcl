@@ -3,7 +3,9 @@
 # The impulse of a step is the integral of |VOUT - Vsettled| from the code edge over a fixed window
 # (1 us by default), where Vsettled is the mean of VOUT over the last 100 ns of that window. The peak
 # is the largest |VOUT - Vsettled| in the same window. Each step is given as NAME:TIME:FROM:TO, and the
-# recorded D7 and D0 must show the change from code FROM to code TO at that time.
+# recorded D7 and D0 must show the change from code FROM to code TO at that time. The records are one
+# file, or RUN:FILE pairs separated by commas, where every run holds every step and each step's
+# figures carry the run's name.
 
 source [file join [file dirname [info script]] columns.tcl]
 
@@ -21,6 +23,27 @@ set window [number "--window" [dict get $options window]]
 set tail [number "--tail" [dict get $options tail]]
 if {$window <= 0 || $tail <= 0 || $tail >= $window} {
     fail "--window and --tail must be positive, with --tail shorter"
+}
+
+# Read the records
+set records {}
+foreach item [split [dict get $options file] ,] {
+    if {[string first : $item] < 0 && [llength [split [dict get $options file] ,]] == 1} {
+        dict set records "" $item
+        continue
+    }
+    set fields [split $item :]
+    if {[llength $fields] != 2} {
+        fail "record '$item' is not RUN:FILE"
+    }
+    lassign $fields run path
+    if {![regexp {^[a-z][a-z0-9_]*$} $run] || $path eq ""} {
+        fail "record '$item' needs a lower-case run name and a file"
+    }
+    if {[dict exists $records $run]} {
+        fail "run $run is given twice"
+    }
+    dict set records $run $path
 }
 
 # Read the steps
@@ -48,33 +71,38 @@ foreach item [split [dict get $options steps] ,] {
         fail "step $name: D7 or D0 must change, so that its edge can be checked"
     }
     dict set steps $name [list [number "step $name: time" $time] $from $to]
-    lappend ::failing glitch_${name}_nvs 999 peak_${name}_mv 999
+    foreach run [dict keys $records] {
+        set label [expr {$run eq "" ? $name : "${name}_$run"}]
+        lappend ::failing glitch_${label}_nvs 999 peak_${label}_mv 999
+    }
 }
 if {[dict size $steps] == 0} {
     fail "--steps names no step"
 }
 
-set table [read_columns [dict get $options file]]
-set times [column $table time]
-set signal [column $table [dict get $options column]]
-set msb [column $table [dict get $options msb]]
-set lsb [column $table [dict get $options lsb]]
-
-# Check the sampling
-set count [llength $times]
-if {$count < 3} {
-    fail "$count samples are too few"
-}
-set start [lindex $times 0]
-set end [lindex $times end]
-set dt [expr {($end - $start) / ($count - 1)}]
-if {$dt <= 0} {
-    fail "time does not increase"
-}
-for {set i 1} {$i < $count} {incr i} {
-    set interval [expr {[lindex $times $i] - [lindex $times $i-1]}]
-    if {abs($interval - $dt) > 0.01 * $dt} {
-        fail [format "sampling is not uniform at %.6g s" [lindex $times $i]]
+# Read one record and check its sampling
+proc load {path} {
+    global options signal msb lsb start end dt
+    set table [read_columns $path]
+    set times [column $table time]
+    set signal [column $table [dict get $options column]]
+    set msb [column $table [dict get $options msb]]
+    set lsb [column $table [dict get $options lsb]]
+    set count [llength $times]
+    if {$count < 3} {
+        fail "$path: $count samples are too few"
+    }
+    set start [lindex $times 0]
+    set end [lindex $times end]
+    set dt [expr {($end - $start) / ($count - 1)}]
+    if {$dt <= 0} {
+        fail "$path: time does not increase"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set interval [expr {[lindex $times $i] - [lindex $times $i-1]}]
+        if {abs($interval - $dt) > 0.01 * $dt} {
+            fail [format "%s: sampling is not uniform at %.6g s" $path [lindex $times $i]]
+        }
     }
 }
 
@@ -129,15 +157,19 @@ proc step {name edge from to} {
     return [list [expr {$sum * $dt * 1e9}] [expr {$peak * 1e3}] [expr {($settled - $previous) * 1e3}]]
 }
 
-# Measure every step and keep the worst
+# Measure every step of every record and keep the worst
 set figures {}
 set worst_nvs 0.0
 set worst_peak 0.0
-dict for {name values} $steps {
-    lassign [step $name {*}$values] impulse peak settled_step
-    lappend figures glitch_${name}_nvs $impulse peak_${name}_mv $peak step_${name}_mv $settled_step
-    set worst_nvs [expr {max($worst_nvs, $impulse)}]
-    set worst_peak [expr {max($worst_peak, $peak)}]
+dict for {run path} $records {
+    load $path
+    dict for {name values} $steps {
+        set label [expr {$run eq "" ? $name : "${name}_$run"}]
+        lassign [step $label {*}$values] impulse peak settled_step
+        lappend figures glitch_${label}_nvs $impulse peak_${label}_mv $peak step_${label}_mv $settled_step
+        set worst_nvs [expr {max($worst_nvs, $impulse)}]
+        set worst_peak [expr {max($worst_peak, $peak)}]
+    }
 }
 lappend figures glitch_nvs $worst_nvs glitch_peak_mv $worst_peak
 print_figures "" $figures

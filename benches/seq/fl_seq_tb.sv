@@ -48,6 +48,10 @@ module fl_seq_tb;
     if (pd)              edges <= 0;
     else if (edges < 99) edges <= edges + 1;
 
+  // Reference: code taken at the last rising edge
+  logic [7:0] loaded = 8'd0;
+  always @(posedge clk) loaded <= code;
+
   function automatic logic ref_awake();
     return (pd === 1'b0) && (edges >= wake + 2);
   endfunction
@@ -92,8 +96,8 @@ module fl_seq_tb;
       if (dn !== ~d) mismatch($sformatf("dn %h is not the complement of d %h", dn, d));
       if (ref_awake()) begin
         if (clamp !== 1'b0) mismatch($sformatf("clamp %b while awake", clamp));
-        if (d !== ref_level(code))
-          mismatch($sformatf("d %h while awake with code %h, db %b", d, code, db));
+        if (d !== ref_level(loaded))
+          mismatch($sformatf("d %h while awake with code %h loaded, db %b", d, loaded, db));
       end else begin
         if (clamp !== 1'b1) mismatch($sformatf("clamp %b before release", clamp));
         if (d !== 8'd0)     mismatch($sformatf("d %h before release", d));
@@ -161,20 +165,24 @@ module fl_seq_tb;
       mismatch($sformatf("vout %0.6f V at release, expected %0.6f V", vout, ref_vout(value)));
   endtask
 
-  // Change code with the clock stopped, then raise pd between edges
+  // Change code with the clock stopped, load it on the next edge, then raise pd between edges
   task automatic check_awake(input logic [7:0] value);
     @(negedge clk);
     clock_on = 1'b0;
     #20;
     code = ~value;
     #0.1;
-    if (d !== ref_level(~value) || clamp !== 1'b0)
+    if (d !== ref_level(value) || clamp !== 1'b0)
       mismatch($sformatf("d %h, clamp %b after a code change with the clock stopped", d, clamp));
-    if (vout < ref_vout(~value) - 1.0e-9 || vout > ref_vout(~value) + 1.0e-9)
-      mismatch($sformatf("vout %0.6f V after a code change, expected %0.6f V", vout, ref_vout(~value)));
     #(PERIOD - 0.1);
     clock_on = 1'b1;
-    #(PERIOD * 1.1);
+    @(posedge clk);
+    #0.1;
+    if (d !== ref_level(~value) || dn !== ~ref_level(~value) || clamp !== 1'b0)
+      mismatch($sformatf("d %h, dn %h, clamp %b after the edge that loads a code change", d, dn, clamp));
+    if (vout < ref_vout(~value) - 1.0e-9 || vout > ref_vout(~value) + 1.0e-9)
+      mismatch($sformatf("vout %0.6f V after a code change, expected %0.6f V", vout, ref_vout(~value)));
+    #(PERIOD * 0.6);
     pd = 1'b1;
     #0.1;
     if (clamp !== 1'b1 || d !== 8'd0 || vout != VCM)
@@ -226,7 +234,7 @@ module fl_seq_tb;
     end_case($sformatf("wake %0d, pd raised for %0.0f ns after edge %0d of the count, db %b", w, width, after_edges, db));
   endtask
 
-  // Step code through all 256 values once awake
+  // Step code through all 256 values once awake, one value a clock period
   // With db = 1 this covers every k from 0 to 63 with code[7:6] at 0, 1, 2 and 3.
   task automatic sweep_case(input logic decoding);
     real        fall_time;
@@ -244,7 +252,9 @@ module fl_seq_tb;
     check_release(3, fall_time, 8'd0);
     decoded = "";
     for (int value = 0; value < 256; value++) begin
+      @(negedge clk);
       code = 8'(value);
+      @(posedge clk);
       #0.1;
       expected = decoding ? ref_decoded(code) : code;
       if (d !== expected || dn !== ~expected || clamp !== 1'b0)
@@ -252,7 +262,6 @@ module fl_seq_tb;
       if (vout < ref_vout(code) - 1.0e-9 || vout > ref_vout(code) + 1.0e-9)
         mismatch($sformatf("vout %0.6f V at code %h, expected %0.6f V", vout, code, ref_vout(code)));
       if (value < 64) decoded = {decoded, $sformatf(" %0d", d)};
-      #9.9;
     end
     if (decoding) $display("d for k = 0 to 63:%s", decoded);
     pd = 1'b1;

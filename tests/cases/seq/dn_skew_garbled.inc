@@ -1,0 +1,1 @@
+.param dn_skew=late

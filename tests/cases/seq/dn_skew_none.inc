@@ -1,0 +1,2 @@
+* no difference
+.param other=49p

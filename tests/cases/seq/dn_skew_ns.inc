@@ -1,0 +1,2 @@
+* arrival difference in ns
+.param dn_skew=0.035n

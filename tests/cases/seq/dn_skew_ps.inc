@@ -1,0 +1,2 @@
+* arrival difference
+.param dn_skew=49p

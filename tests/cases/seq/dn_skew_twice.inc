@@ -1,0 +1,2 @@
+.param dn_skew=49p
+.param dn_skew=30p
