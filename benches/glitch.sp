@@ -208,7 +208,7 @@ if alive
     setscale time
     set wr_singlescale
     set wr_vecnames
-    wrdata glitch_pass$pass.dat vout d7 d0
+    wrdata glitch_pass{$pass}.dat vout d7 d0
   end
 else
   echo "note: macro not alive (bias window or full-scale gain)"

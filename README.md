@@ -142,10 +142,10 @@ The drawn core has its own configuration, signoff/fl_ladder.toml. Its bench load
 | VIN | in | 0.35 V +/- 0.2 V | baseband input |
 | VCM | in | 0.35 V | common level, driven from 10 ohm or less (it carries up to 10 uA of off-leg current and 20 uA of load return) |
 | VOUT | out | 0.15 to 0.55 V | into up to 2 pF parallel to 10 kohm to VCM |
-| CODE[7:0] | in | logic | gain = CODE / 256 with DB = 0, applied without a clock once awake |
+| CODE[7:0] | in | logic | gain = CODE / 256 with DB = 0, loaded at each rising edge of CLK once awake |
 | DB | in | logic, static | 1 selects the dB-linear decoding of CODE, where CODE[5:0] is the attenuation in steps of 1/12 octave (0.5017 dB). Change it only while PD is high. |
 | PD | in | logic, asynchronous | 1 powers down and clamps VOUT to VCM |
-| CLK | in | 10 MHz | counts the wake-up only |
+| CLK | in | 10 MHz | counts the wake-up, then loads CODE, and may stop between code changes |
 | WAKE[3:0] | in | 3 to 15 | clocks from PD falling to release |
 
 After PD falls, the outputs are released WAKE + 1 to WAKE + 2 clock periods later, depending on the phase of PD against CLK, and VOUT is held at VCM until then. WAKE must lie from 3 to 15: below 3 the bias may not have settled at release, 3 is run at every corner by the wake_low bench, and 15 with the later phase still meets the 2 us wake-up limit at every corner (wake bench). After VDD comes up, keep PD high for at least 40 us (ramp bench).
@@ -162,7 +162,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus 
 - `make model CORNER=ss_cold` runs the model's two command benches at one corner. Each simulates the ladder core with its switches, the op-amp's open-loop bench and the whole macro's wake-up, fits the model's parameters, compiles model/fl_model.va with OpenVAF and then runs it. model compares its DC output with the transistors' over all 256 codes, and im3 drives it with two tones. The model and its parameters are described in the datasheet.
 - `make seq` runs the sequencer's self-checking testbench and its reset test in Icarus. `make flow` takes rtl/fl_seq.sv through the stock OpenROAD flow for ihp-sg13g2 into build/flow and times the routed block at the slow and fast Liberty corners with a 5% derate.
 - `make datasheet`, after `make test` or `make signoff`, runs the twotone and iact benches at every corner, ipd at tt, ss_cold and ss_hot, and 40 mismatch samples at tt and ff_hot with signoff sim into build/datasheet/, DATASHEET_JOBS (3) at a time. It then draws doc/*.png with gnuplot (the Debian package gnuplot-nox, which CI does not need) and writes the generated sections of doc/datasheet.md from those runs and the sign-off runs.
-- `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit. Every row of the specification holds there; the misses are the project rows that stand in signoff/pending (the first stage's saturation, the systematic offset, the gain and skew budgets) and the glitch peak at ff, 1.32 V, -40 C (33.4 mV).
+- `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit. Every row of the specification holds there; the misses are the project rows that stand in signoff/pending (the first stage's saturation, the systematic offset and the gain budget), the driver skew budget, which has since been dropped, and the glitch peak at ff, 1.32 V, -40 C (33.4 mV).
 
 ### Run times
 

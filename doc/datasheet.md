@@ -4,7 +4,7 @@ fulcrum-ladder is an 8-bit multiplying DAC that you use as a transmit attenuator
 
     VOUT = VCM - (VIN - VCM) x CODE / 256
 
-A small sequencer powers the analog blocks down and wakes them up in a set number of clock periods. Once awake, the macro needs no clock.
+A small sequencer powers the analog blocks down and wakes them up in a set number of clock periods. Once awake, the macro needs a rising edge of the clock only to load a new code.
 
 ## Pins
 
@@ -14,10 +14,10 @@ A small sequencer powers the analog blocks down and wakes them up in a set numbe
 | VIN | in | 0.35 V +/- 0.2 V | baseband input, from a source of 200 ohm |
 | VCM | in | 0.35 V | common level of input and output, from a source of 10 ohm or less |
 | VOUT | out | 0.15 to 0.55 V | output, for a load of up to 2 pF parallel to 10 kohm returned to VCM |
-| CODE[7:0] | in | logic | gain setting, CODE / 256 with DB = 0 |
+| CODE[7:0] | in | logic | gain setting, CODE / 256 with DB = 0, loaded at the rising edge of CLK |
 | DB | in | logic, static | 1 selects the dB-linear decoding of CODE, where CODE[5:0] is the attenuation in steps of 1/12 octave (0.5017 dB). Change it only while PD is high. |
 | PD | in | logic, asynchronous | 1 powers the macro down and clamps VOUT to VCM |
-| CLK | in | 10 MHz | counts the wake-up, needed only while waking |
+| CLK | in | 10 MHz | counts the wake-up, and loads CODE once awake |
 | WAKE[3:0] | in | 3 to 15 | clock periods from PD falling to release |
 
 ## Operating conditions
@@ -46,10 +46,10 @@ VIN sees the ladder's input resistance of 20 kohm at every code, so the source r
 
 CODE[7:0], DB, PD, CLK and WAKE[3:0] are inputs of the sequencer's standard cells. Drive them between VSS and VDD. In the testbenches each is driven through 1 kohm with 0.5 ns edges and sampled at VDD/2 by an ideal bridge, so the thresholds of the cells themselves are not simulated.
 
-- CODE reaches the switch drivers through gates alone. Change its bits together, within a few ns, because a bit that lags applies an intermediate code to the ladder for that time.
+- CODE is loaded at each rising edge of CLK and reaches the switch drivers one edge later, every bit at once. Launch it from a rising edge of CLK, as your own 10 MHz logic would. The sequencer is timed for CODE arriving up to 20 ns after that edge.
 - DB is static. Change it only while PD is high.
 - PD is asynchronous and may change at any phase of CLK.
-- CLK must run at 10 MHz from PD falling until release, and is not needed otherwise.
+- CLK must run at 10 MHz from PD falling until release. Once awake, each rising edge loads CODE, and CLK may stop between code changes.
 - WAKE must stay steady from PD falling until release.
 
 ### Corners
@@ -75,7 +75,7 @@ While PD is high, the bias and the op-amp are off and VOUT is clamped to VCM. Th
 
 To wake the macro, set WAKE, run CLK at 10 MHz and take PD low. A two-flop synchroniser passes the fall of PD to a counter that counts WAKE clock periods, and the sequencer then releases the clamp and applies CODE. During the count the bias starts, while the clamp input of the op-amp holds its first stage and both output devices off, so VOUT stays at VCM. The op-amp starts at release. Release comes WAKE + 1 to WAKE + 2 clock periods after PD falls, depending on the phase of PD against CLK. If PD rises during the count, the macro powers down again and the next fall starts a new count.
 
-Once awake, CODE goes to the switch drivers through logic alone, so a change of CODE needs no clock edge. You can stop CLK as soon as the macro is awake, and you should, because clock activity on VDD reaches VOUT (see Supply rejection).
+Once awake, each rising edge of CLK loads CODE, and D and DN follow that edge together. A change of CODE therefore takes effect at the next rising edge, up to one clock period after you apply it. Between code changes you can stop CLK, and you should, because clock activity on VDD reaches VOUT (see Supply rejection). To change the gain with CLK stopped, apply the new CODE and then give one rising edge.
 
 ### WAKE range
 
@@ -86,7 +86,7 @@ WAKE must lie from 3 to 15.
 
 ### Timing of PD and CLK
 
-The synchroniser absorbs the phase of PD against CLK as the one period of spread in the release time. Before PD falls and after release, CLK may stop in either state.
+The synchroniser absorbs the phase of PD against CLK as the one period of spread in the release time. Before PD falls and after release, CLK may stop in either state. Once awake, a code change waits for the next rising edge.
 
 ### Power-up
 
@@ -204,7 +204,7 @@ The psrr testbench applies a small signal to VDD (to the supplies of all blocks 
 
 After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. When PD falls 40 us after a 10 us ramp, VDRV lies 2.5 to 23 mV below VDD in the ramp testbench, up to 18 mV of it (at ff_hot) the steady drop under the leakage of the drivers and switch gates, and the wake-up still meets 2 us.
 
-The sequencer's clock activity on VDD takes the same path. Stop CLK once the macro is awake, and keep VDD quiet while you transmit.
+The sequencer's clock activity on VDD takes the same path. Once the macro is awake, run CLK only to load a code, and keep VDD quiet while you transmit.
 
 <!-- datasheet psrr: written by scripts/datasheet.tcl; do not edit -->
 Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
@@ -219,9 +219,9 @@ Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. N
 
 ## Code-change glitch
 
-The glitch testbench steps the code pins of the analog core, each through 1 kohm with the sequencer's 0.2 ns edges, in three pairs: from 127 to 128 and back with VIN at VCM - 0.2 V, the same with VIN at VCM, and from 0 to 255 and back with VIN at VCM. At VIN = VCM the intended step is zero, and at VCM - 0.2 V it is 0.77 mV. The impulse of a step is the integral of |VOUT - Vsettled| over 1 us from the code edge, where Vsettled is the mean of VOUT over the last 100 ns of that window. The peak is the largest |VOUT - Vsettled| in the same window, and the settled step is the change of VOUT across the code step.
+The glitch testbench steps the code pins of the analog core, each through 1 kohm with the sequencer's 0.2 ns edges, in three pairs: from 127 to 128 and back with VIN at VCM - 0.2 V, the same with VIN at VCM, and from 0 to 255 and back with VIN at VCM. It runs the six steps three times: with DN aligned with D, with DN 35 ps late and with DN 35 ps early. The 35 ps is the largest arrival difference of D and DN that the routed sequencer shows at either Liberty corner, rounded up (see Sequencer). At VIN = VCM the intended step is zero, and at VCM - 0.2 V it is 0.77 mV. The impulse of a step is the integral of |VOUT - Vsettled| over 1 us from the code edge, where Vsettled is the mean of VOUT over the last 100 ns of that window. The peak is the largest |VOUT - Vsettled| in the same window, and the settled step is the change of VOUT across the code step.
 
-A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, and the drivers let the switch that turns on take its leg before the other lets go, so the glitch left is set by how the switches hand each leg over. It is largest at ff_hot. The results table holds the worst impulse and peak of the six steps to 2 nV s and 30 mV at every corner (glitch_impulse and glitch_peak). If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
+A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, and the drivers let the switch that turns on take its leg before the other lets go, so the glitch left is set by how the switches hand each leg over. It is largest at ff_hot. The results table holds the worst impulse and peak of the eighteen steps to 2 nV s and 30 mV at every corner (glitch_impulse and glitch_peak). If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
 
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
 Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
@@ -504,16 +504,16 @@ The model_agreement row in the results table is the largest difference between t
 
 ## Sequencer
 
-rtl/fl_seq.sv is the wake sequencer, written in SystemVerilog. PD resets it asynchronously, holds CLAMP high, D at 0 and DN at 255. After PD falls a two-flop synchroniser releases a 4-bit counter that is loaded from WAKE and counts down on CLK, and at zero CLAMP falls and D follows CODE through gates alone, with DN its complement.
+rtl/fl_seq.sv is the wake sequencer, written in SystemVerilog. PD resets it asynchronously, holds CLAMP high, D at 0 and DN at 255. After PD falls a two-flop synchroniser releases a 4-bit counter that is loaded from WAKE and counts down on CLK, and at zero CLAMP falls and D takes CODE, with DN its complement. From then on each rising edge of CLK loads CODE. Every bit of D and of DN leaves a flop of its own on that edge and passes one two-input gate of two stages and an output buffer of the same cell, so D and DN change together. A gate path from CODE would give DN one inversion more than D.
 
-With DB = 1, D comes from the segment decoder instead of CODE. It splits k = CODE[5:0] into a segment s = k div 12 and a position m = k mod 12, looks m up in a table of 1024 x 2^(-m/12) rounded to whole quarters of a code, and shifts that entry right by s + 2 bits, rounding half up. The entries carry two fraction bits because entries rounded to whole codes round twice and give 86, 61 and 9 at k = 19, 25 and 59, where the formula gives 85, 60 and 8. The one result of 256 (k = 0) is held at 255. The decoder is combinational like the rest of the code path, so a change of k needs no clock either.
+With DB = 1, D comes from the segment decoder instead of CODE. It splits k = CODE[5:0] into a segment s = k div 12 and a position m = k mod 12, looks m up in a table of 1024 x 2^(-m/12) rounded to whole quarters of a code, and shifts that entry right by s + 2 bits, rounding half up. The entries carry two fraction bits because entries rounded to whole codes round twice and give 86, 61 and 9 at k = 19, 25 and 59, where the formula gives 85, 60 and 8. The one result of 256 (k = 0) is held at 255. The decoder sits ahead of the output flops, so a change of k is loaded at the next rising edge of CLK like any other code.
 
 The sequencer is checked in three ways, each a row of the results table:
 
-- seq_bench runs a self-checking testbench in Icarus around a behavioural model of the analog side. It covers release at WAKE + 1 to WAKE + 2 clock periods after PD falls at both phases of PD against CLK, WAKE from 0 to 15, PD raised during the count, CODE held back until release and passed without a clock afterwards, and the clamp throughout power-down. It checks every CODE with DB = 0, and every k with each value of CODE[7:6] with DB = 1, against round(256 x 2^(-k/12)) computed in the testbench itself.
+- seq_bench runs a self-checking testbench in Icarus around a behavioural model of the analog side. It covers release at WAKE + 1 to WAKE + 2 clock periods after PD falls at both phases of PD against CLK, WAKE from 0 to 15, PD raised during the count, CODE held back until release and loaded at each rising edge afterwards, with CLK stopped and restarted, and the clamp throughout power-down. It checks every CODE with DB = 0, and every k with each value of CODE[7:6] with DB = 1, against round(256 x 2^(-k/12)) computed in the testbench itself.
 - seq_reset starts the sequencer with unknown inputs and counts every output bit that is still unknown once PD is high.
 - seq_setup_slack, seq_hold_slack and seq_route_violations come from the stock OpenROAD flow for ihp-sg13g2 (`make flow`). The routed block is timed at the slow Liberty corner (1.08 V, 125 C) for setup and the fast corner (1.32 V, -40 C) for hold, with a 5% derate on cells and wires and parasitics extracted from the routed layout. The die is 105 um x 105 um with a core of 70 um x 70 um, mapped with the area script of ABC because the decoder more than tripled the cell area.
 
-The flow also prints, for each bit and at both Liberty corners, the latest arrival of DN against D for a change of CODE (D rising with DN falling, and the reverse), and the largest difference as d_dn_skew_ps. The charge dummies of the switches cancel best when D and DN reach the drivers together, so this difference is the one to keep small when you place the sequencer. It is printed, and no row holds it. In the sign-off run it is 49.0 ps at the slow corner (bit 7, D falling) and 20.7 ps at the fast corner, taken from the routed layout at the sequencer's pins.
+The flow also prints, for each bit and at both Liberty corners, the latest arrival of DN against D from their flops (D rising with DN falling, and the reverse), and the largest difference as d_dn_skew_ps. The charge dummies of the switches cancel best when D and DN reach the drivers together, so this difference is the one to keep small when you place the sequencer. In the `make flow` run of commit 30253ca it is 34.5 ps at the slow corner (bit 5, D rising with DN falling, DN first) and 12.3 ps at the fast corner, taken from the routed layout at the sequencer's pins. Before D and DN had flops of their own it was 49.0 ps (bit 7, D falling). The glitch testbench applies this difference, rounded up to 35 ps, to DN in both directions (see Code-change glitch). The flow prints the margin of that value over its own largest difference as dn_skew_cover_ps, which must not be negative (dn_skew_cover in the results table), so a change of the sequencer that grows the difference fails until the glitch testbench runs with the new one.
 
-PD is timed as a bound of 20 ns on its reach in place of recovery and removal checks, because its fall may come at any phase of CLK and the synchroniser absorbs it. Paths from CODE to D and every output are bounded at 20 ns, because no clock samples them and the analog side takes about 100 ns to settle after a code change (see Code-change glitch).
+PD is timed as a bound of 20 ns on its reach in place of recovery and removal checks, because its fall may come at any phase of CLK and the synchroniser absorbs it. CODE, DB and WAKE are timed against CLK with up to 20 ns of input delay. Paths to every output are bounded at 20 ns, because no clock samples them and the analog side takes about 100 ns to settle after a code change (see Code-change glitch).

@@ -32,4 +32,4 @@ Four more driver sizes and three dummy widths were then run with the glitch benc
 Attempt 4 is the best of all. At ss_cold and ss_hot it gives 12.7 and 10.9 mV. The peak at ff_hot is not a charge step on Cf alone: VOUT jumps by 10 mV within a nanosecond and then ramps to -30 mV over 12 ns while the op-amp slews from the spike on IOUT, and recovers over 30 ns.
 
 ## Fix
-The drivers of attempt 4 are taken: the gate that turns on leads the one that turns off, so the IOUT device holds the leg before the VCM device lets go. S and SB then cross VDRV/2 about 250 ps apart at every corner, which misses the plan's 50 ps budget on purpose, and the glitch rows hold the cancellation instead. The skew row stays printed as a missed budget in signoff/pending, and the peak at ff_hot depends on how fast the op-amp recovers from the spike on IOUT.
+The drivers of attempt 4 are taken: the gate that turns on leads the one that turns off, so the IOUT device holds the leg before the VCM device lets go. S and SB then cross VDRV/2 about 250 ps apart at every corner, which misses the plan's 50 ps budget on purpose, and the glitch rows hold the cancellation instead. The 50 ps budget has since been dropped, and the skew bench prints the lead of the gate that turns on (lead_ps and lead_max_ps) with no row on it. The peak at ff_hot depends on how fast the op-amp recovers from the spike on IOUT.
