@@ -429,7 +429,7 @@ figures come from the glitch bench run at the four corners after D and DN got fl
        first) and 12.3 ps at the fast corner. The glitch bench runs its six steps with DN aligned,
        35 ps late and 35 ps early. With DN late the step from 0 to 255 peaks at 43.3 mV at ff_hot,
        27.1 mV aligned and 27.5 mV at most with DN early. The other corners stay at 24.4 mV or less.
-     - glitch rows at every corner, dn_skew_cover, the fault seq_dn_buffer, seq_bench
+     - glitch rows at every corner, dn_skew_cover, the fault seq_dn_inverter, seq_bench
      - glitch_peak missed at ff_hot, listed in signoff/pending
    * - O1
      - A folded first stage with a 3.6 um / 0.13 um mirror met the saturation margin and cut the

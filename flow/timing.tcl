@@ -39,7 +39,7 @@ if {$::env(FL_CHECK) eq "setup"} {
 # corner as well.
 proc latest_arrival {bit port edge} {
   set flops [get_cells -quiet "held*\\\[$bit\\\]*"]
-  if {[llength $flops] != 2} {
+  if {[llength $flops] == 0} {
     return none
   }
   set ends [find_timing_paths -from $flops -${edge}_to [get_ports "$port\[$bit\]"] -path_delay max]
