@@ -6,7 +6,7 @@ fulcrum-ladder glitch: full-scale steps and the major carry, VIN at VCM and at V
 Rpd pd 0 1k
 Rclamp clamp 0 1k
 
-* code schedule, one transient
+* code schedule, one transient a pass
 * The major carry runs first at VIN = VCM - 0.2 V, then at VIN = VCM, then 0 to 255 and back at
 * VIN = VCM. The step from 127 to 0 at t5 only sets up the full-scale pair and is not measured.
 * The post script takes the edge times and codes from its command line and checks them against D7

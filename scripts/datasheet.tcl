@@ -340,6 +340,30 @@ proc bits_section {folders} {
     return $lines
 }
 
+# List the glitch table's rows, every step in each pass of DN, then the settled carry steps
+proc glitch_rows {} {
+    set steps {
+        carry_low_fall "128 to 127, VIN at VCM - 0.2 V"
+        carry_low_rise "127 to 128, VIN at VCM - 0.2 V"
+        carry_fall "128 to 127, VIN at VCM"
+        carry_rise "127 to 128, VIN at VCM"
+        full_fall "255 to 0, VIN at VCM"
+        full_rise "0 to 255, VIN at VCM"
+    }
+    set rows {}
+    foreach {kind prefix unit format} {impulse glitch "nV s" %.2f peak peak mV %.1f} {
+        foreach {run label} {aligned "DN aligned" late "DN late" early "DN early"} {
+            foreach {step text} $steps {
+                set suffix [expr {$kind eq "impulse" ? "nvs" : "mv"}]
+                lappend rows ${prefix}_${step}_${run}_$suffix "$kind, $text, $label" $unit $format
+            }
+        }
+    }
+    lappend rows step_carry_low_fall_aligned_mv "settled step, 128 to 127, VIN at VCM - 0.2 V" mV %.3f
+    lappend rows step_carry_low_rise_aligned_mv "settled step, 127 to 128, VIN at VCM - 0.2 V" mV %.3f
+    return $rows
+}
+
 # a table of chosen figures of a bench over its corners
 proc corner_section {folder bench rows wanted} {
     set found [corner_figures $folder $bench]
@@ -832,22 +856,7 @@ proc main {argv} {
         psrr_code255_1meg_db "code 255, 1 MHz" dB %.1f
     } $::corners]]
     puts "glitch from $glitch"
-    set text [replace_section $text glitch [corner_section $glitch glitch {
-        glitch_carry_low_fall_nvs "impulse, 128 to 127, VIN at VCM - 0.2 V" "nV s" %.2f
-        glitch_carry_low_rise_nvs "impulse, 127 to 128, VIN at VCM - 0.2 V" "nV s" %.2f
-        glitch_carry_fall_nvs "impulse, 128 to 127, VIN at VCM" "nV s" %.2f
-        glitch_carry_rise_nvs "impulse, 127 to 128, VIN at VCM" "nV s" %.2f
-        glitch_full_fall_nvs "impulse, 255 to 0, VIN at VCM" "nV s" %.2f
-        glitch_full_rise_nvs "impulse, 0 to 255, VIN at VCM" "nV s" %.2f
-        peak_carry_low_fall_mv "peak, 128 to 127, VIN at VCM - 0.2 V" mV %.1f
-        peak_carry_low_rise_mv "peak, 127 to 128, VIN at VCM - 0.2 V" mV %.1f
-        peak_carry_fall_mv "peak, 128 to 127, VIN at VCM" mV %.1f
-        peak_carry_rise_mv "peak, 127 to 128, VIN at VCM" mV %.1f
-        peak_full_fall_mv "peak, 255 to 0, VIN at VCM" mV %.1f
-        peak_full_rise_mv "peak, 0 to 255, VIN at VCM" mV %.1f
-        step_carry_low_fall_mv "settled step, 128 to 127, VIN at VCM - 0.2 V" mV %.3f
-        step_carry_low_rise_mv "settled step, 127 to 128, VIN at VCM - 0.2 V" mV %.3f
-    } $::corners]]
+    set text [replace_section $text glitch [corner_section $glitch glitch [glitch_rows] $::corners]]
     puts "intermodulation from $macro and $twotone"
     set text [replace_section $text im3 [im3_section $macro $twotone]]
     puts "offset spread from $macro"

@@ -121,12 +121,16 @@ proc runs {base} {
     write $base/glitch/command.txt "signoff sim signoff/fulcrum_ladder.toml glitch\n"
     foreach {corner down up} {tt 6.0 0.84 ss_cold 7.5 1.1 ss_hot 5.0 0.9 ff_hot 8.0 1.2} {
         set post ""
-        foreach {name value} [list glitch_carry_low_fall_nvs $down glitch_carry_low_rise_nvs $up \
-                glitch_carry_fall_nvs 0.5 glitch_carry_rise_nvs 0.4 glitch_full_fall_nvs 0.3 \
-                glitch_full_rise_nvs 0.2 peak_carry_low_fall_mv 205 peak_carry_low_rise_mv 45 \
-                peak_carry_fall_mv 30 peak_carry_rise_mv 20 peak_full_fall_mv 25 peak_full_rise_mv 15 \
-                step_carry_low_fall_mv -0.7 step_carry_low_rise_mv 0.7] {
-            append post "$name = $value\n"
+        foreach {run scale} {aligned 1 late 2 early 0.5} {
+            foreach {name value} [list glitch_carry_low_fall $down glitch_carry_low_rise $up \
+                    glitch_carry_fall 0.5 glitch_carry_rise 0.4 glitch_full_fall 0.3 glitch_full_rise 0.2] {
+                append post "${name}_${run}_nvs = [expr {$value * $scale}]\n"
+            }
+            foreach {name value} {peak_carry_low_fall 205 peak_carry_low_rise 45 peak_carry_fall 30
+                    peak_carry_rise 20 peak_full_fall 25 peak_full_rise 15} {
+                append post "${name}_${run}_mv = [expr {$value * $scale}]\n"
+            }
+            append post "step_carry_low_fall_${run}_mv = -0.7\nstep_carry_low_rise_${run}_mv = 0.7\n"
         }
         run_folder $base/glitch/spec/glitch/$corner "bias_ua = 10\n" $post
     }
@@ -189,10 +193,16 @@ check "worst relative bits when it comes first" [expr {[lindex $row 1] eq "9.00"
 check "an own run is named from command.txt" [string match "`signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 2`, finished *" [lindex $row 4]]
 set row [cells $text "code 255, 1 MHz"]
 check "supply rejection at every corner in order" [expr {[lrange $row 2 end] eq {-21.0 -20.0 -19.0 -18.0}}]
-set row [cells $text "impulse, 128 to 127, VIN at VCM - 0.2 V"]
+set row [cells $text "impulse, 128 to 127, VIN at VCM - 0.2 V, DN aligned"]
 check "glitch impulse down at every corner in order" [expr {[lrange $row 2 end] eq {6.00 7.50 5.00 8.00}}]
-set row [cells $text "impulse, 127 to 128, VIN at VCM - 0.2 V"]
+set row [cells $text "impulse, 127 to 128, VIN at VCM - 0.2 V, DN aligned"]
 check "glitch impulse up kept apart from down" [expr {[lrange $row 2 end] eq {0.84 1.10 0.90 1.20}}]
+set row [cells $text "impulse, 128 to 127, VIN at VCM - 0.2 V, DN late"]
+check "glitch impulse of the late pass kept apart" [expr {[lrange $row 2 end] eq {12.00 15.00 10.00 16.00}}]
+set row [cells $text "peak, 128 to 127, VIN at VCM - 0.2 V, DN early"]
+check "glitch peak of the early pass kept apart" [expr {[lrange $row 2 end] eq {102.5 102.5 102.5 102.5}}]
+set row [cells $text "settled step, 128 to 127, VIN at VCM - 0.2 V"]
+check "settled step from the aligned pass" [expr {[lrange $row 2 end] eq {-0.700 -0.700 -0.700 -0.700}}]
 set offset [section $text offset]
 set row [cells $offset ss_cold]
 check "offset spread: smallest, median, largest" [expr {[lrange $row 1 4] eq {3 1.50 2.50 4.00}}]
@@ -268,7 +278,7 @@ file delete -force $base/macro/spec/im3/ss_hot
 lassign [generate $base] status output text
 check "a model corner missing from intermodulation fails" [expr {$status != 0 && [string match "*no run of im3 at ss_hot*" $output]}]
 set base [runs $work/deadglitch]
-write $base/glitch/spec/glitch/ss_cold/post.log "glitch_carry_low_fall_nvs = 999\nglitch_nvs = 999\nglitch_peak_mv = 999\n"
+write $base/glitch/spec/glitch/ss_cold/post.log "glitch_carry_low_fall_aligned_nvs = 999\nglitch_nvs = 999\nglitch_peak_mv = 999\n"
 lassign [generate $base] status output text
 check "a failing glitch figure fails" [expr {$status != 0 && [string match "*failing figure*" $output]}]
 set base [runs $work/nolabel]

@@ -514,6 +514,6 @@ The sequencer is checked in three ways, each a row of the results table:
 - seq_reset starts the sequencer with unknown inputs and counts every output bit that is still unknown once PD is high.
 - seq_setup_slack, seq_hold_slack and seq_route_violations come from the stock OpenROAD flow for ihp-sg13g2 (`make flow`). The routed block is timed at the slow Liberty corner (1.08 V, 125 C) for setup and the fast corner (1.32 V, -40 C) for hold, with a 5% derate on cells and wires and parasitics extracted from the routed layout. The die is 105 um x 105 um with a core of 70 um x 70 um, mapped with the area script of ABC because the decoder more than tripled the cell area.
 
-The flow also prints, for each bit and at both Liberty corners, the latest arrival of DN against D from their flops (D rising with DN falling, and the reverse), and the largest difference as d_dn_skew_ps. The charge dummies of the switches cancel best when D and DN reach the drivers together, so this difference is the one to keep small when you place the sequencer. In the `make flow` run of commit 30253ca it is 34.5 ps at the slow corner (bit 5, D rising with DN falling, DN first) and 12.3 ps at the fast corner, taken from the routed layout at the sequencer's pins. Before D and DN had flops of their own it was 49.0 ps (bit 7, D falling). The glitch testbench applies this difference, rounded up to 35 ps, to DN in both directions (see Code-change glitch). The flow prints the margin of that value over its own largest difference as dn_skew_cover_ps, which must not be negative (dn_skew_cover in the results table), so a change of the sequencer that grows the difference fails until the glitch testbench runs with the new one.
+The flow also prints, for each bit and at both Liberty corners, the latest arrival of DN against D from their flops (D rising with DN falling, and the reverse), and the largest difference as d_dn_skew_ps. The charge dummies of the switches cancel best when D and DN reach the drivers together, so this difference is the one to keep small when you place the sequencer. In the `make flow` run of commit c9a857e it is 34.5 ps at the slow corner (bit 5, D rising with DN falling, DN first) and 12.3 ps at the fast corner, taken from the routed layout at the sequencer's pins. Before D and DN had flops of their own it was 49.0 ps (bit 7, D falling). The glitch testbench applies this difference, rounded up to 35 ps, to DN in both directions (see Code-change glitch). The flow prints the margin of that value over its own largest difference as dn_skew_cover_ps, which must not be negative (dn_skew_cover in the results table), so a change of the sequencer that grows the difference fails until the glitch testbench runs with the new one.
 
 PD is timed as a bound of 20 ns on its reach in place of recovery and removal checks, because its fall may come at any phase of CLK and the synchroniser absorbs it. CODE, DB and WAKE are timed against CLK with up to 20 ns of input delay. Paths to every output are bounded at 20 ns, because no clock samples them and the analog side takes about 100 ns to settle after a code change (see Code-change glitch).
