@@ -295,7 +295,7 @@ Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. N
 
 With DB = 1 the sequencer reads CODE[5:0] as an attenuation step k from 0 to 63 and ignores CODE[7:6]. It drives the ladder with the code D_k = round(256 x 2^(-k/12)), held at 255 for k = 0, so each step is 1/12 octave, 20 log10(2) / 12 = 0.5017 dB. The decoder is a 12-entry mantissa table shifted right by k div 12, and the sequencer's testbench checks all 64 codes against the formula exactly.
 
-Eight bits resolve the 0.5 dB steps well down to code 34 (k = 35). Below it the steps are coarser, and from k = 51 codes repeat (13 at k = 51 and 52, 11 at 54 and 55, 10 at 56 and 57, 8 at 59 to 61, and 7 at 62 and 63), so the steps into a repeated code attenuate by nothing. The table gives, for every k, the code D_k, the nominal attenuation k x 0.5017 dB, the decoder's quantisation error against that grid, 20 log10(D_k / 256) + k x 0.5017 dB, and the measured gain error at each corner. The db testbench wakes the whole macro with its sequencer at DB = 1 and steps CODE[5:0] through k = 0 to 63, one step every six clock periods, each edge 2 ns after a rising edge of CLK. Within each step VIN spends 0.3 us at VCM - 0.2 V and 0.3 us at VCM + 0.2 V, and VOUT is sampled 20 ns before each change. The gain of each k is taken from the swing between the two levels, relative to k = 0, and its gain error is that relative gain minus 20 log10(D_k / D_0), so the testbench holds the circuit to the decoded code, not to the nominal grid. Its rows hold the error within 0.05 dB for k up to 35 (0.2 LSB at code 34) and count every step whose swing grows by more than 0.01 LSB, which must be none (db_gain_error and db_rising_steps in the results table).
+Eight bits resolve the 0.5 dB steps well down to code 34 (k = 35). Below it the steps are coarser, and from k = 51 codes repeat (13 at k = 51 and 52, 11 at 54 and 55, 10 at 56 and 57, 8 at 59 to 61, and 7 at 62 and 63), so the steps into a repeated code attenuate by nothing. The table gives, for every k, the code D_k, the nominal attenuation k x 0.5017 dB, the decoder's quantisation error against that grid, 20 log10(D_k / 256) + k x 0.5017 dB, and the measured gain error at each corner. The db testbench wakes the whole macro with its sequencer at DB = 1 and steps CODE[5:0] through k = 0 to 63, one step every six clock periods, each edge 2 ns after a rising edge of CLK. The sequencer loads each k at the next rising edge, 98 ns after it is applied. Within each step VIN spends 0.3 us at VCM - 0.2 V and 0.3 us at VCM + 0.2 V, and VOUT is sampled 20 ns before each change, so the sample after a code change comes 182 ns after the sequencer applies it. The gain of each k is taken from the swing between the two levels, relative to k = 0, and its gain error is that relative gain minus 20 log10(D_k / D_0), so the testbench holds the circuit to the decoded code, not to the nominal grid. Its rows hold the error within 0.05 dB for k up to 35 (0.2 LSB at code 34) and count every step whose swing grows by more than 0.01 LSB, which must be none (db_gain_error and db_rising_steps in the results table).
 
 The gain error grows towards the deep steps at every corner, because the off legs' current and the load current return through the VCM source and offset the swing by about 0.2 mV, the same term that sets the code-0 feedthrough. In a design run of the db testbench at tt, the largest error up to k = 35 was 0.037 dB with the 10 ohm VCM source of the operating conditions and 0.003 dB with 0.01 ohm (extracted ladder, other blocks schematic). Drive VCM from a lower impedance if you need the deep steps closer to the code's own ratio.
 
