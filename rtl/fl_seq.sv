@@ -25,6 +25,8 @@ module fl_seq (
   logic [8:0]  rounded;
   logic [7:0]  decoded;
   logic [7:0]  level;
+
+  // Keep the flop names that the routed timing looks up
   (* keep *) logic [7:0] held;
   (* keep *) logic [7:0] held_n;
 
