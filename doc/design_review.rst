@@ -10,8 +10,9 @@ at crossed corners of the specified ranges (X1). The model's runs added M1 and M
 was then read again as a user and a radio designer would (L1 to L10), the plan for code changes,
 supply, the dB-linear mode and the drawn core was reviewed (P1 to P9),
 and the work on them added G1 and O1. The routed sequencer's D-to-DN difference added E1. Status
-is taken from the sign-off runs quoted in the README unless a row names another run, and E1's
-figures come from the glitch bench run at the four corners after D and DN got flops of their own.
+is taken from the sign-off runs quoted in the README unless a row names another run. E1's figures
+come from ``make flow`` at commit c9a857e and from the glitch bench at the four corners at commit
+f676d63 (extracted ladder, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
