@@ -91,7 +91,7 @@ Both ends of every 2R leg sit at 0.35 V: one end on the op-amp's virtual ground,
 
 ## Code changes, supply and wake
 
-A switch that turns on draws channel and overlap charge from the virtual ground, and Cf integrates it before the loop can answer. Beside every bit's IOUT switch a charge dummy of half its width, with drain and source on IOUT and its gate on SB, gives that charge back. The sequencer drives D and DN, and each driver bit is one inverter from each phase. The inverters are sized so that the gate that turns on leads the one that turns off: the switches turn near VCM + VTH, well above VDRV/2, and the IOUT switch must take the leg before the VCM switch lets go. With Cf at 0.65 pF the worst of six code steps (0 to 255 and back at VIN = VCM, 127 to 128 and back at VCM and VCM - 0.2 V) is 0.81 nV s and 27.1 mV at ff_hot, against 6 nV s and 205 mV without dummies.
+A switch that turns on draws channel and overlap charge from the virtual ground, and Cf integrates it before the loop can answer. Beside every bit's IOUT switch a charge dummy of half its width, with drain and source on IOUT and its gate on SB, gives that charge back. The sequencer drives D and DN from flops of their own on the same clock edge, so CODE is loaded at each rising edge of CLK, and each driver bit is one inverter from each phase. The routed sequencer puts at most 34.5 ps between D and DN (slow Liberty corner), and the glitch bench runs every step with DN aligned, 35 ps late and 35 ps early. The inverters are sized so that the gate that turns on leads the one that turns off: the switches turn near VCM + VTH, well above VDRV/2, and the IOUT switch must take the leg before the VCM switch lets go. The skew bench prints that lead at VDRV/2 (lead_ps and lead_max_ps), 211 to 324 ps over the bits, both edges and the four corners (schematic), and no row holds it, because the glitch rows judge the hand-over. With Cf at 0.65 pF and DN aligned, the worst of six code steps (0 to 255 and back at VIN = VCM, 127 to 128 and back at VCM and VCM - 0.2 V) is 0.81 nV s and 27.1 mV at ff_hot, against 6 nV s and 205 mV without dummies. With DN 35 ps late the step from 0 to 255 peaks at 43.3 mV at ff_hot, which misses the 30 mV row and stands in signoff/pending.
 
 The gate capacitance of every switch that is on couples its driver's supply into the virtual ground. The drivers and the terminator's gate therefore run from VDRV, made by fl_rail from VDD through 104 to 127 kohm of rppd with 72 to 91 pF of PMOS gate in accumulation, a corner of 17 to 18 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 dB at worst (ss_hot). After the supply comes up, keep PD high for 40 us so that VDRV settles. Code changes draw their gate charge from VDRV faster than the resistor refills it: a gain ramp from 0 to 255 at one code every 100 ns droops VDRV by 115 to 157 mV, and the output at the end of each step stays within 0.29 LSB of its static value (code_ramp, ss_cold). The datasheet gives the charge per change and the rate of full-scale changes that the rail sustains.
 
@@ -142,10 +142,10 @@ The drawn core has its own configuration, signoff/fl_ladder.toml. Its bench load
 | VIN | in | 0.35 V +/- 0.2 V | baseband input |
 | VCM | in | 0.35 V | common level, driven from 10 ohm or less (it carries up to 10 uA of off-leg current and 20 uA of load return) |
 | VOUT | out | 0.15 to 0.55 V | into up to 2 pF parallel to 10 kohm to VCM |
-| CODE[7:0] | in | logic | gain = CODE / 256 with DB = 0, applied without a clock once awake |
+| CODE[7:0] | in | logic | gain = CODE / 256 with DB = 0, loaded at each rising edge of CLK once awake |
 | DB | in | logic, static | 1 selects the dB-linear decoding of CODE, where CODE[5:0] is the attenuation in steps of 1/12 octave (0.5017 dB). Change it only while PD is high. |
 | PD | in | logic, asynchronous | 1 powers down and clamps VOUT to VCM |
-| CLK | in | 10 MHz | counts the wake-up only |
+| CLK | in | 10 MHz | counts the wake-up, then loads CODE, and may stop between code changes |
 | WAKE[3:0] | in | 3 to 15 | clocks from PD falling to release |
 
 After PD falls, the outputs are released WAKE + 1 to WAKE + 2 clock periods later, depending on the phase of PD against CLK, and VOUT is held at VCM until then. WAKE must lie from 3 to 15: below 3 the bias may not have settled at release, 3 is run at every corner by the wake_low bench, and 15 with the later phase still meets the 2 us wake-up limit at every corner (wake bench). After VDD comes up, keep PD high for at least 40 us (ramp bench).
@@ -162,7 +162,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus 
 - `make model CORNER=ss_cold` runs the model's two command benches at one corner. Each simulates the ladder core with its switches, the op-amp's open-loop bench and the whole macro's wake-up, fits the model's parameters, compiles model/fl_model.va with OpenVAF and then runs it. model compares its DC output with the transistors' over all 256 codes, and im3 drives it with two tones. The model and its parameters are described in the datasheet.
 - `make seq` runs the sequencer's self-checking testbench and its reset test in Icarus. `make flow` takes rtl/fl_seq.sv through the stock OpenROAD flow for ihp-sg13g2 into build/flow and times the routed block at the slow and fast Liberty corners with a 5% derate.
 - `make datasheet`, after `make test` or `make signoff`, runs the twotone, iact and code_charge benches at every corner, ipd at tt, ss_cold and ss_hot, code_ramp at tt and ss_hot, and 40 mismatch samples at tt and ff_hot with signoff sim into build/datasheet/, DATASHEET_JOBS (3) at a time. It then draws doc/*.png with gnuplot (the Debian package gnuplot-nox, which CI does not need) and writes the generated sections of doc/datasheet.md from those runs and the sign-off runs.
-- `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit. Every row of the specification holds there; the misses are the project rows that stand in signoff/pending (the first stage's saturation, the systematic offset, the gain and skew budgets) and the glitch peak at ff, 1.32 V, -40 C (33.4 mV).
+- `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit. Every row of the specification holds there; the misses are the project rows that stand in signoff/pending (the first stage's saturation, the systematic offset and the gain budget), the driver skew budget, which has since been dropped, and the glitch peak at ff, 1.32 V, -40 C (33.4 mV).
 
 ### Run times
 
