@@ -45,4 +45,4 @@ At A0 above 80 dB the openloop bench's servo left the Newton solve on a wrong op
 A class-AB output was not tried. At ss_cold the telescopic stage's output devices take 0.48 V of NMOS VGS and 0.53 V of PMOS VSG (openloop bench, ss_cold, schematic), which by hand leaves about 70 mV of the 1.08 V supply for a floating class-AB control between the two gates.
 
 ## Fix
-None yet. The telescopic stage is kept, with the quiet hold on CLAMP added to it (opamp-wake-hold.md). The saturation row (openloop.sat_margin_mv, -96.9 mV at ff_hot and 1.6 mV at ss_cold) and the systematic offset row (func.offset_span_mv) stay missed and stand in signoff/pending. The fifth attempt shows that a stacked mirror large enough for the random offset needs more room under stage1 at ff_hot than the folded stage leaves, once the output NMOS is wide enough for THD at ss_hot.
+None yet. The telescopic stage is kept, with the quiet hold on CLAMP added to it (see the record "Op-amp disturbing VOUT during the wake count"). The saturation row (openloop.sat_margin_mv, -96.9 mV at ff_hot and 1.6 mV at ss_cold) and the systematic offset row (func.offset_span_mv) stay missed and stand in signoff/pending. The fifth attempt shows that a stacked mirror large enough for the random offset needs more room under stage1 at ff_hot than the folded stage leaves, once the output NMOS is wide enough for THD at ss_hot.
