@@ -16,15 +16,19 @@ X7 D7 DN7 S7 SB7 VDRV VSS fl_driver_bit
 * S comes from DN and SB from D, one stage each. Each edge races an NMOS against a PMOS: a rising bit
 * pits Xps (S up) against Xnsb (SB down), a falling bit Xns (S down) against Xpsb (SB up). SB carries
 * the VCM-side switch and the charge dummy, about 1.5 times the gate of S, and its inverter is 1.5
-* times wider. The PMOS are twice the NMOS, so the gate that turns on leads the one that turns off by
-* 230 to 330 ps at VDRV/2 (skew bench, schematic). The switches and the dummy turn near VCM + VTH,
-* well above VDRV/2, so the IOUT device takes the leg before the VCM device lets go. Inverters sized
-* to cross at VDRV/2 let the leg float and threw a larger glitch.
+* times wider. The PMOS are about twice the NMOS, so the gate that turns on leads the one that turns
+* off by 219 to 360 ps at VDRV/2 over the bits, both edges and the four corners (skew bench,
+* schematic). The switches and the dummy turn near VCM + VTH, well above VDRV/2, so the IOUT device
+* takes the leg before the VCM device lets go. Inverters sized to cross at VDRV/2 let the leg float
+* and threw a larger glitch.
+* Xps is 0.7 um, not 0.6 um, so that S still leads on a rising bit when DN arrives 35 ps after D.
+* At 0.6 um that case peaked at 35 mV at ff_hot, and at 0.8 um DN 35 ps early peaked at 38 mV
+* (glitch bench, Cf of 0.86 pF).
 * Minimum L everywhere. In power-down (D low) Xps and Xnsb are off, and their leakage is the drivers'
 * share of the power-down current.
 .subckt fl_driver_bit D DN S SB VDRV VSS
 Xns S DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xps S DN VDRV VDRV sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xps S DN VDRV VDRV sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 Xnsb SB D VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xpsb SB D VDRV VDRV sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 .ends fl_driver_bit

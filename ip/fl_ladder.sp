@@ -41,10 +41,12 @@ XlTb mT LT VSS rppd w=2u l=154.215u
 * feedback
 * Rfb is a full unit: no switch sits in its path.
 Xfb IOUT VOUT VSS rppd w=2u l=154.5u
-* Cf = 0.65 pF (20.75u square) closes the loop at code 0, where the feedback factor is 1 and the
+* Cf = 0.94 pF (25u square) closes the loop at code 0, where the feedback factor is 1 and the
 * switch drains on IOUT put a second pole inside the loop. It also takes the switches' residual
-* charge on a code change: 0.5 pF left a 33 mV glitch peak at ff_hot. Its top plate is on IOUT, so
-* the bottom plate's substrate capacitance loads the driven VOUT instead.
-Xcf IOUT VOUT cap_cmim w=20.75u l=20.75u
+* charge on a code change. With DN 35 ps late, the routed sequencer's largest D-to-DN difference,
+* 0.65 pF left a 43.3 mV glitch peak at ff_hot (glitch bench). Keep it at or under 0.95 pF, because
+* it sets the bandwidth at ss_hot (6.1 MHz here). Its top plate is on IOUT, so the bottom plate's
+* substrate capacitance loads the driven VOUT instead.
+Xcf IOUT VOUT cap_cmim w=25u l=25u
 
 .ends fl_ladder

@@ -13,7 +13,7 @@ VIA = {"V1": 9.0, "V2": 9.0, "V3": 9.0}
 
 ARM_L = 154.5
 LEG_L = 154.215
-CF_SIDE = 20.75     # Cf of cap_cmim, 0.65 pF
+CF_SIDE = 25.0      # Cf of cap_cmim, 0.94 pF
 WIDTH = 2.0          # body of every unit
 PITCH = 4.0
 HEAD = 0.43          # head of the PCell beyond the body
