@@ -9,10 +9,10 @@ drawn core and CI time were reviewed again (D1 to D5), and each block's shortest
 at crossed corners of the specified ranges (X1). The model's runs added M1 and M2. The built macro
 was then read again as a user and a radio designer would (L1 to L10), the plan for code changes,
 supply, the dB-linear mode and the drawn core was reviewed (P1 to P9),
-and the work on them added G1 and O1. The routed sequencer's D-to-DN difference added E1. Status
-is taken from the sign-off runs quoted in the README unless a row names another run. E1's figures
-come from ``make flow`` at commit c9a857e and from the glitch bench at the four corners at commit
-f676d63 (extracted ladder, other blocks schematic).
+and the work on them added G1 and O1. The quiet macro was read again with the code edges, carries
+and rates that a radio's digital side produces (T1 to T5), and the fixes with the differential plan
+were read once more by hand calculation (V1 to V7). Status is taken from the sign-off runs quoted in
+the README unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +197,9 @@ f676d63 (extracted ladder, other blocks schematic).
    * - D5
      - Cf above 0.95 pF leaves too little bandwidth at ss_hot with slow passives.
      - minor
-     - Cf is 0.65 pF, raised from 0.5 pF to hold the code-change glitch (L1). Bandwidth is 8.2 MHz
-       at ss_hot, and the op-amp's own compensation holds the margin at code 0.
+     - Cf is 0.94 pF (25 um x 25 um), raised from 0.5 pF and then 0.65 pF to hold the code-change
+       glitch (L1, T1). Bandwidth is 6.1 MHz at ss_hot, and the op-amp's own compensation holds the
+       margin at code 0.
      - bw and loop at every corner
      - met
    * - X1
@@ -239,9 +240,9 @@ f676d63 (extracted ladder, other blocks schematic).
      - serious
      - A charge dummy of half a switch on IOUT, gate on SB, beside every bit's switch. The
        sequencer gives D and DN, and each driver bit is one inverter from each, sized so that the
-       gate that turns on leads (G1). Cf is 0.65 pF. The worst of the six steps is 0.81 nV s and
-       27.1 mV (ff_hot). The loop bench gives 67.9 degrees of phase margin at code 0 with the
-       dummies on IOUT, 71.2 at full scale (ff_hot).
+       gate that turns on leads (G1). Cf is 0.94 pF (T1). The worst of the eighteen steps is
+       0.63 nV s and 24.4 mV (ff_hot), and the loop bench gives at least 73.5 degrees of phase
+       margin with the dummies on IOUT.
      - glitch_impulse and glitch_peak at every corner, the fault dummy_gate_phase, stability_pm
      - met
    * - L2
@@ -412,7 +413,7 @@ f676d63 (extracted ladder, other blocks schematic).
        because the switches turn near VCM + VTH, well above VDRV/2. The glitch peak was 36.6 mV at
        tt and 63.9 mV at ff_hot.
      - serious
-     - The gate that turns on leads by 234 to 324 ps at VDRV/2, so the IOUT device takes the leg
+     - The gate that turns on leads by 219 to 360 ps at VDRV/2, so the IOUT device takes the leg
        before the VCM device lets go. Nine driver and dummy sizes were run
        (doc/failures/glitch-gate-crossing.md). The lead alone does not set the glitch, because two
        recorded sizes that led by 324 and 373 ps peaked at 66 and 45 mV at ff_hot, so the plan's
@@ -420,21 +421,113 @@ f676d63 (extracted ladder, other blocks schematic).
        lead_max_ps), and no row holds them.
      - glitch rows
      - met
-   * - E1
-     - The glitch bench drove D and DN from ideal sources with identical edges, while the sequencer
-       made D through an AND-type path and DN through a NAND-type path. The routed block put up to
-       49.0 ps between them (slow Liberty corner, bit 7), and DN 40 ps late raised the peak from 128
-       to 127 at ff_hot from 17.6 to 36.6 mV (Design review of the plan, Review of the quiet macro,
-       T1, and Review of the fixes and of the differential plan, V4).
+   * - T1
+     - The glitch rows held only for D and DN edges that arrive together. The sequencer made D
+       through an AND-type path and DN through a NAND-type path, and the routed block put up to
+       49.0 ps between them (slow Liberty corner, bit 7).
      - serious
      - D and DN leave the sequencer from flops of their own on the same clock edge, each through
        one two-input gate of two stages and an output buffer of the same cell, so CODE is loaded at
-       the rising edge of CLK. The flow gives at most 34.5 ps (slow corner, bit 5, D rising, DN
-       first) and 12.3 ps at the fast corner. The glitch bench runs its six steps with DN aligned,
-       35 ps late and 35 ps early. With DN late the step from 0 to 255 peaks at 43.3 mV at ff_hot,
-       27.1 mV aligned and 27.5 mV at most with DN early. The other corners stay at 24.4 mV or less.
-     - glitch rows at every corner, dn_skew_cover, the fault seq_dn_inverter, seq_bench
-     - glitch_peak missed at ff_hot, listed in signoff/pending
+       the rising edge of CLK. The flow gives at most 34.5 ps (slow corner, bit 5) and 12.3 ps at
+       the fast corner. The glitch bench runs its six steps with DN aligned, 35 ps late and 35 ps
+       early. With DN late the step from 0 to 255 still peaked at 43.3 mV at ff_hot, so Cf was
+       raised to 0.94 pF and the rising S inverter's PMOS to 0.7 um (doc/failures/glitch-dn-skew.md,
+       six recorded attempts). The worst of the eighteen steps is then 24.4 mV and 0.63 nV s at
+       ff_hot, and at most 25.7 mV at the crossed corners (doc/crossed_corners.md).
+     - glitch_impulse and glitch_peak at every corner, dn_skew_cover, the fault seq_dn_inverter,
+       seq_bench
+     - met
+   * - T2
+     - A gain ramp at one code a clock period drains VDRV, and no row or datasheet line says which
+       code rate the rail supports.
+     - minor
+     - The code_ramp bench steps the analog core from 0 to 255 at one code every 100 ns with VIN at
+       VCM - 0.2 V and compares VOUT at the end of each step with the static VOUT of that code.
+       With the rail of 230 kohm and 35 to 45 pF it missed at ss_cold (0.757 LSB, 198 mV of droop),
+       so the resistor was halved and the capacitor doubled (doc/failures/rail-code-rate.md). The
+       datasheet gives the charge per code change, the droop at every corner and the sustained rate
+       of full-scale changes.
+     - code_ramp_error at ss_cold and ff_hot, ``make datasheet`` (code_ramp at tt and ss_hot,
+       code_charge at every corner)
+     - met
+   * - T3
+     - The op-amp's first stage is out of saturation at three of the four corners, and its
+       systematic offset moves the output by 0.54 to 2.67 mV over the codes.
+     - serious
+     - A fifth attempt, the folded stage with its mirror built from series-connected 0.13 um
+       fingers, met the saturation, systematic offset, gain, noise and stability rows in its last
+       step, but missed THD at 1 MHz at ss_hot and ff_hot and raised the largest random offset over
+       40 samples at ss_cold from 3.50 to 6.21 mV, so it was not kept
+       (doc/failures/opamp-stage1-window.md). The telescopic stage stays.
+     - opamp_saturation, offset_span, opamp_a0_low at every corner
+     - open, listed in signoff/pending with five recorded attempts
+   * - T4
+     - The plan's 50 ps budget for S and SB was wrong, because the switches and the dummies turn
+       near VCM + VTH.
+     - minor
+     - The driver_skew row was dropped. The skew bench prints the lead of the gate that turns on
+       (lead_ps and lead_max_ps, 219 to 360 ps over the bits, both edges and the four corners), and
+       the glitch rows judge the hand-over.
+     - glitch_impulse and glitch_peak at every corner
+     - met
+   * - T5
+     - The macro is not signed off, because the op-amp's two project rows are gating and missed.
+     - minor
+     - None beyond T3. The last line of ``signoff run`` on the macro's configuration stays
+       SIGNOFF OPEN, and the README says so.
+     - ``signoff run signoff/fulcrum_ladder.toml``
+     - open, listed in signoff/pending
+   * - V1
+     - A plain pair into a mirror cannot give the first stage's gain: A0 would be about 45 to 49 dB.
+     - serious
+     - The gain path stays cascoded. The telescopic stage is kept, and the fifth attempt was a
+       folded cascode stage.
+     - opamp_a0_low and opamp_a0_high at every corner
+     - opamp_a0_high met, opamp_a0_low 59.9 dB at ff_hot, listed in signoff/pending
+   * - V2
+     - A long-L mirror at the output NMOS's density sits below the saturation floor at ff_hot.
+     - serious
+     - The fifth attempt built the mirror from series-connected 0.13 um fingers. A stack needs
+       about 0.25 V at its drain against 0.18 V for one finger, so it kept its margin only when
+       the PMOS cascodes were dropped and the output NMOS narrowed, which cost THD.
+     - openloop's sat_margin_mv, recorded in doc/failures/opamp-stage1-window.md
+     - recorded, not kept (T3)
+   * - V3
+     - A large mirror or output gate adds a pole near the loop's crossover.
+     - serious
+     - In the fifth attempt the loop bench gave the mirror's pole at 3.3 times the crossover at
+       code 0 at ss_cold and 4.8 times at ff_hot. The kept telescopic stage has no such mirror, and
+       its output device stays short.
+     - stability_pm and stability_gm at every corner; the fifth attempt's loop runs as recorded
+     - met for the kept stage
+   * - V4
+     - The glitch rows leave a window of about 20 ps either way for a D-to-DN difference.
+     - serious
+     - As T1. The flow prints every bit's difference at both Liberty corners, and the glitch bench
+       applies the largest, rounded up, in both directions at every corner. The wires from the
+       sequencer to the drivers belong to the analog top, which is not assembled yet.
+     - glitch rows, dn_skew_cover
+     - met
+   * - V5
+     - The plan's CI time did not close on a slower machine.
+     - serious
+     - The README's CI time table gives each part's core-minutes of user time from the final CI
+       run against the plan's budgets. The code ramp runs at two corners.
+     - the CI time table in the README
+     - met on this machine; no 2-core run was made
+   * - V6
+     - The code-rate row has little margin at ss_cold.
+     - minor
+     - The row missed with the first rail (0.757 LSB at ss_cold), and the rail's resistor halved
+       and its capacitor doubled, as planned (T2).
+     - code_ramp_error at ss_cold and ff_hot
+     - met
+   * - V7
+     - A window on the drivers' lead would pass recorded bad drivers.
+     - minor
+     - The lead is printed, not held (T4).
+     - glitch rows
+     - met
    * - O1
      - A folded first stage with a 3.6 um / 0.13 um mirror met the saturation margin and cut the
        systematic offset to 0.1 mV, but the span of the output's mid level over 40 mismatch

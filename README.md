@@ -91,7 +91,7 @@ Both ends of every 2R leg sit at 0.35 V: one end on the op-amp's virtual ground,
 
 ## Code changes, supply and wake
 
-A switch that turns on draws channel and overlap charge from the virtual ground, and Cf integrates it before the loop can answer. Beside every bit's IOUT switch a charge dummy of half its width, with drain and source on IOUT and its gate on SB, gives that charge back. The sequencer drives D and DN from flops of their own on the same clock edge, so CODE is loaded at each rising edge of CLK, and each driver bit is one inverter from each phase. The routed sequencer puts at most 34.5 ps between D and DN (slow Liberty corner), and the glitch bench runs every step with DN aligned, 35 ps late and 35 ps early. The inverters are sized so that the gate that turns on leads the one that turns off: the switches turn near VCM + VTH, well above VDRV/2, and the IOUT switch must take the leg before the VCM switch lets go. The skew bench prints that lead at VDRV/2 (lead_ps and lead_max_ps), 211 to 324 ps over the bits, both edges and the four corners (schematic), and no row holds it, because the glitch rows judge the hand-over. With Cf at 0.65 pF and DN aligned, the worst of six code steps (0 to 255 and back at VIN = VCM, 127 to 128 and back at VCM and VCM - 0.2 V) is 0.81 nV s and 27.1 mV at ff_hot, against 6 nV s and 205 mV without dummies. With DN 35 ps late the step from 0 to 255 peaks at 43.3 mV at ff_hot, which misses the 30 mV row and stands in signoff/pending.
+A switch that turns on draws channel and overlap charge from the virtual ground, and Cf integrates it before the loop can answer. Beside every bit's IOUT switch a charge dummy of half its width, with drain and source on IOUT and its gate on SB, gives that charge back. The sequencer drives D and DN from flops of their own on the same clock edge, so CODE is loaded at each rising edge of CLK, and each driver bit is one inverter from each phase. The routed sequencer puts at most 34.5 ps between D and DN (slow Liberty corner), and the glitch bench runs every step with DN aligned, 35 ps late and 35 ps early. The inverters are sized so that the gate that turns on leads the one that turns off: the switches turn near VCM + VTH, well above VDRV/2, and the IOUT switch must take the leg before the VCM switch lets go. The skew bench prints that lead at VDRV/2 (lead_ps and lead_max_ps), 219 to 360 ps over the bits, both edges and the four corners (schematic), and no row holds it, because the glitch rows judge the hand-over. With Cf at 0.94 pF the worst of eighteen code steps (0 to 255 and back at VIN = VCM, 127 to 128 and back at VCM and VCM - 0.2 V, each with DN aligned, late and early) is 0.63 nV s and 24.4 mV at ff_hot, with DN early, against 6 nV s and 205 mV without dummies. Cf of 0.65 pF, enough with D and DN aligned, let the step from 0 to 255 peak at 43.3 mV at ff_hot with DN late (doc/failures/glitch-dn-skew.md).
 
 The gate capacitance of every switch that is on couples its driver's supply into the virtual ground. The drivers and the terminator's gate therefore run from VDRV, made by fl_rail from VDD through 104 to 127 kohm of rppd with 72 to 91 pF of PMOS gate in accumulation, a corner of 17 to 18 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 dB at worst (ss_hot). After the supply comes up, keep PD high for 40 us so that VDRV settles. Code changes draw their gate charge from VDRV faster than the resistor refills it: a gain ramp from 0 to 255 at one code every 100 ns droops VDRV by 115 to 157 mV, and the output at the end of each step stays within 0.29 LSB of its static value (code_ramp, ss_cold). The datasheet gives the charge per change and the rate of full-scale changes that the rail sustains.
 
@@ -127,8 +127,8 @@ The core is 25,660 um2 (fl_ladder.area_um2, 118 um x 217 um), is DRC clean and m
 |---|---|
 | VIN to IOUT | 0.06 fF |
 | IOUT to any ladder node, largest | 0.002 fF (n6) |
-| IOUT in all, Cf aside | 20.8 fF (13.8 fF to VSS, 6.5 fF to VOUT) |
-| VOUT in all, Cf aside | 79.3 fF |
+| IOUT in all, Cf aside | 21.1 fF (14.0 fF to VSS, 6.5 fF to VOUT) |
+| VOUT in all, Cf aside | 92.6 fF |
 
 Because 16 fF from VIN to IOUT alone would give -54 dBc, the core's own coupling lies far below the feedthrough that the macro shows (feedthrough_code0 in the results table, on the extracted core).
 
@@ -162,7 +162,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus 
 - `make model CORNER=ss_cold` runs the model's two command benches at one corner. Each simulates the ladder core with its switches, the op-amp's open-loop bench and the whole macro's wake-up, fits the model's parameters, compiles model/fl_model.va with OpenVAF and then runs it. model compares its DC output with the transistors' over all 256 codes, and im3 drives it with two tones. The model and its parameters are described in the datasheet.
 - `make seq` runs the sequencer's self-checking testbench and its reset test in Icarus. `make flow` takes rtl/fl_seq.sv through the stock OpenROAD flow for ihp-sg13g2 into build/flow and times the routed block at the slow and fast Liberty corners with a 5% derate.
 - `make datasheet`, after `make test` or `make signoff`, runs the twotone, iact and code_charge benches at every corner, ipd at tt, ss_cold and ss_hot, code_ramp at tt and ss_hot, and 40 mismatch samples at tt and ff_hot with signoff sim into build/datasheet/, DATASHEET_JOBS (3) at a time. It then draws doc/*.png with gnuplot (the Debian package gnuplot-nox, which CI does not need) and writes the generated sections of doc/datasheet.md from those runs and the sign-off runs.
-- `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit. Every row of the specification holds there; the misses are the project rows that stand in signoff/pending (the first stage's saturation, the systematic offset and the gain budget), the driver skew budget, which has since been dropped, and the glitch peak at ff, 1.32 V, -40 C (33.4 mV).
+- `make crossed` runs each block's shortest benches at 13 corners that cross the specified supply, temperature and process ranges, outside CI, and records every figure, failures too, in doc/crossed_corners.md. It exits with an error when any value misses its limit. Every row of the specification holds there; the misses are the project rows that stand in signoff/pending (the first stage's saturation, the systematic offset and the gain budget).
 
 ### Run times
 

@@ -221,7 +221,7 @@ Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. N
 
 The glitch testbench steps the code pins of the analog core, each through 1 kohm with the sequencer's 0.2 ns edges, in three pairs: from 127 to 128 and back with VIN at VCM - 0.2 V, the same with VIN at VCM, and from 0 to 255 and back with VIN at VCM. It runs the six steps three times: with DN aligned with D, with DN 35 ps late and with DN 35 ps early. The 35 ps is the largest arrival difference of D and DN that the routed sequencer shows at either Liberty corner, rounded up (see Sequencer). At VIN = VCM the intended step is zero, and at VCM - 0.2 V it is 0.77 mV. The impulse of a step is the integral of |VOUT - Vsettled| over 1 us from the code edge, where Vsettled is the mean of VOUT over the last 100 ns of that window. The peak is the largest |VOUT - Vsettled| in the same window, and the settled step is the change of VOUT across the code step.
 
-A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, and the drivers let the switch that turns on take its leg before the other lets go, so the glitch left is set by how the switches hand each leg over. It is largest at ff_hot. The results table holds the worst impulse and peak of the eighteen steps to 2 nV s and 30 mV at every corner (glitch_impulse and glitch_peak). With DN 35 ps late the step from 0 to 255 peaks at 43.3 mV at ff_hot, and the steps from 128 to 127 at 38.7 mV (VIN at VCM) and 34.3 mV (VIN at VCM - 0.2 V), so glitch_peak misses there. With DN aligned or early every step at ff_hot stays within 27.5 mV, and tt, ss_cold and ss_hot stay within 24.4 mV in all three passes. The worst impulse is 1.29 nV s (`signoff sim signoff/fulcrum_ladder.toml glitch --corner tt,ss_cold,ss_hot,ff_hot -j 1` at commit f676d63, extracted ladder, other blocks schematic). The routed sequencer puts DN ahead of D on every bit when D rises, so the late pass applies the difference in the direction that the flow does not show on those edges. If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
+A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, and the drivers let the switch that turns on take its leg before the other lets go, so the glitch left is set by how the switches hand each leg over. It is largest at ff_hot. The results table holds the worst impulse and peak of the eighteen steps to 2 nV s and 30 mV at every corner (glitch_impulse and glitch_peak). The feedback capacitor is 0.94 pF and the S inverter's PMOS 0.7 um, so that the switch that turns on still leads when DN arrives 35 ps late. The worst step at ff_hot is then 255 to 0 with DN early, and with 0.65 pF and 0.6 um the step from 0 to 255 with DN late peaked at 43.3 mV there (doc/failures/glitch-dn-skew.md). The routed sequencer puts DN ahead of D on every bit when D rises, so the late pass applies the difference in the direction that the flow does not show on those edges. If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
 
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
 Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
