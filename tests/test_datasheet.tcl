@@ -45,7 +45,7 @@ check "known area 38.117 um2 (fingers do not multiply, m does, a child three tim
 lassign [run {puts [cell_area [read_subckts ip/fl_switches.sp] fl_switches]}] status output
 check "the switches are 18 x 24 um x 0.3 um and 8 dummies of 12 um x 0.3 um" [expr {$status == 0 && [near $output 158.4 1e-9]}]
 lassign [run {puts [cell_area [read_subckts ip/fl_drivers.sp] fl_drivers]}] status output
-check "the drivers are 8 bits of 2.25 um x 0.13 um" [expr {$status == 0 && [near $output 2.34 1e-9]}]
+check "the drivers are 8 bits of 2.35 um x 0.13 um" [expr {$status == 0 && [near $output 2.444 1e-9]}]
 foreach {name expected} {area_no_length "without l" area_expression "not a plain SPICE number" area_unknown "neither a kit device"} {
     lassign [run "cell_area \[read_subckts $cases/$name.sp\] top"] status output
     check "$name fails" [expr {$status != 0 && [string match "*$expected*" $output]}]
