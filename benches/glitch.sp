@@ -192,12 +192,15 @@ let alive = (bias_ua ge bias_min_ua) & (bias_ua le bias_max_ua) & (abs(gain_err_
 * Plots are named from $curplot because reset shifts ngspice's plot numbers. Each pass writes a
 * uniform record from 0.4 us, 0.1 ns apart. A dead macro writes no record, so the post script
 * prints its failing figures.
+* The largest time step is 2 ns because the code edges are breakpoints that already force short
+* steps where the glitch happens. Against 0.5 ns it moved the worst peak at ff_hot from 24.41 to
+* 24.56 mV and the worst impulse from 0.631 to 0.634 nV s, and took a third of the time.
 if alive
   alterparam c0=127
   foreach pass 0 1 2
     alterparam pass=$pass
     reset
-    tran 0.1n 7.6u 0 0.5n
+    tran 0.1n 7.6u 0 2n
     linearize v(vout) v(d7) v(d0)
     set uniform = $curplot
     setplot new

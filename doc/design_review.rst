@@ -28,9 +28,10 @@ the README unless a row names another run.
      - At code 255 with VIN = VCM - 0.2 V the output must source about 33 uA at 0.548 V. A 30 uA
        class-A stage starves, A0 falls by 30 dB and the output clips 35 mV short.
      - serious
-     - The output stage carries 160 uA at tt (112 uA at the lowest bias current). The openloop
-       bench gives A0 of 61.7 to 77.3 dB at both swing ends with the load current at tt, ss_cold
-       and ss_hot, and 59.9 dB (0.15 V) and 61.3 dB (0.55 V) at ff_hot (schematic).
+     - The output stage carries about 18 times IB: 187 uA at tt, 172 uA at ss_cold and 208 uA at
+       ff_hot (openloop bench, schematic). The openloop bench gives A0 of 61.7 to 77.3 dB at both
+       swing ends with the load current at tt, ss_cold and ss_hot, and 59.9 dB (0.15 V) and
+       61.3 dB (0.55 V) at ff_hot (schematic).
      - mc and func at VIN = VCM - 0.2 V, thd at every corner, iact
      - met
    * - R2
