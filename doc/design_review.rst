@@ -242,7 +242,7 @@ the README unless a row names another run.
      - A charge dummy of half a switch on IOUT, gate on SB, beside every bit's switch. The
        sequencer gives D and DN, and each driver bit is one inverter from each, sized so that the
        gate that turns on leads (G1). Cf is 0.94 pF (T1). The worst of the eighteen steps is
-       0.63 nV s and 24.4 mV (ff_hot), and the loop bench gives at least 73.5 degrees of phase
+       0.63 nV s and 24.6 mV (ff_hot), and the loop bench gives at least 73.5 degrees of phase
        margin with the dummies on IOUT.
      - glitch_impulse and glitch_peak at every corner, the fault dummy_gate_phase, stability_pm
      - met
@@ -433,7 +433,7 @@ the README unless a row names another run.
        the fast corner. The glitch bench runs its six steps with DN aligned, 35 ps late and 35 ps
        early. With DN late the step from 0 to 255 still peaked at 43.3 mV at ff_hot, so Cf was
        raised to 0.94 pF and the rising S inverter's PMOS to 0.7 um (doc/failures/glitch-dn-skew.md,
-       six recorded attempts). The worst of the eighteen steps is then 24.4 mV and 0.63 nV s at
+       six recorded attempts). The worst of the eighteen steps is then 24.6 mV and 0.63 nV s at
        ff_hot, and at most 25.7 mV at the crossed corners (doc/crossed_corners.md).
      - glitch_impulse and glitch_peak at every corner, dn_skew_cover, the fault seq_dn_inverter,
        seq_bench

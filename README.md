@@ -22,31 +22,31 @@ Its main figure is linearity at low supply: at least 38 of 40 mismatch samples k
 Figures of the sign-off runs quoted below, every row at every corner it names. The ladder core is drawn, and every bench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on. model_agreement compares the Verilog-A model with the transistors, im3_two_tone runs the model alone, and the seq rows come from the sequencer's RTL and its routed layout. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds the operating conditions, the supply current of each block at every corner, supply rejection, the code-change glitch, the code rate that the drivers' supply sustains, the output offset and carrier leak over mismatch, the gain of every dB-linear step, relative bits and area.
 
 <!-- results: written by scripts/results_table.tcl from a signoff run; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC.
 
 Rows of the specification:
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | linearity_yield | >= 0.95 | share of samples |  | 1 | 1 |  | extracted ladder, other blocks schematic | met |
-| feedthrough_code0 | <= -54 | dBc | -65.92 | -66.63 | -66.81 | -65.13 | extracted ladder, other blocks schematic | met |
-| bandwidth | >= 4 | MHz | 10.4 | 8.894 | 8.166 | 12.45 | extracted ladder, other blocks schematic | met |
-| thd_1mhz | <= -46 | dBc | -66.15 | -59.56 | -58.47 | -65.58 | extracted ladder, other blocks schematic | met |
-| wake_time | <= 2 | us | 1.801 | 1.775 | 1.78 | 1.794 | extracted ladder, other blocks schematic | met |
-| pd_current | <= 1 | uA |  |  |  | 0.1472 | extracted ladder, other blocks schematic | met |
+| feedthrough_code0 | <= -54 | dBc | -65.86 | -66.55 | -66.72 | -65.09 | extracted ladder, other blocks schematic | met |
+| bandwidth | >= 4 | MHz | 7.745 | 6.494 | 6.114 | 9.502 | extracted ladder, other blocks schematic | met |
+| thd_1mhz | <= -46 | dBc | -66.28 | -59.77 | -58.71 | -65.69 | extracted ladder, other blocks schematic | met |
+| wake_time | <= 2 | us | 1.789 | 1.811 | 1.814 | 1.769 | extracted ladder, other blocks schematic | met |
+| pd_current | <= 1 | uA |  |  |  | 0.1627 | extracted ladder, other blocks schematic | met |
 | active_current | <= 0.4 | mA | 0.2628 |  |  |  | extracted ladder, other blocks schematic | met |
-| im3_two_tone | <= -60 | dBc | -109.3 | -109.2 | -112.1 | -95.35 | model, from block runs on the extracted ladder and schematic blocks | met (stretch) |
-| output_noise | <= 100 | uVrms | 58.59 | 52.04 | 67.14 | 63.25 | extracted ladder, other blocks schematic | met (stretch) |
-| function_tt | <= 0.75 | LSB | 0.1385 |  |  |  | extracted ladder, other blocks schematic | met |
-| function | <= 0.75 | LSB | 0.0699 | 0.128 | 0.1244 | 0.03985 | extracted ladder, other blocks schematic | met |
-| stability_pm | >= 45 | degrees | 78.16 | 86.8 | 83.56 | 67.93 | extracted ladder, other blocks schematic | met |
-| stability_gm | >= 10 | dB | 28.4 | 21.47 | 26.32 | 31.59 | extracted ladder, other blocks schematic | met |
+| im3_two_tone | <= -60 | dBc | -109.4 | -109.4 | -112.3 | -95.42 | model, from block runs on the extracted ladder and schematic blocks | met (stretch) |
+| output_noise | <= 100 | uVrms | 58.55 | 51.99 | 67.07 | 63.23 | extracted ladder, other blocks schematic | met (stretch) |
+| function_tt | <= 0.75 | LSB | 0.1138 |  |  |  | extracted ladder, other blocks schematic | met |
+| function | <= 0.75 | LSB | 0.06047 | 0.1049 | 0.1028 | 0.04569 | extracted ladder, other blocks schematic | met |
+| stability_pm | >= 45 | degrees | 83.2 | 93.03 | 89.53 | 73.5 | extracted ladder, other blocks schematic | met |
+| stability_gm | >= 10 | dB | 27.14 | 20.28 | 25.15 | 29.39 | extracted ladder, other blocks schematic | met |
 | bias_startup | >= 0.9 | ratio | 1 | 1 | 1 | 1 | schematic | met |
-| model_agreement | <= 0.5 | LSB | 0.04963 | 0.004089 | 0.008526 |  | model against transistors, extracted ladder, other blocks schematic | met |
+| model_agreement | <= 0.5 | LSB | 0.04963 | 0.00406 | 0.008425 |  | model against transistors, extracted ladder, other blocks schematic | met |
 | seq_bench | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
 | seq_reset | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
-| seq_setup_slack | >= 0 | ns | 16.39 |  |  |  | routed layout of the stock OpenROAD flow | met |
-| seq_hold_slack | >= 0 | ns | 0.1471 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_setup_slack | >= 0 | ns | 18.42 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_hold_slack | >= 0 | ns | 0.1426 |  |  |  | routed layout of the stock OpenROAD flow | met |
 | seq_route_violations | <= 0 | count | 0 |  |  |  | routed layout of the stock OpenROAD flow | met |
 
 Rows of the project's own (the drawn core's configuration, the start-up mismatch run, the design plan's budgets and the rows of the design review):
@@ -54,35 +54,37 @@ Rows of the project's own (the drawn core's configuration, the start-up mismatch
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup_mismatch | >= 0.9 | ratio |  | 1 |  |  | schematic | met |
-| switch_ron | <= 150 | ohm | 74.14 | 101.2 | 137 | 71.13 | schematic | met |
-| switch_leg_shift | >= -100, <= 100 | ohm | 0.4812 | 20.94 | 55.03 | 4.092 | schematic | met |
-| driver_skew | <= 50 | ps | 256.6 | 274.9 | 324.4 | 233.6 | schematic | missed (stretch) |
+| switch_ron | <= 150 | ohm | 74.04 | 101.2 | 136.9 | 70.46 | schematic | met |
+| switch_leg_shift | >= -100, <= 100 | ohm | 0.3836 | 20.92 | 54.96 | 3.422 | schematic | met |
+| rail_attenuation | <= -34 | dB | -35.59 | -35.02 | -35.38 | -35.55 | schematic | met |
 | opamp_a0_low | >= 60 | dB | 65.66 | 69.08 | 61.73 | 59.9 | schematic | missed (stretch) |
 | opamp_a0_high | >= 60 | dB | 69.67 | 77.28 | 69.16 | 61.26 | schematic | met |
 | opamp_saturation | >= 50 | mV | -11.25 | 1.632 | -42.8 | -96.92 | schematic | missed, pending |
 | opamp_ugb | >= 24 | MHz |  |  | 54.71 |  | schematic | met |
-| glitch_impulse | <= 2 | nV s | 0.626 | 0.1364 | 0.2471 | 0.81 | extracted ladder, other blocks schematic | met |
-| glitch_peak | <= 30 | mV | 18.48 | 15.79 | 14.23 | 27.13 | extracted ladder, other blocks schematic | met |
-| supply_rejection | <= -40 | dB | -56.67 | -54.12 | -53.73 | -59.05 | extracted ladder, other blocks schematic | met |
-| rail_tunnelling | <= 0.2 | uA |  |  |  | 0.006805 | extracted ladder, other blocks schematic | met |
-| wake_hold | <= 2 | mV | 0.5766 | 1.355 | 1.004 | 0.5167 | extracted ladder, other blocks schematic | met |
-| wake_time_low | <= 2 | us | 0.5978 | 0.5717 | 0.5767 | 0.5907 | extracted ladder, other blocks schematic | met |
-| wake_hold_low | <= 2 | mV | 0.5766 | 1.355 | 1.004 | 0.5205 | extracted ladder, other blocks schematic | met |
-| ramp_wake_time | <= 2 | us | 1.798 | 1.772 | 1.777 | 1.791 | extracted ladder, other blocks schematic | met |
-| ramp_wake_hold | <= 2 | mV | 0.5589 | 1.178 | 1.006 | 0.5181 | extracted ladder, other blocks schematic | met |
-| offset_span | <= 0.5 | mV | 0.6109 | 0.5418 | 1.096 | 2.672 | extracted ladder, other blocks schematic | missed, pending |
-| db_gain_error | <= 0.05 | dB | 0.03731 | 0.03448 | 0.02928 | 0.03764 | extracted ladder, other blocks schematic | met |
+| glitch_impulse | <= 2 | nV s | 0.5547 | 0.3538 | 0.3056 | 0.6337 | extracted ladder, other blocks schematic | met |
+| glitch_peak | <= 30 | mV | 14.46 | 14.61 | 12.94 | 24.56 | extracted ladder, other blocks schematic | met |
+| supply_rejection | <= -40 | dB | -56.61 | -54.1 | -53.71 | -59.04 | extracted ladder, other blocks schematic | met |
+| rail_tunnelling | <= 0.2 | uA |  |  |  | 0.01395 | extracted ladder, other blocks schematic | met |
+| wake_hold | <= 2 | mV | 0.626 | 1.479 | 1.084 | 0.448 | extracted ladder, other blocks schematic | met |
+| wake_time_low | <= 2 | us | 0.5857 | 0.6068 | 0.6098 | 0.5657 | extracted ladder, other blocks schematic | met |
+| wake_hold_low | <= 2 | mV | 0.626 | 1.479 | 1.084 | 0.4465 | extracted ladder, other blocks schematic | met |
+| ramp_wake_time | <= 2 | us | 1.786 | 1.807 | 1.81 | 1.766 | extracted ladder, other blocks schematic | met |
+| ramp_wake_hold | <= 2 | mV | 0.6072 | 1.295 | 1.086 | 0.4474 | extracted ladder, other blocks schematic | met |
+| offset_span | <= 0.5 | mV | 0.5989 | 0.5129 | 1.069 | 2.64 | extracted ladder, other blocks schematic | missed, pending |
+| db_gain_error | <= 0.05 | dB | 0.03727 | 0.0342 | 0.02898 | 0.03751 | extracted ladder, other blocks schematic | met |
 | db_rising_steps | <= 0 | count | 0 | 0 | 0 | 0 | extracted ladder, other blocks schematic | met |
-| ladder_inl | <= 0.75 | LSB |  | 0.07849 | 0.1001 |  | extracted ladder, other blocks schematic | met |
-| ladder_dnl | <= 0.5 | LSB |  | 0.1197 | 0.1805 |  | extracted ladder, other blocks schematic | met |
+| dn_skew_cover | >= 0 | ps | 0.5 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| code_ramp_error | <= 0.5 | LSB |  | 0.3146 |  | 0.1399 | extracted ladder, other blocks schematic | met |
+| ladder_inl | <= 0.75 | LSB |  | 0.07673 | 0.09839 |  | extracted ladder, other blocks schematic | met |
+| ladder_dnl | <= 0.5 | LSB |  | 0.1349 | 0.1788 |  | extracted ladder, other blocks schematic | met |
 | ladder_leg_weight | <= 0.05 | percent | 0.005924 |  |  |  | extracted ladder, other blocks schematic | met |
 
 Worst of the 40 mismatch samples at each corner of linearity_yield (extracted ladder, other blocks schematic):
 
 | corner | largest \|INL\| (LSB) | largest \|DNL\| (LSB) |
 |---|---|---|
-| ss_cold | 0.198 | 0.213 |
-| ss_hot | 0.209 | 0.263 |
+| ss_cold | 0.186 | 0.201 |
+| ss_hot | 0.199 | 0.253 |
 <!-- end of results -->
 
 ## Why it holds at 1.08 V
@@ -91,9 +93,9 @@ Both ends of every 2R leg sit at 0.35 V: one end on the op-amp's virtual ground,
 
 ## Code changes, supply and wake
 
-A switch that turns on draws channel and overlap charge from the virtual ground, and Cf integrates it before the loop can answer. Beside every bit's IOUT switch a charge dummy of half its width, with drain and source on IOUT and its gate on SB, gives that charge back. The sequencer drives D and DN from flops of their own on the same clock edge, so CODE is loaded at each rising edge of CLK, and each driver bit is one inverter from each phase. The routed sequencer puts at most 34.5 ps between D and DN (slow Liberty corner), and the glitch bench runs every step with DN aligned, 35 ps late and 35 ps early. The inverters are sized so that the gate that turns on leads the one that turns off: the switches turn near VCM + VTH, well above VDRV/2, and the IOUT switch must take the leg before the VCM switch lets go. The skew bench prints that lead at VDRV/2 (lead_ps and lead_max_ps), 219 to 360 ps over the bits, both edges and the four corners (schematic), and no row holds it, because the glitch rows judge the hand-over. With Cf at 0.94 pF the worst of eighteen code steps (0 to 255 and back at VIN = VCM, 127 to 128 and back at VCM and VCM - 0.2 V, each with DN aligned, late and early) is 0.63 nV s and 24.4 mV at ff_hot, with DN early, against 6 nV s and 205 mV without dummies. Cf of 0.65 pF, enough with D and DN aligned, let the step from 0 to 255 peak at 43.3 mV at ff_hot with DN late (doc/failures/glitch-dn-skew.md).
+A switch that turns on draws channel and overlap charge from the virtual ground, and Cf integrates it before the loop can answer. Beside every bit's IOUT switch a charge dummy of half its width, with drain and source on IOUT and its gate on SB, gives that charge back. The sequencer drives D and DN from flops of their own on the same clock edge, so CODE is loaded at each rising edge of CLK, and each driver bit is one inverter from each phase. The routed sequencer puts at most 34.5 ps between D and DN (slow Liberty corner), and the glitch bench runs every step with DN aligned, 35 ps late and 35 ps early. The inverters are sized so that the gate that turns on leads the one that turns off: the switches turn near VCM + VTH, well above VDRV/2, and the IOUT switch must take the leg before the VCM switch lets go. The skew bench prints that lead at VDRV/2 (lead_ps and lead_max_ps), 219 to 360 ps over the bits, both edges and the four corners (schematic), and no row holds it, because the glitch rows judge the hand-over. With Cf at 0.94 pF the worst of eighteen code steps (0 to 255 and back at VIN = VCM, 127 to 128 and back at VCM and VCM - 0.2 V, each with DN aligned, late and early) is 0.63 nV s and 24.6 mV at ff_hot, with DN early, against 6 nV s and 205 mV without dummies. Cf of 0.65 pF, enough with D and DN aligned, let the step from 0 to 255 peak at 43.3 mV at ff_hot with DN late (doc/failures/glitch-dn-skew.md).
 
-The gate capacitance of every switch that is on couples its driver's supply into the virtual ground. The drivers and the terminator's gate therefore run from VDRV, made by fl_rail from VDD through 104 to 127 kohm of rppd with 72 to 91 pF of PMOS gate in accumulation, a corner of 17 to 18 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 dB at worst (ss_hot). After the supply comes up, keep PD high for 40 us so that VDRV settles. Code changes draw their gate charge from VDRV faster than the resistor refills it: a gain ramp from 0 to 255 at one code every 100 ns droops VDRV by 115 to 157 mV, and the output at the end of each step stays within 0.29 LSB of its static value (code_ramp, ss_cold). The datasheet gives the charge per change and the rate of full-scale changes that the rail sustains.
+The gate capacitance of every switch that is on couples its driver's supply into the virtual ground. The drivers and the terminator's gate therefore run from VDRV, made by fl_rail from VDD through 104 to 127 kohm of rppd with 72 to 91 pF of PMOS gate in accumulation, a corner of 17 to 18 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 dB at worst (ss_hot). After the supply comes up, keep PD high for 40 us so that VDRV settles. Code changes draw their gate charge from VDRV faster than the resistor refills it: a gain ramp from 0 to 255 at one code every 100 ns droops VDRV by 116 to 157 mV, and the output at the end of each step stays within 0.32 LSB of its static value (code_ramp at ss_cold and ss_hot). The datasheet gives the charge per change and the rate of full-scale changes that the rail sustains.
 
 While the sequencer counts the wake-up, CLAMP holds the op-amp's stage1 and both output devices off and parks its Miller capacitor on VCM, so VOUT stays within 1.4 mV of VCM until release. The op-amp then starts and settles within the 2 us at the top legal WAKE of 15.
 
@@ -166,21 +168,36 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice with its XSPICE and Icarus 
 
 ### Run times
 
-These wall times were taken on this project's 8-core machine, so take them as a guide. The timed runs shared the machine with other work and simulated the circuit of commit c18336c, whose analog blocks are those of today. The rows that name the CI run come from `.ci/run` on a clean clone of commit 64f2ccc, which had the machine to itself, and a bench's time there is read from the time stamps of its run folder. JOBS is the number of simulations that ran at once.
+These wall times were taken on this project's 8-core machine, so take them as a guide. The rows that name the CI run come from `.ci/run` on a clean clone of commit 6e94dcc, which had the machine to itself, and a bench's time there is read from the time stamps of its run folder. The other rows were timed on their own and name their commit. JOBS is the number of simulations that ran at once.
 
 | command | wall time | JOBS | taken from |
 |---|---|---|---|
-| `make tb` | 6.1 min | 1 | timed, with the sequencer already built |
-| `make mc CORNER=ss_cold SAMPLES=40 JOBS=2` | 4.7 min | 2 | timed (9.1 core-minutes, 14 s a sample) |
-| `make model CORNER=tt` | 35 s | 2 (model and im3) | timed, layout and sequencer included |
+| `make tb` | 4.8 min | 1 | the tb bench of the CI run |
+| `make mc CORNER=ss_cold SAMPLES=40 JOBS=2` | 4.7 min | 2 | timed at c18336c (9.1 core-minutes, 14 s a sample); the CI run took 12 s a sample |
+| `make model CORNER=tt` | 35 s | 2 (model and im3) | timed at c18336c, layout and sequencer included |
 | `make seq` | 1 s | 1 | timed |
-| `make db` | 1.3 min | 1 | the db bench of the CI run, one corner (5.2 core-minutes for the four) |
-| `make flow` | 1.6 min | 2 cores in OpenROAD | the seq_flow bench of the CI run, with the dB decoder |
+| `make db` | 1.2 min | 1 | the db bench of the CI run, one corner (4.9 core-minutes for the four) |
+| `make flow` | 3.2 min | 2 cores in OpenROAD | the seq_flow bench of the CI run, with other benches running beside it (1.6 min at 64f2ccc) |
 | `make layout` | 1 s | 1 | timed |
 | `make drc`, `make lvs`, `make pex` | 10 s, 3 s, 3 s | 1 | timed |
-| `make datasheet DATASHEET_JOBS=8` | 3.5 min | 8 | timed in the CI run's clone after it finished (21.5 core-minutes); with the default DATASHEET_JOBS of 3 it took 8.4 min at c18336c |
-| `make crossed JOBS=3` | 9.4 min | 3 | timed (27 core-minutes, 156 runs), ending with the error that the recorded misses give |
-| `make test` | 10.9 min | signoff's default (no -j) | the CI run, from installing packages to the end of signoff/pending (651 s) |
+| `make datasheet DATASHEET_JOBS=8` | 5.7 min | 8 | timed in the CI run's clone after it finished (22.4 core-minutes) |
+| `make crossed JOBS=7` | 5.9 min | 7 | timed at bd51136 (39.4 core-minutes, 156 runs), ending with the error that the recorded misses give |
+| `make test` | 10.4 min | signoff's default (no -j) | the CI run, from installing packages to the end of signoff/pending (624 s) |
+
+### CI time
+
+CI must also finish on a 2-core machine within its 120-minute limit, so the design plan budgets user time in core-minutes, at most 200 in all and no single run longer than 10 minutes, on a slower machine than this one. The table gives each part of the CI run of 6e94dcc on this machine: `time` around `.ci/run` gave 10 min 27 s of wall time and 56.2 core-minutes of user time. A part's figure is the sum of its run folders' times, one core a run (seq_flow uses two). No run was made on the slower machine or on 2 cores. By the design plan, an earlier .ci/run took 105 core-minutes of user time on the slower machine, when it took 595 to 728 s of wall time here.
+
+| part | this machine, CI run of 6e94dcc | budget of the design plan |
+|---|---|---|
+| mc, 80 samples of the code sweep | 15.9 core-minutes (12 s a sample) | 40 core-minutes |
+| tb at tt | 4.8 min, one run, the longest single run | under 10 min |
+| supply ramp (ramp) at four corners | 5.3 core-minutes | 10 core-minutes |
+| func, glitch, wake, wake_low, startup, thd, db and the other benches | 15.9 core-minutes (db 4.9, func 2.5, glitch 2.4, startup 1.7, thd 1.0, wake_low 0.9, wake 0.8, the other ten 1.7) | 25 core-minutes |
+| model, im3, logic bench, reset test and flow | 5.5 to 8.7 core-minutes (model 1.4, im3 0.9, seq_sim under 0.1, seq_flow 3.2 min on up to 2 cores) | 10 core-minutes |
+| faults, seven | 6.9 to 8.4 core-minutes, 138 s wall (dummy_gate_phase 4.4, seq_dn_inverter 1.5 min on up to 2 cores, the other five 1.0) | 10 core-minutes |
+| code ramp at ss_cold and ff_hot | 2.8 core-minutes | 10 core-minutes |
+| the fully differential configuration | not built | 80 core-minutes |
 
 A working `make tb` ends like this (the `make tb` run of commit 93961f2, typical corner, extracted ladder and the other blocks schematic):
 

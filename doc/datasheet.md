@@ -97,31 +97,31 @@ Keep PD high for at least 40 us after VDD has settled. The switch drivers run fr
 The table gives every row of the specification and of the project's own checks at each corner where it is run, under the conditions of the testbenches given in Operating conditions. The ladder core is drawn and every testbench that contains it simulates its extracted netlist (capacitance only). The other blocks are simulated on their schematics, so each row says which netlist it ran on.
 
 <!-- datasheet results: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC.
+Run: `signoff run signoff/fl_ladder.toml` and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC.
 
 Rows of the specification:
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | linearity_yield | >= 0.95 | share of samples |  | 1 | 1 |  | extracted ladder, other blocks schematic | met |
-| feedthrough_code0 | <= -54 | dBc | -65.92 | -66.63 | -66.81 | -65.13 | extracted ladder, other blocks schematic | met |
-| bandwidth | >= 4 | MHz | 10.4 | 8.894 | 8.166 | 12.45 | extracted ladder, other blocks schematic | met |
-| thd_1mhz | <= -46 | dBc | -66.15 | -59.56 | -58.47 | -65.58 | extracted ladder, other blocks schematic | met |
-| wake_time | <= 2 | us | 1.801 | 1.775 | 1.78 | 1.794 | extracted ladder, other blocks schematic | met |
-| pd_current | <= 1 | uA |  |  |  | 0.1472 | extracted ladder, other blocks schematic | met |
+| feedthrough_code0 | <= -54 | dBc | -65.86 | -66.55 | -66.72 | -65.09 | extracted ladder, other blocks schematic | met |
+| bandwidth | >= 4 | MHz | 7.745 | 6.494 | 6.114 | 9.502 | extracted ladder, other blocks schematic | met |
+| thd_1mhz | <= -46 | dBc | -66.28 | -59.77 | -58.71 | -65.69 | extracted ladder, other blocks schematic | met |
+| wake_time | <= 2 | us | 1.789 | 1.811 | 1.814 | 1.769 | extracted ladder, other blocks schematic | met |
+| pd_current | <= 1 | uA |  |  |  | 0.1627 | extracted ladder, other blocks schematic | met |
 | active_current | <= 0.4 | mA | 0.2628 |  |  |  | extracted ladder, other blocks schematic | met |
-| im3_two_tone | <= -60 | dBc | -109.3 | -109.2 | -112.1 | -95.35 | model, from block runs on the extracted ladder and schematic blocks | met (stretch) |
-| output_noise | <= 100 | uVrms | 58.59 | 52.04 | 67.14 | 63.25 | extracted ladder, other blocks schematic | met (stretch) |
-| function_tt | <= 0.75 | LSB | 0.1385 |  |  |  | extracted ladder, other blocks schematic | met |
-| function | <= 0.75 | LSB | 0.0699 | 0.128 | 0.1244 | 0.03985 | extracted ladder, other blocks schematic | met |
-| stability_pm | >= 45 | degrees | 78.16 | 86.8 | 83.56 | 67.93 | extracted ladder, other blocks schematic | met |
-| stability_gm | >= 10 | dB | 28.4 | 21.47 | 26.32 | 31.59 | extracted ladder, other blocks schematic | met |
+| im3_two_tone | <= -60 | dBc | -109.4 | -109.4 | -112.3 | -95.42 | model, from block runs on the extracted ladder and schematic blocks | met (stretch) |
+| output_noise | <= 100 | uVrms | 58.55 | 51.99 | 67.07 | 63.23 | extracted ladder, other blocks schematic | met (stretch) |
+| function_tt | <= 0.75 | LSB | 0.1138 |  |  |  | extracted ladder, other blocks schematic | met |
+| function | <= 0.75 | LSB | 0.06047 | 0.1049 | 0.1028 | 0.04569 | extracted ladder, other blocks schematic | met |
+| stability_pm | >= 45 | degrees | 83.2 | 93.03 | 89.53 | 73.5 | extracted ladder, other blocks schematic | met |
+| stability_gm | >= 10 | dB | 27.14 | 20.28 | 25.15 | 29.39 | extracted ladder, other blocks schematic | met |
 | bias_startup | >= 0.9 | ratio | 1 | 1 | 1 | 1 | schematic | met |
-| model_agreement | <= 0.5 | LSB | 0.04963 | 0.004089 | 0.008526 |  | model against transistors, extracted ladder, other blocks schematic | met |
+| model_agreement | <= 0.5 | LSB | 0.04963 | 0.00406 | 0.008425 |  | model against transistors, extracted ladder, other blocks schematic | met |
 | seq_bench | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
 | seq_reset | <= 0 | count | 0 |  |  |  | RTL in Icarus | met |
-| seq_setup_slack | >= 0 | ns | 16.39 |  |  |  | routed layout of the stock OpenROAD flow | met |
-| seq_hold_slack | >= 0 | ns | 0.1471 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_setup_slack | >= 0 | ns | 18.42 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| seq_hold_slack | >= 0 | ns | 0.1426 |  |  |  | routed layout of the stock OpenROAD flow | met |
 | seq_route_violations | <= 0 | count | 0 |  |  |  | routed layout of the stock OpenROAD flow | met |
 
 Rows of the project's own (the drawn core's configuration, the start-up mismatch run, the design plan's budgets and the rows of the design review):
@@ -129,35 +129,37 @@ Rows of the project's own (the drawn core's configuration, the start-up mismatch
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup_mismatch | >= 0.9 | ratio |  | 1 |  |  | schematic | met |
-| switch_ron | <= 150 | ohm | 74.14 | 101.2 | 137 | 71.13 | schematic | met |
-| switch_leg_shift | >= -100, <= 100 | ohm | 0.4812 | 20.94 | 55.03 | 4.092 | schematic | met |
-| driver_skew | <= 50 | ps | 256.6 | 274.9 | 324.4 | 233.6 | schematic | missed (stretch) |
+| switch_ron | <= 150 | ohm | 74.04 | 101.2 | 136.9 | 70.46 | schematic | met |
+| switch_leg_shift | >= -100, <= 100 | ohm | 0.3836 | 20.92 | 54.96 | 3.422 | schematic | met |
+| rail_attenuation | <= -34 | dB | -35.59 | -35.02 | -35.38 | -35.55 | schematic | met |
 | opamp_a0_low | >= 60 | dB | 65.66 | 69.08 | 61.73 | 59.9 | schematic | missed (stretch) |
 | opamp_a0_high | >= 60 | dB | 69.67 | 77.28 | 69.16 | 61.26 | schematic | met |
 | opamp_saturation | >= 50 | mV | -11.25 | 1.632 | -42.8 | -96.92 | schematic | missed, pending |
 | opamp_ugb | >= 24 | MHz |  |  | 54.71 |  | schematic | met |
-| glitch_impulse | <= 2 | nV s | 0.626 | 0.1364 | 0.2471 | 0.81 | extracted ladder, other blocks schematic | met |
-| glitch_peak | <= 30 | mV | 18.48 | 15.79 | 14.23 | 27.13 | extracted ladder, other blocks schematic | met |
-| supply_rejection | <= -40 | dB | -56.67 | -54.12 | -53.73 | -59.05 | extracted ladder, other blocks schematic | met |
-| rail_tunnelling | <= 0.2 | uA |  |  |  | 0.006805 | extracted ladder, other blocks schematic | met |
-| wake_hold | <= 2 | mV | 0.5766 | 1.355 | 1.004 | 0.5167 | extracted ladder, other blocks schematic | met |
-| wake_time_low | <= 2 | us | 0.5978 | 0.5717 | 0.5767 | 0.5907 | extracted ladder, other blocks schematic | met |
-| wake_hold_low | <= 2 | mV | 0.5766 | 1.355 | 1.004 | 0.5205 | extracted ladder, other blocks schematic | met |
-| ramp_wake_time | <= 2 | us | 1.798 | 1.772 | 1.777 | 1.791 | extracted ladder, other blocks schematic | met |
-| ramp_wake_hold | <= 2 | mV | 0.5589 | 1.178 | 1.006 | 0.5181 | extracted ladder, other blocks schematic | met |
-| offset_span | <= 0.5 | mV | 0.6109 | 0.5418 | 1.096 | 2.672 | extracted ladder, other blocks schematic | missed, pending |
-| db_gain_error | <= 0.05 | dB | 0.03731 | 0.03448 | 0.02928 | 0.03764 | extracted ladder, other blocks schematic | met |
+| glitch_impulse | <= 2 | nV s | 0.5547 | 0.3538 | 0.3056 | 0.6337 | extracted ladder, other blocks schematic | met |
+| glitch_peak | <= 30 | mV | 14.46 | 14.61 | 12.94 | 24.56 | extracted ladder, other blocks schematic | met |
+| supply_rejection | <= -40 | dB | -56.61 | -54.1 | -53.71 | -59.04 | extracted ladder, other blocks schematic | met |
+| rail_tunnelling | <= 0.2 | uA |  |  |  | 0.01395 | extracted ladder, other blocks schematic | met |
+| wake_hold | <= 2 | mV | 0.626 | 1.479 | 1.084 | 0.448 | extracted ladder, other blocks schematic | met |
+| wake_time_low | <= 2 | us | 0.5857 | 0.6068 | 0.6098 | 0.5657 | extracted ladder, other blocks schematic | met |
+| wake_hold_low | <= 2 | mV | 0.626 | 1.479 | 1.084 | 0.4465 | extracted ladder, other blocks schematic | met |
+| ramp_wake_time | <= 2 | us | 1.786 | 1.807 | 1.81 | 1.766 | extracted ladder, other blocks schematic | met |
+| ramp_wake_hold | <= 2 | mV | 0.6072 | 1.295 | 1.086 | 0.4474 | extracted ladder, other blocks schematic | met |
+| offset_span | <= 0.5 | mV | 0.5989 | 0.5129 | 1.069 | 2.64 | extracted ladder, other blocks schematic | missed, pending |
+| db_gain_error | <= 0.05 | dB | 0.03727 | 0.0342 | 0.02898 | 0.03751 | extracted ladder, other blocks schematic | met |
 | db_rising_steps | <= 0 | count | 0 | 0 | 0 | 0 | extracted ladder, other blocks schematic | met |
-| ladder_inl | <= 0.75 | LSB |  | 0.07849 | 0.1001 |  | extracted ladder, other blocks schematic | met |
-| ladder_dnl | <= 0.5 | LSB |  | 0.1197 | 0.1805 |  | extracted ladder, other blocks schematic | met |
+| dn_skew_cover | >= 0 | ps | 0.5 |  |  |  | routed layout of the stock OpenROAD flow | met |
+| code_ramp_error | <= 0.5 | LSB |  | 0.3146 |  | 0.1399 | extracted ladder, other blocks schematic | met |
+| ladder_inl | <= 0.75 | LSB |  | 0.07673 | 0.09839 |  | extracted ladder, other blocks schematic | met |
+| ladder_dnl | <= 0.5 | LSB |  | 0.1349 | 0.1788 |  | extracted ladder, other blocks schematic | met |
 | ladder_leg_weight | <= 0.05 | percent | 0.005924 |  |  |  | extracted ladder, other blocks schematic | met |
 
 Worst of the 40 mismatch samples at each corner of linearity_yield (extracted ladder, other blocks schematic):
 
 | corner | largest \|INL\| (LSB) | largest \|DNL\| (LSB) |
 |---|---|---|
-| ss_cold | 0.198 | 0.213 |
-| ss_hot | 0.209 | 0.263 |
+| ss_cold | 0.186 | 0.201 |
+| ss_hot | 0.199 | 0.253 |
 <!-- end of results -->
 
 ## Supply current
@@ -165,24 +167,24 @@ Worst of the 40 mismatch samples at each corner of linearity_yield (extracted la
 The testbenches feed fl_opamp, fl_bias and the switch drivers from three separate sources, so each block's share is measured on its own. The drivers, the switch gates that are on and fl_rail's capacitor all draw through fl_rail's resistor, on the driver source. The iact testbench averages the active current from 8 to 10 us at full-scale code with VIN at VCM - 0.2 V, then steps VIN to VCM + 0.2 V to check the full-scale gain on the swing. The ipd testbench runs the macro for 5 us, raises PD, and averages the power-down current from 20 to 25 us after PD rises, taken from a transient. The sequencer is not in either testbench, so its current is not included. The specification's limits apply to the totals, the active current at tt and the power-down current at ff_hot (active_current and pd_current in the results table).
 
 <!-- datasheet current: written by scripts/datasheet.tcl; do not edit -->
-Active, full-scale code, DC input. Run: `signoff sim signoff/fulcrum_ladder.toml iact --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/iact`, finished 2026-12-20 20:33 UTC (tt, ss_cold, ss_hot, ff_hot). Netlist: extracted ladder, other blocks schematic.
+Active, full-scale code, DC input. Run: `signoff sim signoff/fulcrum_ladder.toml iact --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/iact`, finished 2026-12-20 23:14 UTC (tt, ss_cold, ss_hot, ff_hot). Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | total | uA | 262.8 | 240.3 | 260.9 | 294.1 |
 | fl_opamp | uA | 252.1 | 230.6 | 250.5 | 281.9 |
 | fl_bias | uA | 10.7 | 9.8 | 10.3 | 12.1 |
-| fl_drivers, fl_switches and fl_rail (VDRV) | uA | 0.0052 | 0.0003 | 0.0012 | 0.0800 |
+| fl_drivers, fl_switches and fl_rail (VDRV) | uA | 0.0057 | 0.0004 | 0.0014 | 0.0926 |
 
-Power-down, averaged from 20 to 25 us after PD rises. Run: `signoff sim signoff/fulcrum_ladder.toml ipd --corner tt,ss_cold,ss_hot -j 8 --out build/datasheet/ipd`, finished 2026-12-20 20:33 UTC (tt, ss_cold, ss_hot), and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC (ff_hot). Netlist: extracted ladder, other blocks schematic.
+Power-down, averaged from 20 to 25 us after PD rises. Run: `signoff sim signoff/fulcrum_ladder.toml ipd --corner tt,ss_cold,ss_hot -j 8 --out build/datasheet/ipd`, finished 2026-12-20 23:14 UTC (tt, ss_cold, ss_hot), and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC (ff_hot). Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| total | nA | 8.51 | 0.73 | 4.55 | 147.15 |
+| total | nA | 9.01 | 0.77 | 4.74 | 162.68 |
 | fl_opamp | nA | 1.29 | 0.25 | 2.94 | 44.80 |
 | fl_bias | nA | 0.11 | 0.01 | 0.17 | 6.97 |
-| fl_drivers, fl_switches and fl_rail (VDRV) | nA | 7.12 | 0.48 | 1.44 | 95.39 |
-| of which fl_rail's capacitor | nA | 0.43 | 0.04 | 0.15 | 6.81 |
+| fl_drivers, fl_switches and fl_rail (VDRV) | nA | 7.61 | 0.52 | 1.63 | 110.91 |
+| of which fl_rail's capacitor | nA | 0.86 | 0.08 | 0.29 | 13.95 |
 <!-- end of current -->
 
 ## Relative accuracy
@@ -192,10 +194,10 @@ The relative accuracy of a sample is 8 - log2(INL), in bits, where INL is its la
 <!-- datasheet bits: written by scripts/datasheet.tcl; do not edit -->
 | corner | worst (bits) | median (bits) | samples | run | netlist |
 |---|---|---|---|---|---|
-| tt | 10.45 | 10.96 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 20:33 UTC | extracted ladder, other blocks schematic |
-| ss_cold | 10.33 | 10.87 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC | extracted ladder, other blocks schematic |
-| ss_hot | 10.26 | 10.81 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC | extracted ladder, other blocks schematic |
-| ff_hot | 10.49 | 10.95 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 20:33 UTC | extracted ladder, other blocks schematic |
+| tt | 10.37 | 10.90 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 23:14 UTC | extracted ladder, other blocks schematic |
+| ss_cold | 10.42 | 10.88 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC | extracted ladder, other blocks schematic |
+| ss_hot | 10.33 | 10.80 | 40 | `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC | extracted ladder, other blocks schematic |
+| ff_hot | 10.47 | 10.91 | 40 | `signoff sim signoff/fulcrum_ladder.toml mc --corner tt,ff_hot --samples 40 -j 8 --out build/datasheet/mc`, finished 2026-12-20 23:14 UTC | extracted ladder, other blocks schematic |
 <!-- end of bits -->
 
 ## Supply rejection
@@ -207,14 +209,14 @@ After VDD ramps up, VDRV follows with a time constant of 8 to 10 us. When PD fal
 The sequencer's clock activity on VDD takes the same path. Once the macro is awake, run CLK only to load a code, and keep VDD quiet while you transmit.
 
 <!-- datasheet psrr: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| code 0, 100 kHz | dB | -63.6 | -62.0 | -62.1 | -65.6 |
+| code 0, 100 kHz | dB | -63.5 | -61.8 | -62.0 | -65.4 |
 | code 0, 1 MHz | dB | -60.3 | -57.8 | -57.0 | -61.2 |
-| code 255, 100 kHz | dB | -58.0 | -56.3 | -56.4 | -60.1 |
-| code 255, 1 MHz | dB | -56.7 | -54.1 | -53.7 | -59.1 |
+| code 255, 100 kHz | dB | -57.9 | -56.2 | -56.3 | -59.9 |
+| code 255, 1 MHz | dB | -56.6 | -54.1 | -53.7 | -59.0 |
 <!-- end of psrr -->
 
 ## Code-change glitch
@@ -224,56 +226,80 @@ The glitch testbench steps the code pins of the analog core, each through 1 kohm
 A switch that turns on draws its channel charge from the virtual ground, where it is integrated on the feedback capacitor. A charge dummy beside each IOUT-side switch returns that charge, and the drivers let the switch that turns on take its leg before the other lets go, so the glitch left is set by how the switches hand each leg over. It is largest at ff_hot. The results table holds the worst impulse and peak of the eighteen steps to 2 nV s and 30 mV at every corner (glitch_impulse and glitch_peak). The feedback capacitor is 0.94 pF and the S inverter's PMOS 0.7 um, so that the switch that turns on still leads when DN arrives 35 ps late. The worst step at ff_hot is then 255 to 0 with DN early, and with 0.65 pF and 0.6 um the step from 0 to 255 with DN late peaked at 43.3 mV there (doc/failures/glitch-dn-skew.md). The routed sequencer puts DN ahead of D on every bit when D rises, so the late pass applies the difference in the direction that the flow does not show on those edges. If you change the gain during a burst, change it where the signal is small, or expect spectral splatter.
 
 <!-- datasheet glitch: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| impulse, 128 to 127, VIN at VCM - 0.2 V | nV s | 0.53 | 0.07 | 0.15 | 0.52 |
-| impulse, 127 to 128, VIN at VCM - 0.2 V | nV s | 0.33 | 0.07 | 0.08 | 0.45 |
-| impulse, 128 to 127, VIN at VCM | nV s | 0.57 | 0.07 | 0.18 | 0.66 |
-| impulse, 127 to 128, VIN at VCM | nV s | 0.27 | 0.11 | 0.06 | 0.50 |
-| impulse, 255 to 0, VIN at VCM | nV s | 0.09 | 0.14 | 0.18 | 0.49 |
-| impulse, 0 to 255, VIN at VCM | nV s | 0.63 | 0.10 | 0.25 | 0.81 |
-| peak, 128 to 127, VIN at VCM - 0.2 V | mV | 15.9 | 12.3 | 8.7 | 17.6 |
-| peak, 127 to 128, VIN at VCM - 0.2 V | mV | 12.9 | 11.6 | 7.8 | 21.3 |
-| peak, 128 to 127, VIN at VCM | mV | 17.2 | 11.4 | 8.6 | 22.6 |
-| peak, 127 to 128, VIN at VCM | mV | 9.9 | 12.6 | 9.9 | 23.3 |
-| peak, 255 to 0, VIN at VCM | mV | 13.0 | 15.8 | 14.2 | 24.3 |
-| peak, 0 to 255, VIN at VCM | mV | 18.5 | 12.0 | 8.6 | 27.1 |
-| settled step, 128 to 127, VIN at VCM - 0.2 V | mV | -0.680 | -0.655 | -0.482 | -0.288 |
-| settled step, 127 to 128, VIN at VCM - 0.2 V | mV | 0.652 | 0.614 | 0.443 | 0.353 |
+| impulse, 128 to 127, VIN at VCM - 0.2 V, DN aligned | nV s | 0.12 | 0.20 | 0.12 | 0.19 |
+| impulse, 127 to 128, VIN at VCM - 0.2 V, DN aligned | nV s | 0.30 | 0.05 | 0.07 | 0.37 |
+| impulse, 128 to 127, VIN at VCM, DN aligned | nV s | 0.19 | 0.15 | 0.07 | 0.09 |
+| impulse, 127 to 128, VIN at VCM, DN aligned | nV s | 0.26 | 0.08 | 0.04 | 0.39 |
+| impulse, 255 to 0, VIN at VCM, DN aligned | nV s | 0.19 | 0.09 | 0.09 | 0.47 |
+| impulse, 0 to 255, VIN at VCM, DN aligned | nV s | 0.23 | 0.12 | 0.02 | 0.04 |
+| impulse, 128 to 127, VIN at VCM - 0.2 V, DN late | nV s | 0.43 | 0.04 | 0.09 | 0.31 |
+| impulse, 127 to 128, VIN at VCM - 0.2 V, DN late | nV s | 0.29 | 0.06 | 0.11 | 0.24 |
+| impulse, 128 to 127, VIN at VCM, DN late | nV s | 0.49 | 0.04 | 0.13 | 0.41 |
+| impulse, 127 to 128, VIN at VCM, DN late | nV s | 0.29 | 0.03 | 0.08 | 0.28 |
+| impulse, 255 to 0, VIN at VCM, DN late | nV s | 0.22 | 0.04 | 0.04 | 0.28 |
+| impulse, 0 to 255, VIN at VCM, DN late | nV s | 0.55 | 0.07 | 0.18 | 0.54 |
+| impulse, 128 to 127, VIN at VCM - 0.2 V, DN early | nV s | 0.23 | 0.35 | 0.31 | 0.63 |
+| impulse, 127 to 128, VIN at VCM - 0.2 V, DN early | nV s | 0.26 | 0.13 | 0.04 | 0.50 |
+| impulse, 128 to 127, VIN at VCM, DN early | nV s | 0.15 | 0.30 | 0.24 | 0.53 |
+| impulse, 127 to 128, VIN at VCM, DN early | nV s | 0.21 | 0.16 | 0.10 | 0.50 |
+| impulse, 255 to 0, VIN at VCM, DN early | nV s | 0.10 | 0.14 | 0.16 | 0.60 |
+| impulse, 0 to 255, VIN at VCM, DN early | nV s | 0.16 | 0.27 | 0.20 | 0.57 |
+| peak, 128 to 127, VIN at VCM - 0.2 V, DN aligned | mV | 5.8 | 7.8 | 5.6 | 7.3 |
+| peak, 127 to 128, VIN at VCM - 0.2 V, DN aligned | mV | 9.4 | 8.9 | 6.6 | 14.5 |
+| peak, 128 to 127, VIN at VCM, DN aligned | mV | 6.1 | 6.3 | 4.9 | 8.1 |
+| peak, 127 to 128, VIN at VCM, DN aligned | mV | 7.9 | 9.3 | 7.6 | 15.1 |
+| peak, 255 to 0, VIN at VCM, DN aligned | mV | 9.4 | 11.4 | 10.3 | 19.2 |
+| peak, 0 to 255, VIN at VCM, DN aligned | mV | 7.1 | 5.9 | 5.4 | 11.0 |
+| peak, 128 to 127, VIN at VCM - 0.2 V, DN late | mV | 11.6 | 7.6 | 5.9 | 9.6 |
+| peak, 127 to 128, VIN at VCM - 0.2 V, DN late | mV | 9.5 | 5.3 | 4.4 | 9.3 |
+| peak, 128 to 127, VIN at VCM, DN late | mV | 13.2 | 6.6 | 5.4 | 12.9 |
+| peak, 127 to 128, VIN at VCM, DN late | mV | 8.9 | 6.3 | 5.5 | 10.6 |
+| peak, 255 to 0, VIN at VCM, DN late | mV | 6.9 | 8.3 | 7.8 | 11.1 |
+| peak, 0 to 255, VIN at VCM, DN late | mV | 14.5 | 7.0 | 6.7 | 16.7 |
+| peak, 128 to 127, VIN at VCM - 0.2 V, DN early | mV | 6.6 | 9.8 | 7.0 | 20.3 |
+| peak, 127 to 128, VIN at VCM - 0.2 V, DN early | mV | 8.8 | 12.3 | 8.9 | 19.3 |
+| peak, 128 to 127, VIN at VCM, DN early | mV | 7.1 | 7.4 | 5.3 | 16.7 |
+| peak, 127 to 128, VIN at VCM, DN early | mV | 9.6 | 12.1 | 9.7 | 19.2 |
+| peak, 255 to 0, VIN at VCM, DN early | mV | 13.1 | 14.6 | 12.9 | 24.6 |
+| peak, 0 to 255, VIN at VCM, DN early | mV | 8.3 | 6.2 | 6.3 | 17.2 |
+| settled step, 128 to 127, VIN at VCM - 0.2 V | mV | -0.673 | -0.648 | -0.475 | -0.318 |
+| settled step, 127 to 128, VIN at VCM - 0.2 V | mV | 0.659 | 0.627 | 0.455 | 0.356 |
 <!-- end of glitch -->
 
 ## Code rate
 
 Every code change charges the gates of the switches that turn on, and the charge comes from VDRV, the drivers' supply inside the macro. fl_rail refills VDRV through its resistor with a time constant of about 9 us, so changes that come faster than that add up. At a sustained rate f, VDRV sags on average by the mean charge per change times f times the rail's resistance, and each change steps it down once more. A lower VDRV leaves the switches less overdrive, which raises their on-resistance and lowers the gain. The effect is largest at ss_cold, where the overdrive is smallest.
 
-The code_charge testbench holds VDRV at its settled value and integrates the current that the analog core draws from it for 95 ns after every bit changes at once, from 255 to 0 and back, with VIN at VCM - 0.2 V and DN 49 ps after D. The same changes on the unheld rail give VDRV's step, and a second fl_rail with its output held 0.2 V below VDD gives the rail's resistance.
+The code_charge testbench holds VDRV at its settled value and integrates the current that the analog core draws from it for 95 ns after every bit changes at once, from 255 to 0 and back, with VIN at VCM - 0.2 V and DN 35 ps after D, the routed sequencer's largest difference. The same changes on the unheld rail give VDRV's step, and a second fl_rail with its output held 0.2 V below VDD gives the rail's resistance.
 
-The code_ramp testbench steps the code from 0 to 255, one code every 100 ns (the sequencer's clock period), with the sequencer's 0.2 ns edges and DN 49 ps late, and VIN at VCM - 0.2 V. It compares VOUT at the end of each step with the static VOUT at the same code, taken from a DC sweep of the same deck with VDRV settled. The error is given in LSB of the swing between VIN = VCM + 0.2 V and VCM - 0.2 V, |swing(255) - swing(0)| / 255, about 1.55 mV, as the linearity rows take it. The results table holds this error within 0.5 LSB at ss_cold and ff_hot (code_ramp_error).
+The code_ramp testbench steps the code from 0 to 255, one code every 100 ns (the sequencer's clock period), with the sequencer's 0.2 ns edges and DN 35 ps late, and VIN at VCM - 0.2 V. It compares VOUT at the end of each step with the static VOUT at the same code, taken from a DC sweep of the same deck with VDRV settled. The error is given in LSB of the swing between VIN = VCM + 0.2 V and VCM - 0.2 V, |swing(255) - swing(0)| / 255, about 1.55 mV, as the linearity rows take it. The results table holds this error within 0.5 LSB at ss_cold and ff_hot (code_ramp_error).
 
 The last table is derived, not simulated. It gives the rate of full-scale changes (255 to 0 and back, over and over) at which the mean droop plus one step reaches the ramp's own droop, (droop - step) / (mean charge x resistance). Below that rate VDRV stays above the lowest level it reached in the ramp, where the output kept within the ramp's error, which is below 0.5 LSB at every corner. A ramp of one code per clock period keeps within the error in the table. Note that a step across a carry, such as 127 to 128, changes every bit as a full-scale change does, so count steps back and forth across it as full-scale changes. If you change the code by such steps more often than the derived rate, the output can stray by more than the ramp's error until VDRV recovers, which takes about 50 us.
 
-The derived rate holds VDRV to the ramp's droop at the clock rate, which leaves margin. At ss_cold the ramp was also run at one code every 70 ns and every 50 ns (`signoff sim signoff/fulcrum_ladder.toml code_ramp --corner ss_cold --at period=70n,50n`, extracted ladder, other blocks schematic). It drooped VDRV by 147 mV with a largest error of 0.49 LSB, and by 180 mV with 0.83 LSB, where the shorter steps also leave less time to settle. At ss_cold the output therefore stays within 0.5 LSB for a droop of up to about 147 mV, which a ramp reaches at about 14 million codes per second, and which full-scale changes reach at about 2.4 MHz.
+The derived rate holds VDRV to the ramp's droop at the clock rate, which leaves margin. At ss_cold the ramp was also run at one code every 70 ns and every 50 ns (`signoff sim signoff/fulcrum_ladder.toml code_ramp --corner ss_cold --at period=70n,50n`, extracted ladder, other blocks schematic). It drooped VDRV by 147 mV with a largest error of 0.54 LSB, and by 181 mV with 0.87 LSB, where the shorter steps also leave less time to settle (run at commit 6e94dcc). At ss_cold the output therefore keeps 0.5 LSB for a ramp at one code every 100 ns (116 mV of droop, 0.31 LSB) but not at one code every 70 ns, and a droop of about 140 mV is where the error reaches 0.5 LSB.
 
 <!-- datasheet rate: written by scripts/datasheet.tcl; do not edit -->
-Full-scale code changes, VIN at VCM - 0.2 V. Run: `signoff sim signoff/fulcrum_ladder.toml code_charge --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/datasheet/code_charge`, finished 2026-12-20 21:37 UTC (tt, ss_cold, ss_hot, ff_hot). Netlist: extracted ladder, other blocks schematic.
+Full-scale code changes, VIN at VCM - 0.2 V. Run: `signoff sim signoff/fulcrum_ladder.toml code_charge --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/code_charge`, finished 2026-12-20 23:17 UTC (tt, ss_cold, ss_hot, ff_hot). Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| charge drawn from VDRV, 255 to 0 | pC | 0.757 | 0.568 | 0.597 | 0.957 |
-| charge drawn from VDRV, 0 to 255 | pC | 0.496 | 0.371 | 0.390 | 0.625 |
+| charge drawn from VDRV, 255 to 0 | pC | 0.755 | 0.567 | 0.596 | 0.957 |
+| charge drawn from VDRV, 0 to 255 | pC | 0.498 | 0.372 | 0.391 | 0.627 |
 | step of VDRV, 255 to 0 | mV | 9.1 | 7.9 | 8.1 | 10.5 |
 | step of VDRV, 0 to 255 | mV | 6.1 | 5.3 | 5.5 | 7.0 |
 | fl_rail's resistance | kohm | 114.3 | 124.5 | 127.1 | 104.5 |
 
-Gain ramp from 0 to 255, one code every 100 ns, VIN at VCM - 0.2 V. Run: `signoff sim signoff/fulcrum_ladder.toml code_ramp --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/datasheet/code_ramp`, finished 2026-12-20 21:36 UTC (tt, ss_cold, ss_hot, ff_hot). Netlist: extracted ladder, other blocks schematic.
+Gain ramp from 0 to 255, one code every 100 ns, VIN at VCM - 0.2 V. Run: `signoff sim signoff/fulcrum_ladder.toml code_ramp --corner tt,ss_hot -j 8 --out build/datasheet/code_ramp`, finished 2026-12-20 23:15 UTC (tt, ss_hot), and `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC (ss_cold, ff_hot). Netlist: extracted ladder, other blocks schematic.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| largest droop of VDRV | mV | 140.2 | 115.5 | 122.8 | 157.2 |
-| largest error at a step's end | LSB | 0.164 | 0.290 | 0.279 | 0.141 |
-| code of the largest error |  | 252 | 245 | 245 | 127 |
+| largest droop of VDRV | mV | 140.3 | 115.6 | 122.9 | 157.2 |
+| largest error at a step's end | LSB | 0.198 | 0.315 | 0.316 | 0.140 |
+| code of the largest error |  | 245 | 245 | 245 | 127 |
 | LSB | mV | 1.5495 | 1.5507 | 1.5492 | 1.5464 |
 
 Derived from both tables, the rate at which full-scale changes droop VDRV as far as the ramp does:
@@ -288,12 +314,12 @@ Derived from both tables, the rate at which full-scale changes droop VDRV as far
 The im3 row of the specification drives the model with two tones of 0.2 Vpp each at 0.9 and 1.1 MHz at full-scale code, and takes the larger third-order product (0.7 or 1.3 MHz) against the larger tone over a coherent 10 us record. The twotone testbench runs the same stimulus on transistors at every corner. Both are far below the stretch limit of -60 dBc, but the model's figure is the lower one at every corner, because the model holds only the op-amp's DC transfer curve and one pole and so leaves out distortion that rises with frequency. At tt the thd testbench gives a second harmonic of -66.6 dBc at 1 MHz, which the model does not reproduce. Use the transistor figure where the margin matters.
 
 <!-- datasheet im3: written by scripts/datasheet.tcl; do not edit -->
-Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/twotone`, finished 2026-12-20 20:30 UTC, extracted ladder, other blocks schematic.
+Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC, the im3 row. Transistors: `signoff sim signoff/fulcrum_ladder.toml twotone --corner tt,ss_cold,ss_hot,ff_hot -j 8 --out build/datasheet/twotone`, finished 2026-12-20 23:12 UTC, extracted ladder, other blocks schematic.
 
 | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| model | -109.3 dBc | -109.2 dBc | -112.1 dBc | -95.3 dBc |
-| transistors | -96.9 dBc | -80.0 dBc | -87.2 dBc | -87.5 dBc |
+| model | -109.4 dBc | -109.4 dBc | -112.3 dBc | -95.4 dBc |
+| transistors | -97.1 dBc | -80.1 dBc | -87.3 dBc | -87.6 dBc |
 <!-- end of im3 -->
 
 ## Output offset and carrier leak
@@ -301,11 +327,11 @@ Model: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC,
 The op-amp's offset appears at VOUT multiplied by the noise gain of the loop, which moves from about 1 at code 0 to about 2.3 at full scale. Under mismatch the output offset therefore changes with code. The INL of the specification is taken on the swing, where this cancels, but the offset is a DC level at VOUT, and your upconversion mixer turns it into carrier leak. The first table gives the span of the mid level (VOUT at VCM + 0.2 V and at VCM - 0.2 V, averaged) over the 256 codes for every mismatch sample at both ss corners, and the largest single-ended INL, in LSB of the single-ended step.
 
 <!-- datasheet offset: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | corner | samples | smallest (mV) | median (mV) | largest (mV) | largest single-ended INL (LSB) |
 |---|---|---|---|---|---|
-| ss_cold | 40 | 0.05 | 1.28 | 3.50 | 2.09 |
+| ss_cold | 40 | 0.05 | 1.28 | 3.50 | 2.07 |
 | ss_hot | 40 | 0.04 | 1.64 | 4.12 | 2.40 |
 <!-- end of offset -->
 
@@ -314,12 +340,12 @@ A leak calibration taken once at code 0 removes the offset of that code only. Wh
 Note that off(c) does not grow from zero with code. As soon as one leg is steered to IOUT, the op-amp sees the ladder through it (3R at code 1), so its noise gain steps from 1 to about 1.33, and off(1) is already a quarter of off(255). At the lowest codes the leak is therefore about as large as the signal, and a leak calibration must follow the code to remove it.
 
 <!-- datasheet leak: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic. Samples: 40 at ss_cold, 40 at ss_hot.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC. Netlist: extracted ladder, other blocks schematic. Samples: 40 at ss_cold, 40 at ss_hot.
 
 | code | ss_cold offset (mV) | ss_cold against full scale (dBc) | ss_cold against the signal (dBc) | ss_hot offset (mV) | ss_hot against full scale (dBc) | ss_hot against the signal (dBc) |
 |---|---|---|---|---|---|---|
 | 1 | 0.705 | -49.1 | -0.9 | 0.828 | -47.7 | 0.5 |
-| 2 | 0.704 | -49.1 | -6.9 | 0.828 | -47.7 | -5.5 |
+| 2 | 0.705 | -49.1 | -6.9 | 0.827 | -47.7 | -5.5 |
 | 4 | 0.705 | -49.1 | -12.9 | 0.828 | -47.7 | -11.5 |
 | 8 | 0.706 | -49.0 | -18.9 | 0.829 | -47.6 | -17.5 |
 | 16 | 0.710 | -49.0 | -24.9 | 0.834 | -47.6 | -23.5 |
@@ -339,74 +365,74 @@ Eight bits resolve the 0.5 dB steps well down to code 34 (k = 35). Below it the 
 The gain error grows towards the deep steps at every corner, because the off legs' current and the load current return through the VCM source and offset the swing by about 0.2 mV, the same term that sets the code-0 feedthrough. In a design run of the db testbench at tt, the largest error up to k = 35 was 0.037 dB with the 10 ohm VCM source of the operating conditions and 0.003 dB with 0.01 ohm (extracted ladder, other blocks schematic). Drive VCM from a lower impedance if you need the deep steps closer to the code's own ratio.
 
 <!-- datasheet db: written by scripts/datasheet.tcl; do not edit -->
-Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 20:23 UTC. Netlist: extracted ladder, other blocks schematic.
+Run: `signoff run signoff/fulcrum_ladder.toml`, finished 2026-12-20 23:05 UTC. Netlist: extracted ladder, other blocks schematic.
 
 | k | code | nominal attenuation (dB) | quantisation error (dB) | gain error, tt (dB) | gain error, ss_cold (dB) | gain error, ss_hot (dB) | gain error, ff_hot (dB) |
 |---|---|---|---|---|---|---|---|
 | 0 | 255 | 0.00 | -0.034 | +0.000 | +0.000 | +0.000 | +0.000 |
-| 1 | 242 | 0.50 | +0.013 | -0.002 | -0.002 | -0.003 | -0.002 |
-| 2 | 228 | 1.00 | -0.003 | -0.002 | -0.003 | -0.004 | -0.002 |
-| 3 | 215 | 1.51 | -0.011 | -0.004 | -0.005 | -0.006 | -0.005 |
-| 4 | 203 | 2.01 | -0.008 | -0.005 | -0.006 | -0.007 | -0.006 |
-| 5 | 192 | 2.51 | +0.010 | -0.004 | -0.006 | -0.006 | -0.002 |
-| 6 | 181 | 3.01 | -0.001 | -0.007 | -0.008 | -0.008 | -0.007 |
-| 7 | 171 | 3.51 | +0.007 | -0.008 | -0.009 | -0.010 | -0.008 |
-| 8 | 161 | 4.01 | -0.015 | -0.008 | -0.010 | -0.011 | -0.007 |
-| 9 | 152 | 4.52 | -0.012 | -0.008 | -0.011 | -0.011 | -0.007 |
-| 10 | 144 | 5.02 | +0.020 | -0.009 | -0.012 | -0.012 | -0.007 |
-| 11 | 136 | 5.52 | +0.025 | -0.009 | -0.013 | -0.013 | -0.008 |
-| 12 | 128 | 6.02 | +0.000 | -0.009 | -0.013 | -0.013 | -0.006 |
-| 13 | 121 | 6.52 | +0.013 | -0.011 | -0.011 | -0.008 | -0.010 |
-| 14 | 114 | 7.02 | -0.003 | -0.012 | -0.012 | -0.009 | -0.010 |
-| 15 | 108 | 7.53 | +0.029 | -0.013 | -0.013 | -0.010 | -0.011 |
-| 16 | 102 | 8.03 | +0.035 | -0.014 | -0.014 | -0.012 | -0.013 |
-| 17 | 96 | 8.53 | +0.010 | -0.014 | -0.015 | -0.012 | -0.011 |
-| 18 | 91 | 9.03 | +0.047 | -0.016 | -0.016 | -0.013 | -0.015 |
-| 19 | 85 | 9.53 | -0.044 | -0.017 | -0.017 | -0.015 | -0.017 |
-| 20 | 81 | 10.03 | +0.039 | -0.018 | -0.018 | -0.016 | -0.017 |
-| 21 | 76 | 10.54 | -0.012 | -0.018 | -0.019 | -0.016 | -0.017 |
-| 22 | 72 | 11.04 | +0.020 | -0.019 | -0.020 | -0.017 | -0.017 |
-| 23 | 68 | 11.54 | +0.025 | -0.020 | -0.021 | -0.019 | -0.019 |
-| 24 | 64 | 12.04 | +0.000 | -0.021 | -0.023 | -0.020 | -0.018 |
+| 1 | 242 | 0.50 | +0.013 | -0.001 | -0.002 | -0.002 | -0.002 |
+| 2 | 228 | 1.00 | -0.003 | -0.002 | -0.003 | -0.003 | -0.002 |
+| 3 | 215 | 1.51 | -0.011 | -0.004 | -0.004 | -0.005 | -0.005 |
+| 4 | 203 | 2.01 | -0.008 | -0.005 | -0.005 | -0.006 | -0.005 |
+| 5 | 192 | 2.51 | +0.010 | -0.003 | -0.005 | -0.005 | -0.002 |
+| 6 | 181 | 3.01 | -0.001 | -0.006 | -0.007 | -0.007 | -0.007 |
+| 7 | 171 | 3.51 | +0.007 | -0.007 | -0.008 | -0.009 | -0.008 |
+| 8 | 161 | 4.01 | -0.015 | -0.007 | -0.009 | -0.009 | -0.007 |
+| 9 | 152 | 4.52 | -0.012 | -0.008 | -0.009 | -0.009 | -0.007 |
+| 10 | 144 | 5.02 | +0.020 | -0.008 | -0.010 | -0.010 | -0.006 |
+| 11 | 136 | 5.52 | +0.025 | -0.009 | -0.011 | -0.011 | -0.007 |
+| 12 | 128 | 6.02 | +0.000 | -0.009 | -0.011 | -0.011 | -0.006 |
+| 13 | 121 | 6.52 | +0.013 | -0.011 | -0.010 | -0.007 | -0.010 |
+| 14 | 114 | 7.02 | -0.003 | -0.012 | -0.011 | -0.008 | -0.010 |
+| 15 | 108 | 7.53 | +0.029 | -0.012 | -0.012 | -0.009 | -0.011 |
+| 16 | 102 | 8.03 | +0.035 | -0.014 | -0.013 | -0.011 | -0.012 |
+| 17 | 96 | 8.53 | +0.010 | -0.013 | -0.014 | -0.011 | -0.011 |
+| 18 | 91 | 9.03 | +0.047 | -0.016 | -0.015 | -0.012 | -0.015 |
+| 19 | 85 | 9.53 | -0.044 | -0.017 | -0.016 | -0.014 | -0.017 |
+| 20 | 81 | 10.03 | +0.039 | -0.017 | -0.017 | -0.014 | -0.016 |
+| 21 | 76 | 10.54 | -0.012 | -0.018 | -0.018 | -0.015 | -0.017 |
+| 22 | 72 | 11.04 | +0.020 | -0.019 | -0.019 | -0.016 | -0.017 |
+| 23 | 68 | 11.54 | +0.025 | -0.020 | -0.020 | -0.017 | -0.018 |
+| 24 | 64 | 12.04 | +0.000 | -0.020 | -0.021 | -0.018 | -0.017 |
 | 25 | 60 | 12.54 | -0.059 | -0.022 | -0.019 | -0.013 | -0.020 |
-| 26 | 57 | 13.04 | -0.003 | -0.024 | -0.021 | -0.016 | -0.023 |
+| 26 | 57 | 13.04 | -0.003 | -0.024 | -0.021 | -0.015 | -0.023 |
 | 27 | 54 | 13.55 | +0.029 | -0.025 | -0.022 | -0.016 | -0.024 |
-| 28 | 51 | 14.05 | +0.035 | -0.027 | -0.024 | -0.019 | -0.026 |
-| 29 | 48 | 14.55 | +0.010 | -0.027 | -0.025 | -0.019 | -0.025 |
-| 30 | 45 | 15.05 | -0.049 | -0.030 | -0.026 | -0.021 | -0.029 |
+| 28 | 51 | 14.05 | +0.035 | -0.027 | -0.023 | -0.018 | -0.026 |
+| 29 | 48 | 14.55 | +0.010 | -0.027 | -0.024 | -0.019 | -0.025 |
+| 30 | 45 | 15.05 | -0.049 | -0.030 | -0.026 | -0.020 | -0.029 |
 | 31 | 43 | 15.55 | +0.058 | -0.031 | -0.027 | -0.022 | -0.031 |
-| 32 | 40 | 16.05 | -0.069 | -0.032 | -0.030 | -0.024 | -0.031 |
+| 32 | 40 | 16.05 | -0.069 | -0.032 | -0.029 | -0.023 | -0.031 |
 | 33 | 38 | 16.56 | -0.012 | -0.034 | -0.031 | -0.025 | -0.034 |
-| 34 | 36 | 17.06 | +0.020 | -0.036 | -0.033 | -0.028 | -0.035 |
+| 34 | 36 | 17.06 | +0.020 | -0.035 | -0.032 | -0.027 | -0.035 |
 | 35 | 34 | 17.56 | +0.025 | -0.037 | -0.034 | -0.029 | -0.038 |
-| 36 | 32 | 18.06 | +0.000 | -0.039 | -0.037 | -0.032 | -0.037 |
-| 37 | 30 | 18.56 | -0.059 | -0.041 | -0.034 | -0.025 | -0.041 |
-| 38 | 29 | 19.07 | +0.148 | -0.043 | -0.036 | -0.028 | -0.043 |
-| 39 | 27 | 19.57 | +0.029 | -0.045 | -0.038 | -0.030 | -0.047 |
+| 36 | 32 | 18.06 | +0.000 | -0.039 | -0.036 | -0.031 | -0.037 |
+| 37 | 30 | 18.56 | -0.059 | -0.041 | -0.035 | -0.026 | -0.042 |
+| 38 | 29 | 19.07 | +0.148 | -0.043 | -0.037 | -0.029 | -0.043 |
+| 39 | 27 | 19.57 | +0.029 | -0.046 | -0.039 | -0.031 | -0.048 |
 | 40 | 25 | 20.07 | -0.137 | -0.050 | -0.043 | -0.035 | -0.050 |
-| 41 | 24 | 20.57 | +0.010 | -0.050 | -0.044 | -0.035 | -0.051 |
-| 42 | 23 | 21.07 | +0.142 | -0.053 | -0.046 | -0.037 | -0.054 |
-| 43 | 21 | 21.57 | -0.147 | -0.058 | -0.050 | -0.041 | -0.061 |
-| 44 | 20 | 22.08 | -0.069 | -0.061 | -0.053 | -0.045 | -0.061 |
-| 45 | 19 | 22.58 | -0.012 | -0.063 | -0.055 | -0.046 | -0.067 |
-| 46 | 18 | 23.08 | +0.020 | -0.067 | -0.059 | -0.051 | -0.068 |
-| 47 | 17 | 23.58 | +0.025 | -0.070 | -0.062 | -0.054 | -0.074 |
-| 48 | 16 | 24.08 | +0.000 | -0.074 | -0.067 | -0.059 | -0.075 |
-| 49 | 15 | 24.58 | -0.059 | -0.077 | -0.065 | -0.053 | -0.083 |
-| 50 | 14 | 25.09 | -0.156 | -0.084 | -0.072 | -0.061 | -0.087 |
-| 51 | 13 | 25.59 | -0.298 | -0.090 | -0.077 | -0.065 | -0.096 |
-| 52 | 13 | 26.09 | +0.203 | -0.091 | -0.079 | -0.067 | -0.094 |
-| 53 | 12 | 26.59 | +0.010 | -0.096 | -0.084 | -0.073 | -0.103 |
-| 54 | 11 | 27.09 | -0.244 | -0.107 | -0.093 | -0.081 | -0.111 |
-| 55 | 11 | 27.59 | +0.257 | -0.105 | -0.091 | -0.079 | -0.114 |
-| 56 | 10 | 28.10 | -0.069 | -0.117 | -0.103 | -0.091 | -0.122 |
-| 57 | 10 | 28.60 | +0.433 | -0.116 | -0.101 | -0.090 | -0.124 |
-| 58 | 9 | 29.10 | +0.020 | -0.130 | -0.115 | -0.103 | -0.136 |
-| 59 | 8 | 29.60 | -0.502 | -0.143 | -0.128 | -0.116 | -0.154 |
-| 60 | 8 | 30.10 | +0.000 | -0.144 | -0.130 | -0.117 | -0.152 |
-| 61 | 8 | 30.60 | +0.502 | -0.143 | -0.128 | -0.116 | -0.154 |
-| 62 | 7 | 31.11 | -0.156 | -0.165 | -0.145 | -0.129 | -0.174 |
-| 63 | 7 | 31.61 | +0.345 | -0.163 | -0.143 | -0.127 | -0.177 |
+| 41 | 24 | 20.57 | +0.010 | -0.051 | -0.044 | -0.036 | -0.052 |
+| 42 | 23 | 21.07 | +0.142 | -0.054 | -0.046 | -0.038 | -0.055 |
+| 43 | 21 | 21.57 | -0.147 | -0.058 | -0.051 | -0.043 | -0.061 |
+| 44 | 20 | 22.08 | -0.069 | -0.061 | -0.054 | -0.045 | -0.062 |
+| 45 | 19 | 22.58 | -0.012 | -0.064 | -0.056 | -0.048 | -0.067 |
+| 46 | 18 | 23.08 | +0.020 | -0.067 | -0.060 | -0.051 | -0.069 |
+| 47 | 17 | 23.58 | +0.025 | -0.071 | -0.063 | -0.055 | -0.074 |
+| 48 | 16 | 24.08 | +0.000 | -0.074 | -0.067 | -0.058 | -0.076 |
+| 49 | 15 | 24.58 | -0.059 | -0.079 | -0.068 | -0.056 | -0.083 |
+| 50 | 14 | 25.09 | -0.156 | -0.085 | -0.073 | -0.062 | -0.087 |
+| 51 | 13 | 25.59 | -0.298 | -0.091 | -0.079 | -0.067 | -0.097 |
+| 52 | 13 | 26.09 | +0.203 | -0.091 | -0.080 | -0.068 | -0.095 |
+| 53 | 12 | 26.59 | +0.010 | -0.097 | -0.086 | -0.074 | -0.103 |
+| 54 | 11 | 27.09 | -0.244 | -0.107 | -0.094 | -0.082 | -0.112 |
+| 55 | 11 | 27.59 | +0.257 | -0.106 | -0.093 | -0.081 | -0.114 |
+| 56 | 10 | 28.10 | -0.069 | -0.117 | -0.104 | -0.092 | -0.123 |
+| 57 | 10 | 28.60 | +0.433 | -0.116 | -0.103 | -0.091 | -0.124 |
+| 58 | 9 | 29.10 | +0.020 | -0.130 | -0.115 | -0.103 | -0.137 |
+| 59 | 8 | 29.60 | -0.502 | -0.144 | -0.129 | -0.117 | -0.154 |
+| 60 | 8 | 30.10 | +0.000 | -0.145 | -0.130 | -0.118 | -0.152 |
+| 61 | 8 | 30.60 | +0.502 | -0.144 | -0.129 | -0.117 | -0.154 |
+| 62 | 7 | 31.11 | -0.156 | -0.165 | -0.146 | -0.130 | -0.175 |
+| 63 | 7 | 31.61 | +0.345 | -0.165 | -0.145 | -0.129 | -0.178 |
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -421,14 +447,14 @@ The ladder core is drawn, and its area is that of its layout. The other blocks a
 <!-- datasheet area: written by scripts/datasheet.tcl; do not edit -->
 | block | area (um2) | from |
 |---|---|---|
-| fl_ladder | 25660.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 20:15 UTC |
+| fl_ladder | 25660.3 | drawn layout, `signoff run signoff/fl_ladder.toml`, finished 2026-12-20 22:58 UTC |
 | fl_switches | 158.4 | estimate from the schematic (ip/fl_switches.sp), not a layout |
-| fl_drivers | 2.3 | estimate from the schematic (ip/fl_drivers.sp), not a layout |
+| fl_drivers | 2.4 | estimate from the schematic (ip/fl_drivers.sp), not a layout |
 | fl_opamp | 1544.3 | estimate from the schematic (ip/fl_opamp.sp), not a layout |
 | fl_bias | 416.0 | estimate from the schematic (ip/fl_bias.sp), not a layout |
 | fl_clamp | 0.5 | estimate from the schematic (ip/fl_clamp.sp), not a layout |
-| fl_rail | 3744.0 | estimate from the schematic (ip/fl_rail.sp), not a layout |
-| all analog blocks | 31525.8 | drawn core plus the estimates, without wiring or the sequencer |
+| fl_rail | 7152.0 | estimate from the schematic (ip/fl_rail.sp), not a layout |
+| all analog blocks | 34933.9 | drawn core plus the estimates, without wiring or the sequencer |
 <!-- end of area -->
 
 ## Plots

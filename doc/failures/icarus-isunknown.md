@@ -6,4 +6,4 @@ The sequencer's reset test runs five copies of fl_seq side by side, each with ot
 In Icarus 13, `$isunknown` of one bit that is picked by variable indices from an array of nets returns 1 whatever the bit's value.
 
 ## Fix
-benches/seq/fl_seq_reset_tb.sv compares each bit with 0 and with 1 and counts it as unknown only when it equals neither. With a copy of fl_seq whose synchroniser has no reset, the test counts 41 unknown outputs, and 0 with the design as it stands.
+benches/seq/fl_seq_reset_tb.sv compares each bit with 0 and with 1 and counts it as unknown only when it equals neither. With a copy of fl_seq whose synchroniser has no reset (its flops clocked by CLK alone), the test counts 40 unknown outputs at commit 6e94dcc, and 0 with the design as it stands.
