@@ -186,7 +186,7 @@ These wall times were taken on this project's 8-core machine, so take them as a 
 
 ### CI time
 
-CI must also finish on a 2-core machine within its 120-minute limit, so the design plan budgets user time in core-minutes, at most 200 in all and no single run longer than 10 minutes, on a slower machine than this one. The table gives each part of the CI run of 6e94dcc on this machine: `time` around `.ci/run` gave 10 min 27 s of wall time and 56.2 core-minutes of user time. A part's figure is the sum of its run folders' times, one core a run (seq_flow uses two). No run was made on the slower machine or on 2 cores. By the design plan, an earlier .ci/run took 105 core-minutes of user time on the slower machine, when it took 595 to 728 s of wall time here.
+CI must also finish on a 2-core machine within its 120-minute limit, so the design plan budgets user time in core-minutes, at most 200 in all and no single run longer than 10 minutes, on a slower machine than this one. The table gives each part of the CI run of 6e94dcc on this machine: `time` around `.ci/run` gave 10 min 27 s of wall time and 56.2 core-minutes of user time. A later run of commit b145c7d, which changed only documents, gave every figure again but took 12 min 51 s and 70.6 core-minutes, so expect a spread of that size on the same machine. A part's figure is the sum of its run folders' times, one core a run (seq_flow uses two). No run was made on the slower machine or on 2 cores. By the design plan, an earlier .ci/run took 105 core-minutes of user time on the slower machine, when it took 595 to 728 s of wall time here.
 
 | part | this machine, CI run of 6e94dcc | budget of the design plan |
 |---|---|---|
