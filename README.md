@@ -199,6 +199,8 @@ CI must also finish on a 2-core machine within its 120-minute limit, so the desi
 | code ramp at ss_cold and ff_hot | 2.8 core-minutes | 10 core-minutes |
 | the fully differential configuration | not built | 80 core-minutes |
 
+The ten smaller benches of the fourth part took, in core-minutes: openloop 0.48, loop 0.27, skew 0.27, psrr 0.18, feedthrough 0.17, noise 0.13, bw 0.10, ipd 0.08, iact 0.03 and ron 0.02.
+
 A working `make tb` ends like this (the `make tb` run of commit 93961f2, typical corner, extracted ladder and the other blocks schematic):
 
 ```
