@@ -36,3 +36,20 @@ proc slurp {path} {
     close $channel
     return $text
 }
+
+# Run a measurement script and read the figures it prints as name = value
+proc figures_of {script args} {
+    set status [catch {exec tclsh $script {*}$args 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+# Compare one printed figure with its expected value
+proc near {figures name expected tolerance} {
+    return [expr {[dict exists $figures $name] && abs([dict get $figures $name] - $expected) <= $tolerance}]
+}

@@ -67,18 +67,7 @@ proc ramp {name errors droops args} {
 # Run the script and read its figures
 proc measure {args} {
     global script
-    set status [catch {exec tclsh $script {*}$args 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $status $figures $output]
-}
-
-proc near {figures name expected tolerance} {
-    return [expr {[dict exists $figures $name] && abs([dict get $figures $name] - $expected) <= $tolerance}]
+    return [figures_of $script {*}$args]
 }
 
 proc failed {status figures} {

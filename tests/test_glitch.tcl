@@ -69,20 +69,9 @@ proc record {name args} {
 }
 
 # Run the script and read its figures
-proc measure {path args} {
+proc measure {args} {
     global script
-    set status [catch {exec tclsh $script $path {*}$args 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $status $figures $output]
-}
-
-proc near {figures name expected tolerance} {
-    return [expr {[dict exists $figures $name] && abs([dict get $figures $name] - $expected) <= $tolerance}]
+    return [figures_of $script {*}$args]
 }
 
 proc failed {status figures name} {

@@ -49,10 +49,6 @@ proc run {name scale7 {vin 0.55}} {
     return $figures
 }
 
-proc near {figures name expected tolerance} {
-    return [expr {[dict exists $figures $name] && abs([dict get $figures $name] - $expected) <= $tolerance}]
-}
-
 # expected endpoint INL and DNL of binary weights with leg 7 scaled
 proc expected {weight7} {
     set weights [list 1 2 4 8 16 32 64 $weight7]
