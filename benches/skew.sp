@@ -1,4 +1,4 @@
-fulcrum-ladder skew: lead of S against SB at every driver bit, drivers' leakage and the rail
+fulcrum-ladder skew: advance of S against SB at every driver bit, drivers' leakage and the rail
 
 * Drivers on the rail, loaded by the switches
 * Each driver output reaches its gate through a 0 V source, so that the gate current can be told
@@ -79,7 +79,7 @@ let half_up = vdrv_before_up/2
 let half_down = vdrv_before_down/2
 
 * Time every bit's S and SB at VDRV/2, both edges
-* The lead is the time by which the gate that turns on crosses before the gate that turns off: S
+* The advance is the time by which the gate that turns on crosses before the gate that turns off: S
 * rising ahead of SB falling when D rises, SB rising ahead of S falling when D falls. Each bit has
 * its own measure names, so a crossing that is missing voids the run instead of reusing the
 * previous bit's value.

@@ -416,9 +416,9 @@ the README unless a row names another run.
      - serious
      - The gate that turns on leads by 219 to 360 ps at VDRV/2, so the IOUT device takes the leg
        before the VCM device lets go. Nine driver and dummy sizes were run
-       (doc/failures/glitch-gate-crossing.md). The lead alone does not set the glitch, because two
+       (doc/failures/glitch-gate-crossing.md). The advance alone does not set the glitch, because two
        recorded sizes that led by 324 and 373 ps peaked at 66 and 45 mV at ff_hot, so the plan's
-       50 ps budget was dropped. The skew bench prints the smallest and largest lead (lead_ps and
+       50 ps budget was dropped. The skew bench prints the smallest and largest advance (lead_ps and
        lead_max_ps), and no row holds them.
      - glitch rows
      - met
@@ -466,7 +466,7 @@ the README unless a row names another run.
      - The plan's 50 ps budget for S and SB was wrong, because the switches and the dummies turn
        near VCM + VTH.
      - minor
-     - The driver_skew row was dropped. The skew bench prints the lead of the gate that turns on
+     - The driver_skew row was dropped. The skew bench prints the advance of the gate that turns on
        (lead_ps and lead_max_ps, 219 to 360 ps over the bits, both edges and the four corners), and
        the glitch rows judge the hand-over.
      - glitch_impulse and glitch_peak at every corner
@@ -524,9 +524,9 @@ the README unless a row names another run.
      - code_ramp_error at ss_cold and ff_hot
      - met
    * - V7
-     - A window on the drivers' lead would pass recorded bad drivers.
+     - A window on the drivers' advance would pass recorded bad drivers.
      - minor
-     - The lead is printed, not held (T4).
+     - The advance is printed, not held (T4).
      - glitch rows
      - met
    * - O1

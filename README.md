@@ -93,7 +93,7 @@ Both ends of every 2R leg sit at 0.35 V: one end on the op-amp's virtual ground,
 
 ## Code changes, supply and wake
 
-A switch that turns on draws channel and overlap charge from the virtual ground, and Cf integrates it before the loop can answer. Beside every bit's IOUT switch a charge dummy of half its width, with drain and source on IOUT and its gate on SB, gives that charge back. The sequencer drives D and DN from flops of their own on the same clock edge, so CODE is loaded at each rising edge of CLK, and each driver bit is one inverter from each phase. The routed sequencer puts at most 34.5 ps between D and DN (slow Liberty corner), and the glitch bench runs every step with DN aligned, 35 ps late and 35 ps early. The inverters are sized so that the gate that turns on leads the one that turns off: the switches turn near VCM + VTH, well above VDRV/2, and the IOUT switch must take the leg before the VCM switch lets go. The skew bench prints that lead at VDRV/2 (lead_ps and lead_max_ps), 219 to 360 ps over the bits, both edges and the four corners (schematic), and no row holds it, because the glitch rows judge the hand-over. With Cf at 0.94 pF the worst of eighteen code steps (0 to 255 and back at VIN = VCM, 127 to 128 and back at VCM and VCM - 0.2 V, each with DN aligned, late and early) is 0.63 nV s and 24.6 mV at ff_hot, with DN early, against 6 nV s and 205 mV without dummies. Cf of 0.65 pF, enough with D and DN aligned, let the step from 0 to 255 peak at 43.3 mV at ff_hot with DN late (doc/failures/glitch-dn-skew.md).
+A switch that turns on draws channel and overlap charge from the virtual ground, and Cf integrates it before the loop can answer. Beside every bit's IOUT switch a charge dummy of half its width, with drain and source on IOUT and its gate on SB, gives that charge back. The sequencer drives D and DN from flops of their own on the same clock edge, so CODE is loaded at each rising edge of CLK, and each driver bit is one inverter from each phase. The routed sequencer puts at most 34.5 ps between D and DN (slow Liberty corner), and the glitch bench runs every step with DN aligned, 35 ps late and 35 ps early. The inverters are sized so that the gate that turns on leads the one that turns off: the switches turn near VCM + VTH, well above VDRV/2, and the IOUT switch must take the leg before the VCM switch lets go. The skew bench prints that advance at VDRV/2 (lead_ps and lead_max_ps), 219 to 360 ps over the bits, both edges and the four corners (schematic), and no row holds it, because the glitch rows judge the hand-over. With Cf at 0.94 pF the worst of eighteen code steps (0 to 255 and back at VIN = VCM, 127 to 128 and back at VCM and VCM - 0.2 V, each with DN aligned, late and early) is 0.63 nV s and 24.6 mV at ff_hot, with DN early, against 6 nV s and 205 mV without dummies. Cf of 0.65 pF, enough with D and DN aligned, let the step from 0 to 255 peak at 43.3 mV at ff_hot with DN late (doc/failures/glitch-dn-skew.md).
 
 The gate capacitance of every switch that is on couples its driver's supply into the virtual ground. The drivers and the terminator's gate therefore run from VDRV, made by fl_rail from VDD through 104 to 127 kohm of rppd with 72 to 91 pF of PMOS gate in accumulation, a corner of 17 to 18 kHz. VDD to VOUT at 1 MHz and code 255 is -53.7 dB at worst (ss_hot). After the supply comes up, keep PD high for 40 us so that VDRV settles. Code changes draw their gate charge from VDRV faster than the resistor refills it: a gain ramp from 0 to 255 at one code every 100 ns droops VDRV by 116 to 157 mV, and the output at the end of each step stays within 0.32 LSB of its static value (code_ramp at ss_cold and ss_hot). The datasheet gives the charge per change and the rate of full-scale changes that the rail sustains.
 

@@ -20,7 +20,7 @@ For comparison, the first drivers (S inverter 0.3/0.6 um, SB inverter 0.45/0.9 u
 
 Four more driver sizes and three dummy widths were then run with the glitch bench at tt and ff_hot (S inverter NMOS/PMOS, SB inverter NMOS/PMOS, and how far the rising gate leads at VDRV/2 in the skew bench at tt):
 
-| attempt | lead at VDRV/2 | peak tt | peak ff_hot | impulse tt / ff_hot |
+| attempt | advance at VDRV/2 | peak tt | peak ff_hot | impulse tt / ff_hot |
 |---|---|---|---|---|
 | 4. 0.3/0.6 and 0.45/0.9 um, the first drivers | 257 ps | 22.1 mV | 32.5 mV | 0.70 / 0.93 nV s |
 | 5. 0.15/0.6 and 0.22/0.9 um | 614 ps | 51.3 mV | 77.1 mV | 1.56 / 2.22 nV s |
@@ -32,4 +32,4 @@ Four more driver sizes and three dummy widths were then run with the glitch benc
 Attempt 4 is the best of all. At ss_cold and ss_hot it gives 12.7 and 10.9 mV. The peak at ff_hot is not a charge step on Cf alone: VOUT jumps by 10 mV within a nanosecond and then ramps to -30 mV over 12 ns while the op-amp slews from the spike on IOUT, and recovers over 30 ns.
 
 ## Fix
-The drivers of attempt 4 are taken: the gate that turns on leads the one that turns off, so the IOUT device holds the leg before the VCM device lets go. S and SB then cross VDRV/2 about 250 ps apart at every corner, which misses the plan's 50 ps budget on purpose, and the glitch rows hold the cancellation instead. The 50 ps budget has since been dropped, and the skew bench prints the lead of the gate that turns on (lead_ps and lead_max_ps) with no row on it. The peak at ff_hot depends on how fast the op-amp recovers from the spike on IOUT.
+The drivers of attempt 4 are taken: the gate that turns on leads the one that turns off, so the IOUT device holds the leg before the VCM device lets go. S and SB then cross VDRV/2 about 250 ps apart at every corner, which misses the plan's 50 ps budget on purpose, and the glitch rows hold the cancellation instead. The 50 ps budget has since been dropped, and the skew bench prints the advance of the gate that turns on (lead_ps and lead_max_ps) with no row on it. The peak at ff_hot depends on how fast the op-amp recovers from the spike on IOUT.
